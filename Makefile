@@ -1,0 +1,29 @@
+SIGNOFF ?= signoff
+PYTHON ?= /usr/bin/python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all main test unit logic signoff clean
+
+all: main
+
+main: rtl
+	$(SIGNOFF) sim signoff/lna.toml main --corner tt
+
+test: rtl unit logic signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic: rtl
+	bash tests/logic/run.sh
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+include rtl/rtl.mk

@@ -1,0 +1,196 @@
+"""Figures of the LNA benches, from the tables that their decks write with wrdata."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """A wrdata table as an array of rows. Each vector takes an x column and one (real) or two (complex) value columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable ({error})") from None
+    if data.size == 0 or data.shape[1] != columns:
+        raise MeasureError(f"{path}: expected {columns} columns, found {data.shape[1] if data.size else 0}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not a number")
+    return data
+
+
+def complex_vectors(path, count):
+    """Frequency and `count` complex vectors from a wrdata table of complex vectors."""
+    data = read_table(path, 3 * count)
+    frequency = data[:, 0]
+    return frequency, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+
+
+def db20(value):
+    return 20 * np.log10(np.abs(value))
+
+
+def stability_mu(s11, s21, s12, s22):
+    """Edwards-Sinsky factor of the input side; the two-port is unconditionally stable where it exceeds 1."""
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def noise_figure_db(input_noise_density, source_resistance=Z0):
+    """Noise figure from the input-referred noise (V/sqrt(Hz) at the source EMF) of a circuit whose source resistor is noiseless."""
+    density = np.asarray(input_noise_density, dtype=float)
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    return 10 * np.log10(1 + density ** 2 / (4 * BOLTZMANN * T0 * source_resistance))
+
+
+def tone_amplitude(time, signal, frequency, start, stop):
+    """Amplitude of one tone over a whole number of its periods, by a direct Fourier sum on a uniform resample."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    periods = math.floor((stop - start) * frequency + 1e-9)
+    if periods < 1:
+        raise MeasureError("window shorter than one period")
+    if start < time[0] or start + periods / frequency > time[-1] * (1 + 1e-12):
+        raise MeasureError("window outside the run")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    samples = 64 * periods
+    grid = start + np.arange(samples) * (periods / frequency) / samples
+    values = np.interp(grid, time, signal)
+    phase = 2 * np.pi * frequency * (grid - start)
+    return 2 * abs(np.mean(values * np.exp(-1j * phase)))
+
+
+def settle_time(time, value, start, tolerance):
+    """Time after `start` from which `value` stays within `tolerance` (relative) of its last value; 0 if it already did."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    final = value[-1]
+    if final == 0:
+        raise MeasureError("final value is zero")
+    outside = np.abs(value / final - 1) > tolerance
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if last == len(time) - 1:
+        raise MeasureError("never settles within the run")
+    return max(0.0, time[last + 1] - start)
+
+
+def worst_error_pct(measured, targets):
+    """Largest relative error, in percent, of measured branch currents against their targets."""
+    if not measured or set(measured) != set(targets):
+        raise MeasureError(f"branches {sorted(measured)} do not match {sorted(targets)}")
+    errors = {name: 100 * (measured[name] / targets[name] - 1) for name in targets}
+    worst = max(errors, key=lambda name: abs(errors[name]))
+    return abs(errors[worst]), worst
+
+
+def read_values(path):
+    """name = number lines of a log, the last value of each name."""
+    values = {}
+    for line in Path(path).read_text(errors="replace").split("\n"):
+        parts = line.split("=")
+        if len(parts) == 2:
+            try:
+                values[parts[0].strip().lower()] = float(parts[1].split()[0])
+            except (ValueError, IndexError):
+                pass
+    return values
+
+
+# bench posts
+
+def post_sparam(folder):
+    band_steps = {}
+    for step in ("hg", "mg", "lg"):
+        frequency, (s11, s21, s12, s22) = complex_vectors(folder / f"band_{step}.txt", 4)
+        band_steps[step] = (frequency, s11, s21)
+    frequency, s11, s21 = band_steps["hg"]
+    for f, gain, low in zip(frequency, db20(s21), db20(band_steps["lg"][2])):
+        print(f"s21_hg_db = {gain:.4f}")
+        print(f"step_db = {gain - low:.4f}")
+    for step, (_, s11_step, s21_step) in band_steps.items():
+        print(f"s11_{step}_db = {db20(s11_step).max():.4f}")
+        print(f"s21_{step}_min_db = {db20(s21_step).min():.4f}")
+    print(f"s11_db = {max(db20(s[1]).max() for s in band_steps.values()):.4f}")
+    worst = math.inf
+    for step in ("hg", "mg", "lg"):
+        _, vectors = complex_vectors(folder / f"wide_{step}.txt", 4)
+        mu = stability_mu(*vectors).min()
+        print(f"mu_{step} = {mu:.4f}")
+        worst = min(worst, mu)
+    print(f"mu_min = {worst:.4f}")
+
+
+def post_noise(folder):
+    data = read_table(folder / "noise.txt", 2)
+    nf = noise_figure_db(data[:, 1])
+    for value in nf:
+        print(f"nf_hg_db = {value:.4f}")
+
+
+def post_main(folder):
+    values = read_values(folder / "run.log")
+    for name in ("t_valid", "t_tone", "f_tone", "v_incident"):
+        if name not in values:
+            raise MeasureError(f"run.log has no {name}")
+    data = read_table(folder / "out.txt", 2)
+    start = values["t_tone"] + 10e-9
+    amplitude = tone_amplitude(data[:, 0], data[:, 1], values["f_tone"], start, data[-1, 0])
+    print(f"v_out_peak = {amplitude:.6e}")
+    print(f"gain_db = {20 * math.log10(amplitude / values['v_incident']):.4f}")
+
+
+def post_startup(folder):
+    values = read_values(folder / "run.log")
+    if "t_valid" not in values:
+        raise MeasureError("run.log has no t_valid")
+    data = read_table(folder / "ref.txt", 2)
+    print(f"start_us = {1e6 * settle_time(data[:, 0], data[:, 1], values['t_valid'], 0.01):.4f}")
+
+
+def post_calibration(folder):
+    values = read_values(folder / "run.log")
+    names = ("i_mb1", "i_mb3", "i_m1", "i_m3")
+    if "i_ref" not in values or any(name not in values for name in names):
+        raise MeasureError("run.log lacks a branch current")
+    ratios = {"i_mb1": 35, "i_mb3": 25, "i_m1": 175, "i_m3": 125}
+    measured = {name: values[name] for name in names}
+    targets = {name: ratios[name] * values["i_ref"] for name in names}
+    worst, branch = worst_error_pct(measured, targets)
+    for name in names:
+        print(f"err_{name[2:]}_pct = {100 * (measured[name] / targets[name] - 1):.4f}")
+    print(f"bias_error_pct = {worst:.4f}")
+
+
+POSTS = {"sparam": post_sparam, "noise": post_noise, "main": post_main, "startup": post_startup, "calibration": post_calibration}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in POSTS:
+        print(f"usage: rfmeas.py {'|'.join(POSTS)}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        POSTS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

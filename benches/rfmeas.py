@@ -142,16 +142,51 @@ def post_noise(folder):
         print(f"nf_hg_db = {value:.4f}")
 
 
+def first_rise(time, value, level):
+    """Time of the first upward crossing of `level`, linearly interpolated."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    above = value > level
+    if above[0] or not above.any():
+        raise MeasureError("no rising crossing")
+    k = int(np.argmax(above))
+    return time[k - 1] + (level - value[k - 1]) * (time[k] - time[k - 1]) / (value[k] - value[k - 1])
+
+
+def sample_at(time, value, when):
+    time = np.asarray(time, float)
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError("sample outside the run")
+    return float(np.interp(when, time, np.asarray(value, float)))
+
+
+def average(time, value, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("window outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def needed(values, *names):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"run.log has no {', '.join(missing)}")
+    return [values[name] for name in names]
+
+
 def post_main(folder):
-    values = read_values(folder / "run.log")
-    for name in ("t_valid", "t_tone", "f_tone", "v_incident"):
-        if name not in values:
-            raise MeasureError(f"run.log has no {name}")
-    data = read_table(folder / "out.txt", 2)
-    start = values["t_tone"] + 10e-9
-    amplitude = tone_amplitude(data[:, 0], data[:, 1], values["f_tone"], start, data[-1, 0])
+    t_valid, t_tone, f_tone, v_incident, level = needed(read_values(folder / "run.log"), "t_valid", "t_tone", "f_tone", "v_incident", "vdd_level")
+    out = read_table(folder / "out.txt", 2)
+    amplitude = tone_amplitude(out[:, 0], out[:, 1], f_tone, t_tone + 10e-9, out[-1, 0])
+    done = read_table(folder / "done.txt", 2)
+    supply = read_table(folder / "supply.txt", 12)
+    power = -sum(supply[:, 4 * k + 1] * supply[:, 4 * k + 3] for k in range(3))
+    print(f"done_us = {1e6 * (first_rise(done[:, 0], done[:, 1], level / 2) - t_valid):.4f}")
     print(f"v_out_peak = {amplitude:.6e}")
-    print(f"gain_db = {20 * math.log10(amplitude / values['v_incident']):.4f}")
+    print(f"gain_db = {20 * math.log10(amplitude / v_incident):.4f}")
+    print(f"power_mw = {1e3 * average(supply[:, 0], power, t_tone - 100e-9, t_tone):.4f}")
 
 
 def post_startup(folder):
@@ -162,17 +197,21 @@ def post_startup(folder):
     print(f"start_us = {1e6 * settle_time(data[:, 0], data[:, 1], values['t_valid'], 0.01):.4f}")
 
 
+BRANCHES = (("mb1", 35), ("mb3", 25), ("m1", 175), ("m3", 125))
+
+
 def post_calibration(folder):
-    values = read_values(folder / "run.log")
-    names = ("i_mb1", "i_mb3", "i_m1", "i_m3")
-    if "i_ref" not in values or any(name not in values for name in names):
-        raise MeasureError("run.log lacks a branch current")
-    ratios = {"i_mb1": 35, "i_mb3": 25, "i_m1": 175, "i_m3": 125}
-    measured = {name: values[name] for name in names}
-    targets = {name: ratios[name] * values["i_ref"] for name in names}
-    worst, branch = worst_error_pct(measured, targets)
-    for name in names:
-        print(f"err_{name[2:]}_pct = {100 * (measured[name] / targets[name] - 1):.4f}")
+    t_valid, t_measure, i_ref, level = needed(read_values(folder / "run.log"), "t_valid", "t_measure", "i_ref", "vdd_level")
+    code = read_table(folder / "code.txt", 12)
+    bits = [sample_at(code[:, 0], code[:, 2 * k + 1], t_measure) > level / 2 for k in range(5)]
+    print(f"sar_code = {sum(16 >> k for k, bit in enumerate(bits) if bit)}")
+    print(f"done_us = {1e6 * (first_rise(code[:, 0], code[:, 11], level / 2) - t_valid):.4f}")
+    branches = read_table(folder / "branches.txt", 8)
+    measured = {name: sample_at(branches[:, 0], branches[:, 2 * k + 1], t_measure) for k, (name, _) in enumerate(BRANCHES)}
+    targets = {name: ratio * i_ref for name, ratio in BRANCHES}
+    for name, _ in BRANCHES:
+        print(f"error_{name}_pct = {100 * (measured[name] / targets[name] - 1):.4f}")
+    worst, _ = worst_error_pct(measured, targets)
     print(f"bias_error_pct = {worst:.4f}")
 
 

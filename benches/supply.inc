@@ -1,0 +1,13 @@
+* supplies ramp from 10 ns; vdd is valid at its 1.62 v crossing, where en rises with a 1 ns edge
+.param tv={10n + ramp*min(1, 1.62/vdd)}
+vsup sup 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
+vsup1 sup1 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
+vsup2 sup2 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
+ven en_src 0 pwl(0 0 {tv} 0 {tv+1n} {vdd})
+ren en_src l_en 50
+vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_src l_clk 50
+vgain1 gain1_src 0 0
+rgain1 gain1_src l_gain1 1k
+vgain0 gain0_src 0 0
+rgain0 gain0_src l_gain0 1k

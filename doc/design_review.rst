@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed by reading only, before any design work, and again in a second round. Each finding below is a failing case that a reviewer worked by hand. The table gives the fix that the design carries and the run that shows it, or the part that will show it and is still listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The reference was switched by en, so the SAR decided bit 4 against a reference that had not settled, and ended several percent high.
+     - serious
+     - ``lna_ref`` runs from vdd whatever en is. Two wait cycles follow the synchroniser, so the first trial is set 0.4 us after en rises.
+     - Row ``bias`` (calibration bench, 1 us ramp) and project row ``bias_fast_ramp`` (0.1 us ramp, tt). The calibration bench prints ``sar_code``, and the sparam bench prints the trim-search ``code`` of the same corner.
+   * - R2
+     - The latch fired on the edge that registered its decision, so the SAR stored the previous comparison.
+     - serious
+     - Two clock cycles a bit. The trial is set on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge.
+     - Logic testbench ``tests/logic`` with a comparator model that has a clock-to-output delay. At tt the SAR code of the calibration bench is compared with the trim-search code of the sparam bench (README, results).
+   * - R3
+     - The stage-1 gain was not tied to a node, so a model taking its gain from the pad would be 10.6 dB off.
+     - serious
+     - Every gain is referred to the incident wave at the 50 ohm port.
+     - The sparam bench prints ``g3_gain_db``, the gain from the incident wave to the gate of M3. The model rows are still pending.
+   * - R4
+     - The bias row held only the mirror outputs, so the M1 and M3 currents kept an uncalibrated spread.
+     - serious
+     - ``bias_error_pct`` is the worst of the two mirror outputs and the M1 and M3 drain currents. Bias devices are 1:5 of their RF devices.
+     - Row ``bias``. The calibration bench prints each of the four errors.
+   * - R5
+     - Valid supply was taken as the end of the ramp.
+     - serious
+     - t_valid is the 1.62 V crossing of vdd, and en rises there.
+     - Every bench that ramps the supply times its figures from that crossing (``benches/supply.inc``, ``benches/startup.sp``).
+   * - R6
+     - One vdd carried the dump current and both tank returns.
+     - serious
+     - Separate vdd1 and vdd2 pads for the tank returns with their own decoupling, and a dump node fed from vdd through a kit resistor and held by its own MIM.
+     - Every RF bench uses ``benches/board.inc``, which has a 1 nH bond on each supply. Rows ``gain_step``, ``s21_hg`` and ``stability``.
+   * - R7
+     - The linearity budget had no M1 term.
+     - serious
+     - An M1 term is budgeted and the stage-1 gain is capped.
+     - Row ``iip3_lg`` belongs to the behavioural model, which is not built yet (pending).
+   * - R8
+     - Steering pull-ups with their gate at vss could not pass vcas at ss and -40 C.
+     - serious
+     - pfet_01v8_lvt pull-ups with the well at vcas, and a MIM of at least 1 pF on each segment gate bus.
+     - Rows ``s21_hg`` and ``stability`` at ss_cold. The operating point of the pull-ups at tt is listed in the README.
+   * - R9
+     - The preamp's standard-threshold PMOS pair had no tail headroom at ss and -40 C.
+     - serious
+     - pfet_01v8_lvt input pair.
+     - Row ``bias`` at ss_cold. The preamp operating point at tt is listed in the README.
+   * - R10
+     - The sense drop at ff_cold was below the stated range.
+     - minor
+     - The range is 0.24 to 0.36 V and the comparator offset is budgeted at the lowest drop.
+     - Row ``bias`` at ff_cold.

@@ -1,0 +1,67 @@
+# 2.4 GHz self-calibrating LNA
+
+A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g receiver, built at transistor level on SKY130. Two cascode stages give about 18 dB of S21 at typical. The second stage steers its signal current in quarters between the output tank and a decoupled dump node, so the gain steps by 0, -6 and -12 dB while the supply current stays constant. A 5-bit current DAC feeds the bias mirror, and successive-approximation logic trims it at start-up against a 20 uA bench reference current, which removes the process spread of the on-chip reference.
+
+```
+ 50 ohm --Lg 11 nH (off-chip, Q 30)--+ rf_in          vdd1 (bond)               vdd2 (bond)
+                                     |                  |                         |
+                               lna_stage1 ---------- L1 tank --C--> lna_core: stage 2 ---- L2 tank --C tap--> rf_out
+                               M1 + M2, Ls           (de-Q R1)      M3 + CG 1:1:2 --> dump node (RC from vdd)
+                                     ^ ib1                          ^ vcas        ^ steer
+                                     |                              |             |
+ lna_ref (on vdd) --> lna_dac (24 + code units) --> lna_core: cascode bias mirror --> replica (1 x iref)
+                         ^ code[4:0], half                                             |
+                         |                                                             v
+ clk, en, gain[1:0] --> lna_ctrl (SystemVerilog) <-- lna_latch (StrongARM) <-- lna_preamp <-- iref (20 uA, bench)
+```
+
+## Results at typical
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V. Reference, DAC, mirror, comparator, logic, and the dump node through its filter |
+| vdd1, vdd2 | supply | return of the L1 and of the L2 tank, each on its own pad with its own decoupling |
+| vss | ground | down-bonded paddle |
+| rf_in | input | gate of M1 through the on-chip DC block. Lg (11 nH) is off-chip, in series with the 50 ohm source |
+| rf_out | output | 50 ohm, from the capacitive tap of the output tank |
+| en | input | low turns off the DAC, mirror, stages and comparator, holds the logic in reset and sets mid-scale. Its rising edge starts calibration |
+| clk | input | 10 MHz bench clock, used only while calibrating |
+| gain[1:0] | input | 00 high (segments A, B, C to the output), 01 medium (A, B), 10 and 11 low (A) |
+| iref | input | bench reference current, 20 uA into the on-chip reference resistor |
+| done | output | high once calibration has ended |
+
+## Calibration
+
+The bench ramps vdd, and en rises at t_valid, the instant vdd crosses 1.62 V. Two clock cycles synchronise en and two more let the DAC, mirror and replica settle. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises, the latch clock is gated off and the preamp is disabled.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| spice | one hand-written subcircuit a block, and the top level `lna.spice` with the coils, tank, tap, decoupling, dump filter and the kit buffers to the logic |
+| rtl | `lna_ctrl`, the calibration logic, and the wrapper that ngspice co-simulates through d_cosim with Icarus |
+| benches | ngspice benches, the shared board (`board.inc`), the trim search (`trim.inc`) and `rfmeas.py`, which turns their tables into figures |
+| tests | unit tests of `rfmeas.py`, and the self-checking and reset testbenches of the logic |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | the design review table and the design failures met on the way |
+
+## Use
+
+The project needs ngspice 45, Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of the workplace, which runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+```
+make          # builds the logic and runs the whole-circuit bench at tt, printing its figures
+bash .ci/run  # installs what the project uses and runs make test: unit tests, logic testbenches, signoff run
+```
+
+`signoff sim signoff/lna.toml BENCH --corner tt` runs one bench at one corner while designing, and leaves its deck and log under `build/`.
+
+## Open items
+
+`signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core and the planted faults are not built yet.
+
+CPU_TIME

@@ -9,7 +9,7 @@ xlna rf_in rf_out vdd vdd1 vdd2 0 iref l_en l_code4 l_code3 l_code2 l_code1 l_co
 + l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp lna
 
 * -40 dbm available from the 50 ohm source, so the incident wave is half the emf
-.param ftone=2.44g emf=6.3246m ttone={tv + 1.6u} tstop={tv + 1.6u + 40n}
+.param ftone=2.44g emf=6.3246m ttone={tv + 2u} tstop={tv + 2u + 40n}
 vrf port_emf 0 dc 0 sin(0 {emf} {ftone} {ttone} 0)
 rsrc port_emf port_in 50
 rload rf_out 0 50

@@ -14,6 +14,24 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 
 .include trim.inc
 
+* operating points of the steering pull-ups and of the preamp, which is enabled for this one point
+.control
+alterparam pre=1
+reset
+op
+let pullup_vgs = @m.xlna.xcore.xmaoutp.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let pullup_vth = @m.xlna.xcore.xmaoutp.msky130_fd_pr__pfet_01v8_lvt[vth]
+let pullup_vov = abs(pullup_vgs) - abs(pullup_vth)
+let vcas = v(xlna.xcore.vcas)
+let pair_vgs = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let pair_vth = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vth]
+let pair_vds = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vds]
+let tail_vds = @m.xlna.xpre.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds]
+print vcas pullup_vgs pullup_vth pullup_vov pair_vgs pair_vth pair_vds tail_vds
+alterparam pre=0
+reset
+.endc
+
 .control
 sp lin 9 2.40e9 2.48e9
 wrdata band_hg.txt s_1_1 s_2_1 s_1_2 s_2_2

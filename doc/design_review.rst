@@ -65,3 +65,45 @@ First review
      - minor
      - The range is 0.24 to 0.36 V and the comparator offset is budgeted at the lowest drop.
      - Row ``bias`` at ff_cold.
+
+Second review
+-------------
+
+A second review of the plan, also by reading only, raised five cases. Each was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The S21 row judges schematics, so the extracted second stage is never held to 12 dB. About 100 fF more on the L2 tank at the high-cap corner could cost 4 dB.
+     - serious
+     - S21 at every corner is to be run with the extracted ``lna_core`` in place of its schematic.
+     - Not built yet: the core is not drawn. Listed in ``signoff/pending`` as ``s21_extracted_core``.
+   * - S2
+     - With en tied to vdd, the logic is never reset at power-up and may never calibrate.
+     - serious
+     - A power-on reset combined with en, and a calibration run with en tied to vdd.
+     - Not built yet. Listed in ``signoff/pending`` as ``power_on_reset``. Every bench holds en low until t_valid.
+   * - S3
+     - On a 0.1 us ramp the SAR could trim against an unsettled reference.
+     - serious
+     - The reference settles to 0.3% within 0.45 us of t_valid on a 0.1 us ramp in the block runs. The decisive settling was that of the mirror after en, so the logic waits five cycles before the first decision (see the design failures).
+     - Project row ``bias_fast_ramp``, calibration bench with the 0.1 us ramp at every corner.
+   * - S4
+     - A PTAT reference on the same resistor type spans about 2.3 to 1 with mismatch, beyond the DAC's 2.29 to 1.
+     - serious
+     - Held in simulation. The pure PTAT spanned 2.08 to 1 before mismatch. ``lna_ref`` is now temperature-compensated (PTAT plus CTAT) and spans 1.64 to 1 with mismatch.
+     - Block runs of ``lna_ref`` over process, resistor corners, -40 to 85 C and 1.62 to 1.98 V, with eight mismatch samples at three corners. No row of its own yet.
+   * - S5
+     - The bias budget misses 6% at 3 sigma and only passes through the small sample count of the row.
+     - serious
+     - Open. M1 against MB1 mismatch alone reaches about 4% sigma in the kit's models, well beyond the 1% of the budget, so the row misses in the first cut whatever the sample count.
+     - Row ``bias``, listed in ``signoff/pending`` with its worst sample.
+
+The MB1 bias of the plan, a diode with its cascode gate at vdd, did not survive the corners (see the design failures). It was replaced by a small loop around MB1 and its cascode. This changes the architecture and has not been reviewed yet.

@@ -17,3 +17,15 @@ Gate line of the PMOS mirror too slow
 
 M3 bias node floating with en low
    The bias node of M3 floated to vdd with en low. A switch now pulls it to vss.
+
+First SAR decisions taken during the mirror overshoot
+   In the first full run every ss sample ended at code 15 and the bias sat up to 14% low. After en rises, the mirror and the stage-1 bias loop overshoot by about 25% for 0.6 us, and bit 4 was decided at 0.5 us, so it was cleared against a current that was still too high. The logic now waits five clock cycles after the synchroniser instead of two, so the first decision falls near 0.85 us after en and done rises near 1.65 us, which still leaves 0.35 us for the final code to settle before the bias is measured at 2 us.
+
+Preamp too slow for a trial of 150 ns
+   At ff_hot the SAR settled one code low in most samples. The first stage of the preamp drives 78 kohm loads into a second pair of 80 um2, a pole near 80 ns, so 150 ns after a trial the preamp still carried about a quarter of the previous comparison, and a large bit-4 step decided bit 3 wrongly. The second pair is now 20 um2, which moves that pole near 20 ns. Its offset is divided by the first-stage gain of about 4.
+
+Reference start-up locked at a second state
+   An early reference had a stable state near 0.1 uA at ss, low resistance, 27 C and 1.62 V, which held in transient. The sinks of the cascode bias now mirror an uncascoded copy of the core current, and 180 operating points from forced bad initial guesses over corners, temperatures and supplies all reach the intended state.
+
+Pure PTAT reference over the DAC range
+   A pure PTAT unit current spanned 2.08 to 1 over process, resistor corners, temperature and supply before mismatch, above the 2.0 that leaves room for mismatch inside the DAC's 2.29 to 1. The reference now adds a CTAT term (the VGS of an LVT NMOS across a res_high_po resistor) to the PTAT core, about 35 to 65, and spans 1.55 to 1 without mismatch and 1.64 to 1 with it.

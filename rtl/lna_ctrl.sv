@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module lna_ctrl (
+module lna_ctrl #(
+    // the mirror overshoots for about 0.6 us after en at ss, so the search waits five cycles
+    parameter int WAIT_CYCLES = 5
+) (
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
@@ -14,7 +17,7 @@ module lna_ctrl (
 );
 
     logic [1:0] en_sync;
-    logic       settle;
+    logic [2:0] settle;
     logic       search;
     logic       fire;
     logic [4:0] trial;
@@ -27,7 +30,7 @@ module lna_ctrl (
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             en_sync <= 2'b00;
-            settle  <= 1'b0;
+            settle  <= '0;
             search  <= 1'b0;
             fire    <= 1'b0;
             trial   <= 5'b10000;
@@ -40,8 +43,8 @@ module lna_ctrl (
 
             if (en_sync[1] && !search && !done) begin
                 pre_en <= 1'b1;
-                settle <= 1'b1;
-                if (settle)
+                settle <= settle + 1'b1;
+                if (settle == 3'(WAIT_CYCLES - 1))
                     search <= 1'b1;
             end
 

@@ -1,6 +1,6 @@
 .subckt lna_ref vbp vbpc vdd vss
 * start-up
-xstart_up0 start_mid vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, tens of nA
+xstart_up0 start_mid vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up
 xstart_up1 start vss start_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stacked, lvt is binned to l 20
 xstart_kick vdd start sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, start follows a fast ramp
 xstart_sense start sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.6 ps=41.2 $ releases once the summed current flows
@@ -9,7 +9,7 @@ xstart_cascode vbpc start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as
 xstart_vbp vbp start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pre-slews the dac gate bus
 
 * ptat core
-xmirror_a0 core_a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt for headroom, l 4 keeps the ratio within 0.1% over vdd
+xmirror_a0 core_a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ lvt for headroom, l 4 for output resistance
 xmirror_a1 core_a pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmirror_b0 core_b pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xmirror_b1 core_b pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -25,7 +25,7 @@ xpair_eight5 pair_drain ngate degen vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 
 xpair_eight6 pair_drain ngate degen vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpair_eight7 pair_drain ngate degen vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xpair_cascode pgate ncascode pair_drain vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ holds the pair drain against vdd
-xdegen degen vss vss sky130_fd_pr__res_high_po w=1 l=60.2 $ sets the ptat part, 70 mV over about 19 kohm
+xdegen degen vss vss sky130_fd_pr__res_high_po w=1 l=60.2 $ ptat part, about 66 mV across 20 kohm
 
 * nmos cascode bias
 xncascode_src0 ncascode pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ copy of the core current
@@ -57,7 +57,7 @@ xsum_diode2 sum sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40
 xsum_diode3 sum sum vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * dac cascode bias
-* the sinks mirror the uncascoded copy in the nmos cascode bias, because a sink driven from ngate left a stable state with pgate near 0 and the cascodes starved
+* the sinks mirror the uncascoded copy above, not ngate, because with ngate the cell has a second stable state with pgate near 0 and the cascodes starved
 xcascode_res vdd cascode_top vss sky130_fd_pr__res_high_po w=1 l=75 $ unit drain about 0.3 V below vdd
 xcascode_diode vbpc vbpc cascode_top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ same l and finger width as the dac cascodes
 xcascode_sink0 vbpc ncascode_diode vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 4 x core current, taken from an uncascoded copy

@@ -119,7 +119,7 @@ module lna_ctrl_tb;
         check(pre_en === 1'b1, "preamp off while the latch fires");
         check(steer === decoded(gain), "steer wrong during the search");
         if (fires == 0)
-            check(($realtime - en_rise) > 450.0 && ($realtime - en_rise) <= 550.01,
+            check(($realtime - en_rise) > 750.0 && ($realtime - en_rise) <= 850.01,
                   $sformatf("first firing %0.1f ns after en", $realtime - en_rise));
         position = 4 - fires;
         if (position >= 0) begin
@@ -142,7 +142,7 @@ module lna_ctrl_tb;
             check(latch_clk === 1'b0, "code moved while latch_clk was high");
 
     always @(posedge done) begin
-        check(($realtime - en_rise) > 1300.0 && ($realtime - en_rise) <= 1400.01,
+        check(($realtime - en_rise) > 1600.0 && ($realtime - en_rise) <= 1700.01,
               $sformatf("done %0.1f ns after en", $realtime - en_rise));
         check(fires == 5, $sformatf("%0d latch firings before done", fires));
         #1;

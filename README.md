@@ -17,7 +17,37 @@ A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g
 
 ## Results at typical
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from the benches that `signoff run signoff/lna.toml` runs at the tt corner (tt, 1.80 V, 27 C). The bench named is the run that made the figure. The calibrated benches use the trim-search code (13 at tt), the main bench the code that the logic found (14).
+
+| Figure | Value at tt | Limit (worst corner) | Bench |
+|---|---|---|---|
+| High-gain S21, 2.40 / 2.44 / 2.48 GHz | 17.64 / 17.73 / 17.57 dB | 12 dB or more | sparam |
+| Medium-gain and low-gain S21, worst in band | 11.31 dB and 5.58 dB | | sparam |
+| Step from high to low gain | 11.86 to 12.06 dB | 9 to 15 dB | sparam |
+| S11, worst in band over the three gain steps | -12.09 dB | -7 dB or less | sparam |
+| Stability factor mu, 0.1 to 20 GHz, worst step | 1.13 | 1.0 or more | sparam |
+| Gain from the incident wave to the gate of M3, 2.44 GHz | 14.52 dB | | sparam |
+| High-gain noise figure, worst in band | 3.06 dB | 4.5 dB or less (3.5 stretch) | noise |
+| Bias error, 10 mismatch samples, worst | 7.29 % | 6 % or less | calibration |
+| Bias error, no mismatch, 0.1 us supply ramp | 1.77 % | 6 % or less | calibration |
+| SAR code after calibration, no mismatch | 14 (trim search 13) | within one LSB | calibration, sparam |
+| Reference start-up after t_valid, 0.1 us and 100 us ramps | 0.33 us and 0 us | 1.0 us or less | startup |
+| Whole-circuit gain at 2.44 GHz after calibration, -40 dBm tone | 17.75 dB | 12 dB or more | main |
+| Supply power after calibration | 13.59 mW | 16 mW or less | main |
+| done after t_valid | 1.64 us | | main |
+
+Operating points at tt, printed by the sparam bench: vcas 1.115 V, and the steering pull-ups of the on segments at |VGS| 1.115 V against |VTH| 0.291 V, an overdrive of 0.82 V. The preamp pair (pfet_01v8_lvt) sits at |VGS| 0.524 V, |VTH| 0.450 V and |VDS| 0.496 V, with 0.978 V across its tail.
+
+Across the five corners every row of the transistors is met except the bias row, whose worst sample is 9.4 % at ff_cold. The worst high-gain S21 is 13.94 dB at ff_hot, the worst noise figure 4.08 dB at ff_hot (the 3.5 dB stretch is missed there), and the whole-circuit gain is 14.76 to 19.19 dB. `build/signoff/lna/spec/table.md` holds the whole table after a run.
+
+| Bench | CPU time of one run at tt |
+|---|---|
+| sparam | 14 s |
+| noise | 8 s |
+| calibration | 21 s |
+| startup, 0.1 us and 100 us ramps | 14 s and 11 s |
+| main | 49 s |
+
 
 ## Ports
 
@@ -64,4 +94,6 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 `signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core and the planted faults are not built yet.
 
-CPU_TIME
+## CI time
+
+The whole of `make test` used 38 CPU minutes on the machine that produced the figures above (8 cores, 5 minutes of wall time for `signoff run`), within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end.

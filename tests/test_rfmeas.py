@@ -120,3 +120,43 @@ def test_sparam_post_picks_worst_step_and_mu(tmp_path, capsys):
     assert values["step_db"] == [pytest.approx(20 * math.log10(4))] * 3
     assert values["s11_db"] == [pytest.approx(20 * math.log10(0.4))]
     assert values["mu_min"][0] == pytest.approx(rfmeas.stability_mu(*(np.array([x]) for x in (0.2, 10, 0.01, 0.1)))[0], abs=1e-4)
+
+
+def test_first_rise_interpolates_and_refuses_none():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    assert rfmeas.first_rise(time, np.array([0.0, 0.0, 1.8, 1.8]), 0.9) == pytest.approx(1.5)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.first_rise(time, np.zeros(4), 0.9)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.first_rise(time, np.full(4, 1.8), 0.9)
+
+
+def test_average_weights_by_time():
+    # 1 for the first quarter of the window and 3 after it: mean 2.5, not the sample mean
+    time = np.array([0.0, 1.0, 1.0 + 1e-9, 4.0])
+    value = np.array([1.0, 1.0, 3.0, 3.0])
+    assert rfmeas.average(time, value, 0.0, 4.0) == pytest.approx(2.5, rel=1e-6)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.average(time, value, 1.0, 5.0)
+
+
+def test_calibration_post_reports_worst_branch(tmp_path, capsys):
+    (tmp_path / "run.log").write_text("t_valid = 1e-6\nt_measure = 3e-6\ni_ref = 2e-5\nvdd_level = 1.8\n")
+    rows = []
+    for t in (0.0, 2e-6, 4e-6):
+        done = 1.8 if t > 1e-6 else 0.0
+        bits = (0.0, 1.8, 1.8, 1.8, 0.0)
+        rows.append(" ".join(f"{t} {v}" for v in (*bits, done)))
+    (tmp_path / "code.txt").write_text("\n".join(rows) + "\n")
+    currents = (35 * 2e-5 * 1.01, 25 * 2e-5 * 0.97, 175 * 2e-5, 125 * 2e-5 * 1.02)
+    (tmp_path / "branches.txt").write_text("\n".join(" ".join(f"{t} {i}" for i in currents) for t in (0.0, 4e-6)) + "\n")
+    rfmeas.post_calibration(tmp_path)
+    out = capsys.readouterr().out
+    assert "sar_code = 14" in out
+    assert "bias_error_pct = 3.0000" in out
+
+
+def test_calibration_post_refuses_missing_log_value(tmp_path):
+    (tmp_path / "run.log").write_text("t_valid = 1e-6\n")
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.post_calibration(tmp_path)

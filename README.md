@@ -36,6 +36,16 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Supply power after calibration | 13.59 mW | 16 mW or less | main |
 | done after t_valid | 1.64 us | | main |
 
+The SAR of the logic and the trim search of the benches take the same decision, one through the transistor comparator in a transient and the other from operating points. With no mismatch and the 0.1 us supply ramp (calibration bench, row bias_fast_ramp, and the trim search of the sparam bench), they agree within one code at every corner.
+
+| Corner | SAR code | Trim-search code | Bias error |
+|---|---|---|---|
+| tt | 14 | 13 | 1.77 % |
+| ss_cold | 18 | 18 | 0.92 % |
+| ss_hot | 17 | 17 | 0.70 % |
+| ff_cold | 9 | 9 | 1.45 % |
+| ff_hot | 7 | 8 | 4.76 % |
+
 Operating points at tt, printed by the sparam bench: vcas 1.115 V, and the steering pull-ups of the on segments at |VGS| 1.115 V against |VTH| 0.291 V, an overdrive of 0.82 V. The preamp pair (pfet_01v8_lvt) sits at |VGS| 0.524 V, |VTH| 0.450 V and |VDS| 0.496 V, with 0.978 V across its tail.
 
 Across the five corners every row of the transistors is met except the bias row, whose worst sample is 9.4 % at ff_cold. The worst high-gain S21 is 13.94 dB at ff_hot, the worst noise figure 4.08 dB at ff_hot (the 3.5 dB stretch is missed there), and the whole-circuit gain is 14.76 to 19.19 dB. `build/signoff/lna/spec/table.md` holds the whole table after a run.
@@ -96,4 +106,4 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## CI time
 
-The whole of `make test` used 38 CPU minutes on the machine that produced the figures above (8 cores, 5 minutes of wall time for `signoff run`), within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end.
+The whole of `bash .ci/run` on a fresh clone used 45 CPU minutes (user and system) and 6.5 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end.

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff clean
+.PHONY: all main test unit logic signoff plots clean
 
 all: main
 
@@ -22,6 +22,9 @@ signoff: rtl
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+plots:
+	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png
 
 clean:
 	rm -rf build

@@ -46,6 +46,10 @@ The SAR of the logic and the trim search of the benches take the same decision, 
 | ff_cold | 9 | 9 | 1.45 % |
 | ff_hot | 7 | 8 | 4.76 % |
 
+![S-parameters at tt](doc/sparam_tt.png)
+
+The plot is drawn by `doc/plots.py` (`make plots`) from the tables of the sparam bench at tt in a sign-off run, so it shows the schematic. Out of the band, S21 has a second peak of about 5 dB near 0.95 GHz in high gain, where mu still stays above 1.1.
+
 Operating points at tt, printed by the sparam bench: vcas 1.115 V, and the steering pull-ups of the on segments at |VGS| 1.115 V against |VTH| 0.291 V, an overdrive of 0.82 V. The preamp pair (pfet_01v8_lvt) sits at |VGS| 0.524 V, |VTH| 0.450 V and |VDS| 0.496 V, with 0.978 V across its tail.
 
 Across the five corners every row of the transistors is met except the bias row, whose worst sample is 9.4 % at ff_cold. The worst high-gain S21 is 13.94 dB at ff_hot, the worst noise figure 4.08 dB at ff_hot (the 3.5 dB stretch is missed there), and the whole-circuit gain is 14.76 to 19.19 dB. `build/signoff/lna/spec/table.md` holds the whole table after a run.

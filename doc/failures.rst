@@ -13,7 +13,7 @@ Stability factor pinned at one out of band
    With a lossless tap network the output reflection is nearly total away from the band, and mu fell to 1/|S22|, about 1.000. A 4 ohm series poly resistor in the tap and a 770 ohm bleed resistor at rf_out give the network loss out of band, for about 0.8 dB of S21.
 
 Gate line of the PMOS mirror too slow
-   With the PMOS diode at one unit, the 66-unit gate line of about 23 pF settled in 1.5 us. The diode now runs at four units (80 uA), which brings the settling near 150 ns.
+   With the PMOS diode at one unit, the 66-unit gate line of about 23 pF settled in 1.5 us. At four units (80 uA) it settled near 150 ns, which was still too slow for the SAR. At ff_hot, 150 ns after a 65 mV step of rep (code 16 to 8), the gate line left rep 5 mV short, and the SAR ended one code low (-4.8 % with no mismatch). The diode now runs at eight units (160 uA), and rep is within 0.5 mV of that step after 150 ns at ff_hot, tt, ff_cold and ss_cold.
 
 M3 bias node floating with en low
    The bias node of M3 floated to vdd with en low. A switch now pulls it to vss.
@@ -29,3 +29,6 @@ Reference start-up locked at a second state
 
 Pure PTAT reference over the DAC range
    A pure PTAT unit current spanned 2.08 to 1 over process, resistor corners, temperature and supply before mismatch, above the 2.0 that leaves room for mismatch inside the DAC's 2.29 to 1. The reference now adds a CTAT term (the VGS of an LVT NMOS across a res_high_po resistor) to the PTAT core, about 35 to 65, and spans 1.55 to 1 without mismatch and 1.64 to 1 with it.
+
+M1 against MB1 mismatch beyond the bias budget
+   The plan allows 3.1 % at 3 sigma for M1 against MB1 and M3 against its bias device together. In the kit's models the 1:5 pair of M1 and MB1 alone shows about 4 % at 1 sigma. Runs of two tt samples with the mismatch of one device switched off at a time put about 83 % of the variance on MB1 (W 12 um, L 0.15 um, 3.6 mV threshold sigma), against about 1.6 mV for M1. The loop that biases MB1 and the cascode copy add a systematic +0.5 %. This is not fixed. More area for MB1 at the same length means a lower ratio than 1:5 and more current (1:2.5 is estimated to cut the sigma by a quarter for about 1.3 mW), which changes the mirror outputs of the plan.

@@ -17,7 +17,7 @@ A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g
 
 ## Results at typical
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from the benches that `signoff run signoff/lna.toml` runs at the tt corner (tt, 1.80 V, 27 C). The bench named is the run that made the figure. The calibrated benches use the trim-search code (13 at tt), the main bench the code that the logic found (14).
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from the benches that `signoff run signoff/lna.toml` runs at the tt corner (tt, 1.80 V, 27 C). The bench named is the run that made the figure. The sparam and noise benches use the trim-search code, the main bench the code that the logic found. Both are 13 at tt.
 
 | Figure | Value at tt | Limit (worst corner) | Bench |
 |---|---|---|---|
@@ -28,23 +28,23 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Stability factor mu, 0.1 to 20 GHz, worst step | 1.13 | 1.0 or more | sparam |
 | Gain from the incident wave to the gate of M3, 2.44 GHz | 14.52 dB | | sparam |
 | High-gain noise figure, worst in band | 3.06 dB | 4.5 dB or less (3.5 stretch) | noise |
-| Bias error, 10 mismatch samples, worst | 7.29 % | 6 % or less | calibration |
-| Bias error, no mismatch, 0.1 us supply ramp | 1.77 % | 6 % or less | calibration |
-| SAR code after calibration, no mismatch | 14 (trim search 13) | within one LSB | calibration, sparam |
+| Bias error, 10 mismatch samples, worst | 4.95 % | 6 % or less | calibration |
+| Bias error, no mismatch, 0.1 us supply ramp | 1.68 % | 6 % or less | calibration |
+| SAR code after calibration, no mismatch | 13 (trim search 13) | within one LSB | calibration, sparam |
 | Reference start-up after t_valid, 0.1 us and 100 us ramps | 0.33 us and 0 us | 1.0 us or less | startup |
-| Whole-circuit gain at 2.44 GHz after calibration, -40 dBm tone | 17.75 dB | 12 dB or more | main |
-| Supply power after calibration | 13.59 mW | 16 mW or less | main |
+| Whole-circuit gain at 2.44 GHz after calibration, -40 dBm tone | 17.59 dB | 12 dB or more | main |
+| Supply power after calibration | 13.38 mW | 16 mW or less | main |
 | done after t_valid | 1.64 us | | main |
 
-The SAR of the logic and the trim search of the benches take the same decision, one through the transistor comparator in a transient and the other from operating points. With no mismatch and the 0.1 us supply ramp (calibration bench, row bias_fast_ramp, and the trim search of the sparam bench), they agree within one code at every corner.
+The SAR of the logic and the trim search of the benches take the same decision, one through the transistor comparator in a transient and the other from operating points. With no mismatch and the 0.1 us supply ramp (calibration bench, row bias_fast_ramp, and the trim search of the sparam bench), they agree exactly at every corner.
 
 | Corner | SAR code | Trim-search code | Bias error |
 |---|---|---|---|
-| tt | 14 | 13 | 1.77 % |
+| tt | 13 | 13 | 1.68 % |
 | ss_cold | 18 | 18 | 0.92 % |
 | ss_hot | 17 | 17 | 0.70 % |
 | ff_cold | 9 | 9 | 1.45 % |
-| ff_hot | 7 | 8 | 4.76 % |
+| ff_hot | 8 | 8 | 1.77 % |
 
 ![S-parameters at tt](doc/sparam_tt.png)
 
@@ -52,13 +52,13 @@ The plot is drawn by `doc/plots.py` (`make plots`) from the tables of the sparam
 
 Operating points at tt, printed by the sparam bench: vcas 1.115 V, and the steering pull-ups of the on segments at |VGS| 1.115 V against |VTH| 0.291 V, an overdrive of 0.82 V. The preamp pair (pfet_01v8_lvt) sits at |VGS| 0.524 V, |VTH| 0.450 V and |VDS| 0.496 V, with 0.978 V across its tail.
 
-Across the five corners every row of the transistors is met except the bias row, whose worst sample is 9.4 % at ff_cold. The worst high-gain S21 is 13.94 dB at ff_hot, the worst noise figure 4.08 dB at ff_hot (the 3.5 dB stretch is missed there), and the whole-circuit gain is 14.76 to 19.19 dB. `build/signoff/lna/spec/table.md` holds the whole table after a run.
+Across the five corners every row of the transistors is met except the bias row, where 2 of the 50 samples exceed 6 % (worst 6.85 % at ff_cold). The worst high-gain S21 is 13.94 dB at ff_hot, the worst noise figure 4.08 dB at ff_hot (the 3.5 dB stretch is missed there), and the whole-circuit gain is 15.01 to 19.19 dB. `build/signoff/lna/spec/table.md` holds the whole table after a run.
 
 | Bench | CPU time of one run at tt |
 |---|---|
 | sparam | 14 s |
 | noise | 8 s |
-| calibration | 21 s |
+| calibration | 22 s |
 | startup, 0.1 us and 100 us ramps | 14 s and 11 s |
 | main | 49 s |
 

@@ -110,4 +110,4 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone used 45 CPU minutes (user and system) and 6.5 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end.
+The whole of `bash .ci/run` on a fresh clone used 36 CPU minutes (user and system) and 5 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end.

@@ -106,7 +106,7 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core and the planted faults are not built yet.
+`signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The bias row misses in 2 of its 50 samples, and the analysis of its two attempts is in `doc/failures.rst`. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core, a power-on reset for en tied to vdd, and the faults planted in the model and the layout are not built yet. Two faults are planted and caught in every run: the gate drivers of segment C cross-wired (row gain_step) and an inverted SAR decision (row logic_bench).
 
 ## CI time
 

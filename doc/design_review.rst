@@ -24,7 +24,7 @@ First review
      - The latch fired on the edge that registered its decision, so the SAR stored the previous comparison.
      - serious
      - Two clock cycles a bit. The trial is set on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge.
-     - Logic testbench ``tests/logic`` with a comparator model that has a clock-to-output delay. At tt the SAR code of the calibration bench is compared with the trim-search code of the sparam bench (README, results).
+     - Logic testbench ``tests/logic`` with a comparator model that has a clock-to-output delay. With no mismatch and the 0.1 us ramp, the SAR code of the calibration bench equals the trim-search code of the sparam bench at every corner (README, results).
    * - R3
      - The stage-1 gain was not tied to a node, so a model taking its gain from the pad would be 10.6 dB off.
      - serious

@@ -10,9 +10,9 @@ xmoff3 bias3 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * nmos input, self-biased cascode
 xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=48.01 $ 16k, input drain about 0.28 V
 xmninc ngate idac nsource0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, idac about 0.8 V
-xmnin nsource0 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xmnout0 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnin nsource0 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input unit, lvt at l 1 for matching
+xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ same width a unit as the input cascode
+xmnout0 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:8 of the input, feeds the eight-unit pmos diode
 xmnout1 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout2 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout3 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -34,7 +34,7 @@ xmpin4 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 a
 xmpin5 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpin6 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpin7 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
+xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ 40 um a unit at l 1, the density of every output cascode, so each output copies the diode drain
 
 * ib1 output, 35 units
 xmpib10 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -72,7 +72,7 @@ xmpib131 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=
 xmpib132 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpib133 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpib134 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=140 ad=203 as=205.9 pd=1440.6 ps=1461.18
+xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=140 ad=203 as=205.9 pd=1440.6 ps=1461.18 $ 40 um a unit, as the diode cascode
 
 * bias3 output, 25 units
 xmpbias30 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -100,14 +100,14 @@ xmpbias321 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 xmpbias322 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias323 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias324 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58
+xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ 40 um a unit, as the diode cascode
 
 * vcas output, 1 unit
-xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit, 20 uA into the vcas replica
 xmpvcasc vcas pcasc psource_vcas vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * rep output, 1 unit
-xmprep0 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep0 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit, so rep is 1 x the dac current
 xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * stage 2 bias
@@ -124,7 +124,7 @@ xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while th
 xm3 drain3 g3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3
 xmaout out bus_a_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 1 unit
-xmadump dump bus_a_dump drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+xmadump dump bus_a_dump drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ twin of the output device, so the m3 current is steered and not switched
 xmbout out bus_b_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 1 unit
 xmbdump dump bus_b_dump drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
 xmcout out bus_c_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 $ 2 units

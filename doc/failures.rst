@@ -32,3 +32,6 @@ Pure PTAT reference over the DAC range
 
 M1 against MB1 mismatch beyond the bias budget
    The plan allows 3.1 % at 3 sigma for M1 against MB1 and M3 against its bias device together. In the kit's models the 1:5 pair of M1 and MB1 alone shows about 4 % at 1 sigma. Runs of two tt samples with the mismatch of one device switched off at a time put about 83 % of the variance on MB1 (W 12 um, L 0.15 um, 3.6 mV threshold sigma), against about 1.6 mV for M1. The loop that biases MB1 and the cascode copy add a systematic +0.5 %. This is not fixed. More area for MB1 at the same length means a lower ratio than 1:5 and more current (1:2.5 is estimated to cut the sigma by a quarter for about 1.3 mW), which changes the mirror outputs of the plan.
+
+Reference follower loop short of phase margin
+   The first loops run put the phase margin of the CTAT follower loop in ``lna_ref`` at 43.1 degrees at tt, with the loop gain crossing one near 35 MHz, where the second pole at the follower's source already adds about 45 degrees. The compensation MIM on the follower gate was raised from 200 fF to 1 pF, which moves the crossing near 7 MHz. The loops bench now gives 72.8 to 79.8 degrees over the five corners, and the reference still starts within 0.40 us of t_valid on the 0.1 us ramp (startup bench, worst at ss_hot).

@@ -39,7 +39,7 @@ xctat_bias1 ctat_gate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 
 xctat_vgs ctat_gate ctat_source vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ lvt, low density for a steeper vgs tc
 xctat_follower ctat_pgate ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ lvt for headroom under ctat_pgate
 xctat_res ctat_source vss vss sky130_fd_pr__res_high_po w=0.5 l=112.9 $ about 5.3 uA, 65% of the sum at 27 C
-xctat_comp ctat_gate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, dominant pole of the follower loop
+xctat_comp ctat_gate vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, dominant pole of the follower loop, crossing near 7 MHz
 xctat_mirror0 ctat_drain ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ same unit as the core mirror
 xctat_mirror1 ctat_drain ctat_pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xctat_cascode ctat_pgate vbpc ctat_drain vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.6 ps=33.2

@@ -1,0 +1,32 @@
+* body of the loop-gain bench: the loops bench script wraps it with the corner header,
+* the cells with their probes, and the top-level wiring
+xlna rf_in rf_out vdd vdd1 vdd2 0 iref l_en l_code4 l_code3 l_code2 l_code1 l_code0 l_half
++ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp lna
+vsup sup 0 {vdd}
+vsup1 sup1 0 {vdd}
+vsup2 sup2 0 {vdd}
+rport port_in 0 50
+rload rf_out 0 50
+
+.include trim.inc
+
+.control
+ac dec 20 1e3 1e10
+wrdata voltage_mb1.txt v(xlna.ib1) v(xlna.xs1.loop_mb1) i(v.xlna.xs1.vloop_mb1)
+alterparam vinj_mb1=0
+alterparam iinj_mb1=1
+reset
+ac dec 20 1e3 1e10
+wrdata current_mb1.txt v(xlna.ib1) v(xlna.xs1.loop_mb1) i(v.xlna.xs1.vloop_mb1)
+
+alterparam iinj_mb1=0
+alterparam vinj_ctat=1
+reset
+ac dec 20 1e3 1e10
+wrdata voltage_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
+alterparam vinj_ctat=0
+alterparam iinj_ctat=1
+reset
+ac dec 20 1e3 1e10
+wrdata current_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
+.endc

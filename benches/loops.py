@@ -1,0 +1,185 @@
+"""Phase margin of the bias and reference loops, by Middlebrook's double injection at a gate inside each loop."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# loop name: the cell, and the instance whose gate is cut; the gate side is the loop's input
+LOOPS = {
+    "mb1": ("lna_stage1", "xmsense"),
+    "ctat": ("lna_ref", "xctat_follower"),
+}
+
+
+class LoopError(Exception):
+    pass
+
+
+def joined_lines(text):
+    """Netlist lines with continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def insert_probes(netlist, loops):
+    """The netlist with each loop cut at the gate of its instance, and a series voltage source and a
+    shunt current source placed at the cut. The driven side keeps the node's name."""
+    lines = joined_lines(netlist)
+    nodes = {}
+    cell = None
+    out = []
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            cell = words[1].lower()
+        elif words and words[0].lower() == ".ends":
+            for name, (loop_cell, _) in loops.items():
+                if loop_cell == cell and name in nodes:
+                    node = nodes[name]
+                    out.append(f"vloop_{name} {node} loop_{name} dc 0 ac {{vinj_{name}}}")
+                    out.append(f"iloop_{name} 0 {node} dc 0 ac {{iinj_{name}}}")
+            cell = None
+        else:
+            for name, (loop_cell, instance) in loops.items():
+                if cell == loop_cell and words and words[0].lower() == instance:
+                    if name in nodes:
+                        raise LoopError(f"{instance} stands twice in {loop_cell}")
+                    if len(words) < 5:
+                        raise LoopError(f"{instance} in {loop_cell} is not a transistor")
+                    nodes[name] = words[2]
+                    words[2] = f"loop_{name}"
+                    line = " ".join(words)
+        out.append(line)
+    missing = sorted(set(loops) - set(nodes))
+    if missing:
+        raise LoopError(f"no instance found for loop {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def loop_gain(voltage_run, current_run):
+    """Return ratio T from the two injections at one cut: voltage injection gives Tv = -v(driven)/v(gate),
+    current injection into the driven side gives Ti = 1/i_forward - 1, and 1/(1+T) = 1/(1+Tv) + 1/(1+Ti)."""
+    v_driven, v_gate, _ = voltage_run
+    _, _, i_forward = current_run
+    if np.any(v_gate == 0) or np.any(i_forward == 0):
+        raise LoopError("a probe carried no signal")
+    tv = -v_driven / v_gate
+    ti = 1 / i_forward - 1
+    return (tv * ti - 1) / (2 + tv + ti)
+
+
+def phase_margin_deg(frequency, gain):
+    """Worst phase margin over every unity crossing of a negative-feedback loop gain."""
+    frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
+    if frequency.size < 2 or frequency.size != gain.size or np.any(np.diff(frequency) <= 0):
+        raise LoopError("frequency is not increasing")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise LoopError(f"loop gain {magnitude[0]:.3g} at the lowest frequency is not above one")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise LoopError(f"loop gain phase {phase[0]:.1f} deg at the lowest frequency: not negative feedback")
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if crossings.size == 0:
+        raise LoopError("loop gain never crosses one")
+    margins = []
+    for k in crossings:
+        a, b = np.log10(magnitude[k]), np.log10(magnitude[k + 1])
+        share = a / (a - b)
+        margins.append(180 + phase[k] + share * (phase[k + 1] - phase[k]))
+    return min(margins)
+
+
+def read_run(path):
+    """Frequency and the three complex columns (driven node, gate node, probe current) of a wrdata table."""
+    path = Path(path)
+    if not path.is_file():
+        raise LoopError(f"{path}: missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise LoopError(f"{path}: unreadable ({error})") from None
+    if data.size == 0 or data.shape[1] != 9 or not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: expected 9 finite columns")
+    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
+    return data[:, 0], columns
+
+
+def deck(header, cells, top):
+    params = " ".join(f"vinj_{name}={1 if k == 0 else 0} iinj_{name}=0" for k, name in enumerate(LOOPS))
+    return "\n".join([
+        "lna loop gains of the bias and reference",
+        f".include {header}",
+        f".param {params}",
+        ".param iref_ua=20",
+        f".include {KIT_CELLS}",
+        f".include {cells}",
+        f".include {top}",
+        f".include {ROOT / 'benches/board.inc'}",
+        f".include {ROOT / 'benches/controls.inc'}",
+        f".include {ROOT / 'benches/loops.inc'}",
+        ".end",
+        "",
+    ])
+
+
+def top_level():
+    """The top-level wiring without its includes, because the cells come from the sign-off netlist."""
+    text = (ROOT / "spice/lna.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
+
+
+def run(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise LoopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    (folder / "loops_cells.spice").write_text(insert_probes(Path(netlist).read_text(), LOOPS))
+    (folder / "loops_top.spice").write_text(top_level())
+    (folder / "loops.sp").write_text(deck(header, folder / "loops_cells.spice", folder / "loops_top.spice"))
+    with open(folder / "loops.log", "w") as log:
+        status = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise LoopError(f"ngspice stopped with status {status}; see loops.log")
+    margins = {}
+    for name in LOOPS:
+        frequency, voltage_run = read_run(folder / f"voltage_{name}.txt")
+        other, current_run = read_run(folder / f"current_{name}.txt")
+        if other.shape != frequency.shape or np.any(other != frequency):
+            raise LoopError(f"loop {name}: the two injections differ in frequency")
+        margins[name] = phase_margin_deg(frequency, loop_gain(voltage_run, current_run))
+    print(report(margins))
+
+
+def report(margins):
+    """Each loop's margin, then the worst of them."""
+    if not margins:
+        raise LoopError("no loop was measured")
+    lines = [f"loop_{name}_pm_deg = {margin:.2f}" for name, margin in margins.items()]
+    lines.append(f"phase_margin_deg = {min(margins.values()):.2f}")
+    return "\n".join(lines)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        run(folder)
+    except LoopError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

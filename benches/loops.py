@@ -1,14 +1,11 @@
 """Phase margin of the bias and reference loops, by Middlebrook's double injection at a gate inside each loop."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+import netlist
 
 # loop name: the cell, and the instance whose gate is cut; the gate side is the loop's input
 LOOPS = {
@@ -21,21 +18,10 @@ class LoopError(Exception):
     pass
 
 
-def joined_lines(text):
-    """Netlist lines with continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def insert_probes(netlist, loops):
+def insert_probes(text, loops):
     """The netlist with each loop cut at the gate of its instance, and a series voltage source and a
     shunt current source placed at the cut. The driven side keeps the node's name."""
-    lines = joined_lines(netlist)
+    lines = netlist.joined_lines(text)
     nodes = {}
     cell = None
     out = []
@@ -117,41 +103,12 @@ def read_run(path):
     return data[:, 0], columns
 
 
-def deck(header, cells, top):
-    params = " ".join(f"vinj_{name}={1 if k == 0 else 0} iinj_{name}=0" for k, name in enumerate(LOOPS))
-    return "\n".join([
-        "lna loop gains of the bias and reference",
-        f".include {header}",
-        f".param {params}",
-        ".param iref_ua=20",
-        f".include {KIT_CELLS}",
-        f".include {cells}",
-        f".include {top}",
-        f".include {ROOT / 'benches/board.inc'}",
-        f".include {ROOT / 'benches/controls.inc'}",
-        f".include {ROOT / 'benches/loops.inc'}",
-        ".end",
-        "",
-    ])
-
-
-def top_level():
-    """The top-level wiring without its includes, because the cells come from the sign-off netlist."""
-    text = (ROOT / "spice/lna.spice").read_text()
-    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
-
-
-def run(folder):
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise LoopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    (folder / "loops_cells.spice").write_text(insert_probes(Path(netlist).read_text(), LOOPS))
-    (folder / "loops_top.spice").write_text(top_level())
-    (folder / "loops.sp").write_text(deck(header, folder / "loops_cells.spice", folder / "loops_top.spice"))
-    with open(folder / "loops.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise LoopError(f"ngspice stopped with status {status}; see loops.log")
+def run():
+    header, cells, folder = netlist.signoff_inputs()
+    probed = folder / "loops_cells.spice"
+    probed.write_text(insert_probes(cells.read_text(), LOOPS))
+    (folder / "run.sp").write_text(netlist.compose(netlist.BENCHES / "loops.sp", header, probed, folder))
+    netlist.run_ngspice(folder / "run.sp", folder / "run.log")
     margins = {}
     for name in LOOPS:
         frequency, voltage_run = read_run(folder / f"voltage_{name}.txt")
@@ -172,10 +129,9 @@ def report(margins):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        run(folder)
-    except LoopError as error:
+        run()
+    except (LoopError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,9 @@
-* body of the loop-gain bench: the loops bench script wraps it with the corner header,
-* the cells with their probes, and the top-level wiring
+lna loop gains of the bias and reference, each loop cut at a gate by the loops bench script
+.param vdd=1.8 iref_ua=20 vinj_mb1=1 iinj_mb1=0 vinj_ctat=0 iinj_ctat=0
+.include ../spice/lna.spice
+.include board.inc
+.include controls.inc
+
 xlna rf_in rf_out vdd vdd1 vdd2 0 iref l_en l_code4 l_code3 l_code2 l_code1 l_code0 l_half
 + l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp lna
 vsup sup 0 {vdd}
@@ -30,3 +34,4 @@ reset
 ac dec 20 1e3 1e10
 wrdata current_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
 .endc
+.end

@@ -1,0 +1,57 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import netlist  # noqa: E402
+
+SCHEMATIC = """.subckt lna_core g3 drain3 vss
+xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3
+.ends
+"""
+
+EXTRACTED = """.subckt lna_core g3 drain3 vss
+X0 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X1 source3 g3 drain3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X2 drain3 g3
++ source3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+X3 drain3 g3 source3 vss sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+.ends
+"""
+
+MODEL = "sky130_fd_pr__nfet_01v8"
+
+
+def test_fingers_are_summed_with_their_orientation():
+    names, expression = netlist.drain_current(netlist.subcircuits(EXTRACTED), netlist.subcircuits(SCHEMATIC), "xcore", "xm3", MODEL)
+    assert names == [f"@m.xlna.xcore.x{k}.m{MODEL}[id]" for k in (0, 1, 2)]
+    assert expression == f"0 + @m.xlna.xcore.x0.m{MODEL}[id] - @m.xlna.xcore.x1.m{MODEL}[id] + @m.xlna.xcore.x2.m{MODEL}[id]"
+
+
+def test_a_schematic_device_is_read_by_its_name():
+    names, expression = netlist.drain_current(netlist.subcircuits(SCHEMATIC), netlist.subcircuits(SCHEMATIC), "xcore", "xm3", MODEL)
+    assert names == [f"@m.xlna.xcore.xm3.m{MODEL}[id]"] and expression == names[0]
+
+
+def test_a_finger_short_of_the_schematic_width_fails():
+    short = EXTRACTED.replace("X2 drain3 g3\n+ source3", "X2 drain3 g3\n+ other")
+    with pytest.raises(netlist.NetlistError):
+        netlist.drain_current(netlist.subcircuits(short), netlist.subcircuits(SCHEMATIC), "xcore", "xm3", MODEL)
+
+
+def test_an_unknown_device_or_block_fails():
+    cells = netlist.subcircuits(EXTRACTED)
+    with pytest.raises(netlist.NetlistError):
+        netlist.drain_current(cells, netlist.subcircuits(SCHEMATIC), "xcore", "xm9", MODEL)
+    with pytest.raises(netlist.NetlistError):
+        netlist.drain_current(cells, netlist.subcircuits(SCHEMATIC), "xnone", "xm3", MODEL)
+    with pytest.raises(netlist.NetlistError):
+        netlist.drain_current(cells, netlist.subcircuits(SCHEMATIC), "xcore", "xm3", "sky130_fd_pr__pfet_01v8")
+
+
+def test_width_reads_units_and_multipliers():
+    assert netlist.width_of(["x1", "w=650000u"]) == pytest.approx(0.65)
+    assert netlist.width_of(["x1", "w=2", "m=3"]) == pytest.approx(6)
+    assert netlist.width_of(["x1", "l=2"]) is None

@@ -77,8 +77,9 @@ def mos_terminals(cells, cell, device):
 
 def drain_current(netlist_cells, schematic_cells, instance, device, model):
     """Expression of the drain current of one schematic transistor of a block instance of the top level,
-    summed over the devices that the netlist holds in its place (the fingers of an extracted layout),
-    each signed by its orientation."""
+    summed over the devices that the netlist holds in its place (the fingers of an extracted layout).
+    The kit's transistors report the channel current from the drain side of their operating mode, so a
+    finger drawn with drain and source exchanged adds with the same sign."""
     cell = top_instances().get(instance.lower())
     if cell is None:
         raise NetlistError(f"no block instance {instance} at the top level")
@@ -95,14 +96,10 @@ def drain_current(netlist_cells, schematic_cells, instance, device, model):
     for words in netlist_cells.get(cell, []):
         if len(words) < 6 or words[-1] != kit_model or words[2] != gate:
             continue
-        if (words[1], words[3]) == (drain, source):
-            sign = "+"
-        elif (words[1], words[3]) == (source, drain):
-            sign = "-"
-        else:
+        if (words[1], words[3]) not in ((drain, source), (source, drain)):
             continue
         names.append(vector.format(words[0]))
-        terms.append(f"{sign} {names[-1]}")
+        terms.append(f"+ {names[-1]}")
     if not names:
         raise NetlistError(f"no device of {cell} stands in the place of {device}")
     expected = schematic_cells[""].get((cell, device.lower()))

@@ -24,10 +24,10 @@ X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 MODEL = "sky130_fd_pr__nfet_01v8"
 
 
-def test_fingers_are_summed_with_their_orientation():
+def test_fingers_are_summed_in_either_orientation():
     names, expression = netlist.drain_current(netlist.subcircuits(EXTRACTED), netlist.subcircuits(SCHEMATIC), "xcore", "xm3", MODEL)
     assert names == [f"@m.xlna.xcore.x{k}.m{MODEL}[id]" for k in (0, 1, 2)]
-    assert expression == f"0 + @m.xlna.xcore.x0.m{MODEL}[id] - @m.xlna.xcore.x1.m{MODEL}[id] + @m.xlna.xcore.x2.m{MODEL}[id]"
+    assert expression == f"0 + @m.xlna.xcore.x0.m{MODEL}[id] + @m.xlna.xcore.x1.m{MODEL}[id] + @m.xlna.xcore.x2.m{MODEL}[id]"
 
 
 def test_a_schematic_device_is_read_by_its_name():

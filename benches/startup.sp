@@ -15,7 +15,8 @@ vsup sup 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 vsup1 sup1 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 vsup2 sup2 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 
-.tran {ramp/2000} {tv + 3u}
+* 1 ns is fine enough for the 1 % settling on the fastest ramp
+.tran {max(ramp/2000, 1n)} {tv + 3u}
 * current that the reference hands to the dac unit diode
 .save @m.xlna.xref.xout_cascode.msky130_fd_pr__nfet_01v8[id] v(vdd)
 .csparam tv={tv}

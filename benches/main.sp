@@ -1,12 +1,12 @@
 lna whole circuit: supply ramp, calibration by the logic, then a -40 dbm tone at 2.44 ghz
-.param vdd=1.8 iref_ua=20 ramp=1u
+.param vdd=1.8 iref_ua=20 ramp=1u en_tied=0 en_phase=-1
 .include ../spice/lna.spice
 .include board.inc
 .include supply.inc
 .include logic_cosim.inc
 
 xlna rf_in rf_out vdd vdd1 vdd2 0 iref l_en l_code4 l_code3 l_code2 l_code1 l_code0 l_half
-+ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp lna
++ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp l_rst_n lna
 
 * -40 dbm available from the 50 ohm source, so the incident wave is half the emf
 .param ftone=2.44g emf=6.3246m ttone={tv + 2u} tstop={tv + 2u + 40n}

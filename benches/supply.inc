@@ -3,9 +3,14 @@
 vsup sup 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 vsup1 sup1 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 vsup2 sup2 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
-ven en_src 0 pwl(0 0 {tv} 0 {tv+1n} {vdd})
+* en_tied makes en follow the supply ramp with no edge of its own
+.param en_start={en_tied > 0.5 ? 10n : tv} en_end={en_tied > 0.5 ? 10n + ramp : tv + 1n}
+ven en_src 0 pwl(0 0 {en_start} 0 {en_end} {vdd})
 ren en_src l_en 50
-vclk clk_src 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+
+* a non-negative en_phase puts a rising clock edge that long before en
+.param clk_delay={en_phase < 0 ? 50n : tv - en_phase - 100n*floor((tv - en_phase)/100n)}
+vclk clk_src 0 pulse(0 {vdd} {clk_delay} 1n 1n 49n 100n)
 rclk clk_src l_clk 50
 vgain1 gain1_src 0 0
 rgain1 gain1_src l_gain1 1k

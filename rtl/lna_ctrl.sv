@@ -6,6 +6,7 @@ module lna_ctrl #(
 ) (
     input  logic       clk,
     input  logic       en,
+    input  logic       rst_n,
     input  logic       cmp,
     input  logic [1:0] gain,
     output logic [4:0] code,
@@ -22,13 +23,17 @@ module lna_ctrl #(
     logic       fire;
     logic [4:0] trial;
     logic [4:0] decided;
+    logic       run;
+
+    // the power-on reset and en each hold the logic in reset
+    assign run = en & rst_n;
 
     // cmp high means the trial current is too high, so the trial bit is cleared
     assign decided = cmp ? (code & ~trial) : code;
 
     // synchroniser, settling wait and search
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) begin
             en_sync <= 2'b00;
             settle  <= '0;
             search  <= 1'b0;

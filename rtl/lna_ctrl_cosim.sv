@@ -2,7 +2,7 @@
 
 // d_cosim maps the leftmost node of each port list to the top bit
 module lna_ctrl_cosim (
-    input  logic [4:0]  inputs,
+    input  logic [5:0]  inputs,
     output logic [11:0] outputs
 );
 
@@ -14,8 +14,9 @@ module lna_ctrl_cosim (
     logic       done;
 
     lna_ctrl control (
-        .clk      (inputs[4]),
-        .en       (inputs[3]),
+        .clk      (inputs[5]),
+        .en       (inputs[4]),
+        .rst_n    (inputs[3]),
         .cmp      (inputs[2]),
         .gain     (inputs[1:0]),
         .code     (code),

@@ -5,9 +5,10 @@
 .include lna_dac.spice
 .include lna_preamp.spice
 .include lna_latch.spice
+.include lna_por.spice
 
 .subckt lna rf_in rf_out vdd vdd1 vdd2 vss iref l_en l_code4 l_code3 l_code2 l_code1 l_code0 l_half
-+ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp
++ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp l_rst_n
 
 * signal path
 xs1 rf_in src tank g3 ib1 vdd vdd1 vss lna_stage1
@@ -18,6 +19,7 @@ xref vbp vbpc vdd vss lna_ref
 xdac idac code4 code3 code2 code1 code0 half en vbp vbpc vdd vss lna_dac
 xpre rep iref pre_p pre_n pre_en vdd vss lna_preamp
 xlatch pre_p pre_n latch_clk cmp vdd vss lna_latch
+xpor rst_n en vbp vdd vss lna_por
 
 * coils, q 10 at 2.44 ghz
 ls src ls_r 0.975n $ with the extra cgs sets the 50 ohm real part
@@ -58,4 +60,5 @@ xb_sa l_steer_a vss vss vdd vdd steer_a sky130_fd_sc_hd__buf_2
 xb_sb l_steer_b vss vss vdd vdd steer_b sky130_fd_sc_hd__buf_2
 xb_sc l_steer_c vss vss vdd vdd steer_c sky130_fd_sc_hd__buf_2
 xb_cmp cmp vss vss vdd vdd l_cmp sky130_fd_sc_hd__buf_2
+xb_rst rst_n vss vss vdd vdd l_rst_n sky130_fd_sc_hd__buf_2
 .ends

@@ -4,6 +4,7 @@ module lna_ctrl_reset_tb;
 
     logic       clk;
     logic       en;
+    logic       rst_n;
     logic       cmp;
     logic [1:0] gain = 2'b01;
     logic [4:0] code;
@@ -39,17 +40,27 @@ module lna_ctrl_reset_tb;
 
     initial begin
         #10 en = 1'b0;
+        rst_n = 1'b0;
         #1 sampling = 1'b1;
 
+        // en from its pin
         #200 clock_on = 1'b1;
+        rst_n = 1'b1;
         #537 en = 1'b1;
         #2500;
         for (int setting = 0; setting < 4; setting++) begin
             gain = 2'(setting);
             #20;
         end
-
         en = 1'b0;
+        #400;
+
+        // en tied high, released by the power-on reset
+        rst_n = 1'b0;
+        #100 en = 1'b1;
+        #443 rst_n = 1'b1;
+        #2500;
+        rst_n = 1'b0;
         #400;
         $display("reset_unknown = %0d", unknown);
         $finish(0);

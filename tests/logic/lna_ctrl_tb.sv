@@ -7,6 +7,8 @@ module lna_ctrl_tb;
     logic       clk = 1'b0;
     logic       clock_on = 1'b1;
     logic       en = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       run;
     logic       cmp = 1'bx;
     logic [1:0] gain = 2'b00;
     logic [4:0] code;
@@ -29,6 +31,8 @@ module lna_ctrl_tb;
     logic       settled = 1'b0;
 
     lna_ctrl dut (.*);
+
+    assign run = en & rst_n;
 
     always #50 if (clock_on) clk = ~clk;
 
@@ -101,7 +105,7 @@ module lna_ctrl_tb;
     // reference search, checked at every latch firing
     always @(posedge clk) clock_rise = $realtime;
 
-    always @(posedge en) begin
+    always @(posedge run) begin
         en_rise    = $realtime;
         fires      = 0;
         model_code = 5'b10000;
@@ -132,13 +136,13 @@ module lna_ctrl_tb;
     end
 
     always @(negedge latch_clk)
-        if (en === 1'b1)
+        if (run === 1'b1)
             check(($realtime - fire_rise) > 49.99 && ($realtime - fire_rise) < 50.01,
                   $sformatf("latch_clk pulse of %0.1f ns", $realtime - fire_rise));
 
     // clk rises ahead of the code update, so latch_clk is already low here
     always @(code)
-        if (en === 1'b1)
+        if (run === 1'b1)
             check(latch_clk === 1'b0, "code moved while latch_clk was high");
 
     always @(posedge done) begin
@@ -153,16 +157,68 @@ module lna_ctrl_tb;
     end
 
     always @(code, half, pre_en, latch_clk, done)
-        if (settled && en === 1'b1)
+        if (settled && run === 1'b1)
             check(1'b0, $sformatf("outputs moved after done (code %b half %b pre_en %b latch_clk %b done %b)",
                                   code, half, pre_en, latch_clk, done));
 
-    always @(negedge en) settled = 1'b0;
+    always @(negedge run) settled = 1'b0;
 
     task automatic drop_en();
         en = 1'b0;
         #1;
         check_reset("en low");
+    endtask
+
+    task automatic drop_rst_n();
+        rst_n = 1'b0;
+        #1;
+        check_reset("rst_n low");
+    endtask
+
+    // en tied high, released by the power-on reset alone
+    task automatic calibrate_por(input int goal, input int phase);
+        logic [4:0] expected;
+        drop_rst_n();
+        en     = 1'b1;
+        mode   = TRACK;
+        target = goal;
+        cmp    = 1'bx;
+        #300;
+        check_reset("power-on reset");
+        check_gains("power-on reset");
+        expected = expected_code();
+
+        @(posedge clk);
+        #(phase);
+        rst_n = 1'b1;
+        fork
+            wait (done === 1'b1);
+            #3000;
+        join_any
+        disable fork;
+        check(done === 1'b1, "done never rose after the power-on reset");
+
+        #1000;
+        check(code === expected, $sformatf("final code %b, expected %b", code, expected));
+        check(half === 1'b1, "half low after done");
+        check(fires == 5, $sformatf("%0d latch firings", fires));
+    endtask
+
+    task automatic abort_por(input int goal, input int phase, input int delay);
+        drop_rst_n();
+        en     = 1'b1;
+        mode   = TRACK;
+        target = goal;
+        #300;
+        @(posedge clk);
+        #(phase);
+        rst_n = 1'b1;
+        #(delay);
+        drop_rst_n();
+        #500;
+        check_reset("after a power-on reset abort");
+        check(fires <= 5, "too many firings before the abort");
+        rst_n = 1'b1;
     endtask
 
     task automatic calibrate(input int goal, input comparator_mode_t comparator, input int phase);
@@ -263,6 +319,22 @@ module lna_ctrl_tb;
             #500;
         end
         calibrate(170, TRACK, 55);
+
+        test_name = "power-on reset";
+        for (int value = 0; value < 32; value += 5)
+            calibrate_por(94 + 4 * value + 2, 2 + (value * 41) % 96);
+        abort_por(150, 30, 400);
+        abort_por(150, 70, 1200);
+        calibrate_por(120, 2);
+        rst_n = 1'b0;
+        #1;
+        check_reset("rst_n low with en high");
+        en = 1'b0;
+        #200;
+        rst_n = 1'b1;
+        #1000;
+        check_reset("en low with rst_n high");
+        calibrate(140, TRACK, 2);
 
         $display("failures = %0d", failures);
         $finish(0);

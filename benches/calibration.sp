@@ -1,5 +1,5 @@
 lna calibration with the logic in the loop, bias currents 2 us after a valid supply
-.param vdd=1.8 iref_ua=20 ramp=1u en_tied=0 en_phase=-1
+.param vdd=1.8 iref_ua=20 ramp=1u en_tied=0 en_phase=1
 .include ../spice/lna.spice
 .include board.inc
 .include supply.inc

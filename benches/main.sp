@@ -1,5 +1,5 @@
 lna whole circuit: supply ramp, calibration by the logic, then a -40 dbm tone at 2.44 ghz
-.param vdd=1.8 iref_ua=20 ramp=1u en_tied=0 en_phase=-1
+.param vdd=1.8 iref_ua=20 ramp=1u en_tied=0 en_phase=1
 .include ../spice/lna.spice
 .include board.inc
 .include supply.inc

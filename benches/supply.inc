@@ -8,8 +8,8 @@ vsup2 sup2 0 pwl(0 0 10n 0 {10n+ramp} {vdd})
 ven en_src 0 pwl(0 0 {en_start} 0 {en_end} {vdd})
 ren en_src l_en 50
 
-* a non-negative en_phase puts a rising clock edge that long before en
-.param clk_delay={en_phase < 0 ? 50n : tv - en_phase - 100n*floor((tv - en_phase)/100n)}
+* en_phase puts a rising clock edge that long before en (after it if negative); above 1 us the clock runs from 50 ns
+.param clk_delay={en_phase > 1u ? 50n : tv - en_phase - 100n*floor((tv - en_phase)/100n)}
 vclk clk_src 0 pulse(0 {vdd} {clk_delay} 1n 1n 49n 100n)
 rclk clk_src l_clk 50
 vgain1 gain1_src 0 0

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff plots clean
+.PHONY: all main test unit logic signoff plots crossings tied-ramps clean
 
 all: main
 
@@ -22,6 +22,13 @@ signoff: rtl
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+crossings: rtl
+	@mkdir -p build/crossings
+	bash crossings/run.sh
+
+tied-ramps: rtl
+	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png

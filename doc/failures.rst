@@ -32,3 +32,15 @@ Pure PTAT reference over the DAC range
 
 M1 against MB1 mismatch beyond the bias budget
    The plan allows 3.1 % at 3 sigma for M1 against MB1 and M3 against its bias device together. In the kit's models the 1:5 pair of M1 and MB1 alone shows about 4 % at 1 sigma. Runs of two tt samples with the mismatch of one device switched off at a time put about 83 % of the variance on MB1 (W 12 um, L 0.15 um, 3.6 mV threshold sigma), against about 1.6 mV for M1. The loop that biases MB1 and the cascode copy add a systematic +0.5 %. This is not fixed. More area for MB1 at the same length means a lower ratio than 1:5 and more current (1:2.5 is estimated to cut the sigma by a quarter for about 1.3 mW), which changes the mirror outputs of the plan.
+
+Power-on reset released above a valid supply
+   The first sizing of the supply divider in ``lna_por`` put the release at 1.60 to 1.63 V, above the 1.62 V of a valid supply at the slow corners. The divider ratio was raised, and the release now falls between 1.50 and 1.53 V at every corner and resistor corner.
+
+Power-on reset hysteresis lost in its switch
+   The hysteresis first shorted a segment at the top of the divider with a PMOS whose well sat at vdd. Its source was 0.5 V below vdd, and the body effect left it at about 30 kohm, so the hysteresis was only 18 mV at ss_cold. An NMOS now shorts a segment at the bottom of the divider until the supply is good, with its gate at the full supply, and the hysteresis is 56 to 64 mV.
+
+Power-on reset too slow near its trip point
+   At ss_cold the supply settles only 80 mV above the trip point, which leaves the comparator about 8 mV of overdrive. With 2 uA in its tail, the release came 0.5 us after the supply was valid on the 0.1 us ramp. The tail now carries about 8 uA, and the release comes 65 ns after the supply is valid.
+
+Early release without the comparator's hold capacitor
+   With the 8 fF MIM on the comparator output removed to make it faster, the rising supply coupled that node high, and at ss_cold on the 1 us ramp the reset released at 1.47 V, below its trip point. The MIM stays.

@@ -30,36 +30,55 @@ def read_table(path):
 
 
 def read_values(path):
-    """(where, value) to row name, from the values.csv beside a spec table."""
+    """(row name, where, value) of every line of the values.csv beside a spec table."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: missing")
-    names = {}
+    values = []
     for line in path.read_text().splitlines()[1:]:
         cells = line.split(",")
-        if len(cells) < 3:
-            raise TableError(f"{path}: short line {line!r}")
-        names[(cells[1], cells[2])] = cells[0]
-    return names
+        try:
+            values.append((cells[0], cells[1], float(cells[2])))
+        except (IndexError, ValueError):
+            raise TableError(f"{path}: garbled line {line!r}") from None
+    return values
 
 
 def named_rows(spec_folder):
-    """Rows of one run's spec table, each with the name of the row that its worst value belongs to."""
-    names = read_values(spec_folder / "values.csv")
+    """Rows of one run's spec table, each with the name of the row that its worst value belongs to.
+    The table rounds its values, so a value within 0.1% at the same place matches. Rows that share a figure
+    match the same values, and take their names in the order that both files keep."""
+    values = read_values(spec_folder / "values.csv")
     rows = read_table(spec_folder / "table.md")
+    used = set()
     for row in rows:
-        key = (row["Where"], row["Worst"])
-        if key not in names:
-            raise TableError(f"{spec_folder}: no value {row['Worst']} at {row['Where']} in values.csv")
-        row["Name"] = names[key]
+        try:
+            worst = float(row["Worst"])
+        except ValueError:
+            raise TableError(f"{spec_folder}: worst value {row['Worst']!r} is not a number") from None
+        names = [name for name, where, value in values
+                 if where == row["Where"] and abs(value - worst) <= 1e-3 * max(abs(worst), 1e-12) and name not in used]
+        if not names:
+            raise TableError(f"{spec_folder}: no row left holds {row['Worst']} at {row['Where']}")
+        row["Name"] = names[0]
+        used.add(names[0])
     return rows
 
 
-def rst_table(entries):
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Corner", "     - Row", "     - Worst", "     - Where", "     - Limit", "     - Status"]
+def rst_table(entries, corners):
+    """One line a row, one column a corner: the worst value with its unit, marked where signoff did not find it met."""
+    rows = {}
     for corner, row in entries:
-        lines += [f"   * - {corner}", f"     - {row['Name']}", f"     - {row['Worst']} {row['Unit']}".rstrip(), f"     - {row['Where']}",
-                  f"     - {row['Limit']}", f"     - {row['Status']}"]
+        rows.setdefault(row["Name"], {"limit": row["Limit"], "unit": row["Unit"]})
+        value = f"{row['Worst']} {row['Unit']}".rstrip()
+        if not row["Status"].startswith("met"):
+            value += f", {row['Status']}"
+        rows[row["Name"]][corner] = value
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Row", "     - Limit"]
+    lines += [f"     - {corner}" for corner in corners]
+    for name, cells in rows.items():
+        lines += [f"   * - {name}", f"     - {cells['limit']} {cells['unit']}".rstrip()]
+        lines += [f"     - {cells.get(corner, 'not run')}" for corner in corners]
     return "\n".join(lines) + "\n"
 
 
@@ -73,7 +92,7 @@ def main(argv):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(rst_table(entries))
+    sys.stdout.write(rst_table(entries, argv[2:]))
     return 0
 
 

@@ -13,7 +13,7 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 """
 VALUES = """row,where,value,unit,netlist
 s21_hg,ff_hot,14.2,dB,schematic
-s21_hg,ff_hot,13.9,dB,schematic
+s21_hg,ff_hot,13.9012,dB,schematic
 bias_fast_ramp,ff_hot ramp=1e-07,7.1,%,schematic
 """
 
@@ -36,9 +36,10 @@ def test_rows_take_their_names_from_the_worst_value(tmp_path):
 
 def test_a_missed_row_keeps_its_status_in_the_table(tmp_path):
     write_run(tmp_path / "ff_hot")
-    text = table.rst_table([("ff_hot", row) for row in table.named_rows(tmp_path / "ff_hot" / "spec")])
-    assert "     - missed on the schematic" in text
-    assert "     - 7.1 %" in text
+    text = table.rst_table([("ff_hot", row) for row in table.named_rows(tmp_path / "ff_hot" / "spec")], ["ff_hot", "tt"])
+    assert "     - 7.1 %, missed on the schematic" in text
+    assert "     - 13.9 dB\n" in text
+    assert "     - not run" in text
 
 
 def test_missing_run_fails(tmp_path):
@@ -55,3 +56,10 @@ def test_worst_value_absent_from_values_fails(tmp_path):
     write_run(tmp_path / "tt", values_text="row,where,value,unit,netlist\ns21_hg,ff_hot,14.2,dB,schematic\n")
     with pytest.raises(table.TableError):
         table.named_rows(tmp_path / "tt" / "spec")
+
+
+def test_rows_sharing_a_figure_take_their_names_in_order(tmp_path):
+    shared = TABLE + "| Stretch S21 | at least 13 | 13.9 | dB | ff_hot | 13.9 | 14.2 | met on the schematic |\n"
+    values = VALUES + "s21_stretch,ff_hot,14.2,dB,schematic\ns21_stretch,ff_hot,13.9012,dB,schematic\n"
+    write_run(tmp_path / "tt", table_text=shared, values_text=values)
+    assert [row["Name"] for row in table.named_rows(tmp_path / "tt" / "spec")] == ["s21_hg", "bias_fast_ramp", "s21_stretch"]

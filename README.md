@@ -80,7 +80,19 @@ Across the five corners every row of the transistors is met except the bias row,
 
 ## Calibration
 
-The bench ramps vdd, and en rises at t_valid, the instant vdd crosses 1.62 V. Two clock cycles synchronise en and two more let the DAC, mirror and replica settle. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises, the latch clock is gated off and the preamp is disabled.
+The bench ramps vdd, and en rises at t_valid, the instant vdd crosses 1.62 V. Two clock cycles synchronise en and five more let the DAC, mirror and replica settle. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises, the latch clock is gated off and the preamp is disabled.
+
+The logic is held in reset while en is low and while `lna_por` holds `rst_n` low, so the calibration also starts when en is tied to vdd. `lna_por` compares a divided supply with the bandgap voltage of a 1:8 pair of the kit's vertical PNPs (a comparator on the two emitter branches), so its trip point needs no help from the reference and moves little with process, temperature and resistor corner. It releases `rst_n` once the supply is above its rising threshold, the reference drives at least about half of its current into a sense resistor (reference good), and en is high. Once released, the divider tap moves and the reset asserts again only below the falling threshold. The thresholds below come from the por bench (`signoff sim signoff/lna.toml por`), which ramps the supply at about 0.1 V/us, so they include about 10 to 20 mV of comparator lag.
+
+| Corner | Rising threshold | Falling threshold | Hysteresis |
+|---|---|---|---|
+| tt | 1.517 V | 1.437 V | 80 mV |
+| ss_cold | 1.553 V | 1.441 V | 113 mV |
+| ss_hot | 1.506 V | 1.430 V | 76 mV |
+| ff_cold | 1.527 V | 1.441 V | 85 mV |
+| ff_hot | 1.502 V | 1.436 V | 66 mV |
+
+The reference needs 1.42 V at ss_cold and 1.44 V at ff_cold to come within 1% of its final current (operating points of `lna_ref` alone, schematic), so the rising threshold leaves it at least 60 mV. On the 0.1 us ramp the release comes 57 to 135 ns after t_valid, because the comparator decides with little overdrive once the supply has settled. On the 100 us ramp the release comes 5 to 7.5 us before t_valid, and the calibration ends before the supply is valid.
 
 ## Repository
 
@@ -106,7 +118,7 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-`signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The bias row misses in 2 of its 50 samples, and the analysis of its two attempts is in `doc/failures.rst`. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core, a power-on reset for en tied to vdd, and the faults planted in the model and the layout are not built yet. Two faults are planted and caught in every run: the gate drivers of segment C cross-wired (row gain_step) and an inverted SAR decision (row logic_bench).
+`signoff/pending` lists every row of the specification that is not yet met or not yet built, with its measured value and reason. The bias row misses in 2 of its 50 samples, and the analysis of its two attempts is in `doc/failures.rst`. The behavioural model, the OpenROAD flow of the logic, the drawn and extracted core, and the faults planted in the model and the layout are not built yet. The results of the crossings of the specification's ranges, run outside CI, are in the document Crossings. Two faults are planted and caught in every run: the gate drivers of segment C cross-wired (row gain_step) and an inverted SAR decision (row logic_bench).
 
 ## CI time
 

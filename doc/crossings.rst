@@ -1,0 +1,302 @@
+Crossings
+=========
+
+The five corners of the specification pair slow devices with high resistance and capacitance and fast devices with low, and put the low supply with the slow devices alone. The crossings that the specification's ranges also allow are run once, outside CI, on the shortest bench of each block: the sparam and noise benches for the RF path, the startup bench for the reference and the calibration bench for the bias loop. The logic needs no crossing, because Icarus judges it whatever the analog corner.
+
+Corners
+-------
+
+Each crossing is a corner of its own in ``crossings/lna.toml``, which includes the configuration of the design and adds the corners below. ``signoff sim`` builds the model header of a corner from its process, res and cap keys separately (``parameters_fet_ss.spice`` with ``parameters_res_low.spice``, ``parameters_cap_low.spice`` and ``rescap/res_low__cap_low.spice`` of the kit's combined library), so the passives can move against the transistors. Slow and cold is the ss_cold corner of the specification, repeated here so that the table is complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - res, cap
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ff_hot_low_vdd
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_cold_low_rc
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ss_hot_low_rc
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+   * - ff_cold_high_rc
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_high_rc
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+``make crossings`` runs ``crossings/run.sh``, which calls, for each corner above::
+
+   signoff sim crossings/lna.toml sparam noise startup calibration --corner CORNER --samples 0 -j 2
+
+and prints the table below with ``crossings/table.py`` from the runs under ``build/crossings``. Every row of the specification and of the project that these benches feed is judged at each crossing. The bias row with mismatch is left out (``--samples 0``), and the calibration bench runs its project rows without mismatch (0.1 us ramp, en tied to vdd, and the two clock phases).
+
+Results
+-------
+
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` on the schematic (transistors with junction areas and estimated wire loads, the core not yet extracted). Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss_cold
+     - ff_hot_low_vdd
+     - ss_cold_low_rc
+     - ss_hot_low_rc
+     - ff_cold_high_rc
+     - ff_hot_high_rc
+   * - s21_hg
+     - at least 12 dB
+     - 17.486 dB
+     - 13.505 dB
+     - 16.062 dB
+     - 12.912 dB
+     - 20.517 dB
+     - 16.303 dB
+   * - gain_step
+     - at least 9, at most 15 dB
+     - 11.634 dB
+     - 12.131 dB
+     - 12.309 dB
+     - 12.122 dB
+     - 11.688 dB
+     - 11.632 dB
+   * - nf_hg
+     - at most 4.5 dB
+     - 2.34 dB
+     - 4.321 dB
+     - 2.6695 dB
+     - 4.557 dB, missed on the schematic
+     - 1.8932 dB
+     - 3.5626 dB
+   * - nf_hg_stretch
+     - at most 3.5 dB
+     - 2.34 dB
+     - 4.321 dB, missed on the schematic (stretch)
+     - 2.6695 dB
+     - 4.557 dB, missed on the schematic (stretch)
+     - 1.8932 dB
+     - 3.5626 dB, missed on the schematic (stretch)
+   * - s11
+     - at most -7 dB
+     - -14.611 dB
+     - -9.4024 dB
+     - -9.9972 dB
+     - -9.518 dB
+     - -16.57 dB
+     - -12.381 dB
+   * - stability
+     - at least 1
+     - 1.1254
+     - 1.1172
+     - 1.1056
+     - 1.1179
+     - 1.124
+     - 1.1178
+   * - startup
+     - at most 1 us
+     - 0.2635 us
+     - 0.2715 us
+     - 0.2807 us
+     - 0.3682 us
+     - 0.2205 us
+     - 0.3984 us
+   * - bias_fast_ramp
+     - at most 6 %
+     - 0.9223 %
+     - 3.3793 %
+     - 2.1731 %
+     - 1.384 %
+     - 0.4996 %
+     - 3.3341 %
+   * - bias_en_tied
+     - at most 6 %
+     - 0.9224 %
+     - 3.377 %
+     - 2.1748 %
+     - 1.3876 %
+     - 0.4993 %
+     - 3.3717 %
+   * - bias_clock_phase
+     - at most 6 %
+     - 0.9223 %
+     - 3.3778 %
+     - 2.1744 %
+     - 1.3865 %
+     - 0.5006 %
+     - 3.3596 %
+   * - bias_clock_phase_release
+     - at most 6 %
+     - 0.9223 %
+     - 3.3769 %
+     - 2.1748 %
+     - 1.3878 %
+     - 0.4997 %
+     - 3.3715 %
+
+Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.56 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 12.91 dB, 0.9 dB above its limit. This case is listed in the pending list with its value and is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank. The stretch noise figure is missed at ff_hot_low_vdd and ff_hot_high_rc, as it is at ff_hot. The bias error without mismatch reaches 3.38% at ff_hot_low_vdd and 3.34% at ff_hot_high_rc, against at most 1.77% at the corners of the specification, so the margin for mismatch there is smaller than the budget assumes.
+
+En tied to vdd on every ramp
+----------------------------
+
+The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us and 100 us ramps it is run outside CI by ``make tied-ramps``, which runs the row ``bias_en_tied_ramps`` of ``crossings/lna.toml``::
+
+   signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
+
+at the corners of the specification and at the crossings. One run on the 100 us ramp takes about 4 to 5 CPU minutes. The figures below come from one such run on the schematic. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - Release
+     - done
+     - SAR code
+     - Bias error
+   * - tt
+     - 0.1 us
+     - 0.087 us
+     - 1.751 us
+     - 13
+     - 1.68 %
+   * - tt
+     - 100 us
+     - -6.11 us
+     - -4.46 us
+     - 14
+     - 1.57 %
+   * - ss_cold
+     - 0.1 us
+     - 0.103 us
+     - 1.741 us
+     - 18
+     - 0.92 %
+   * - ss_cold
+     - 100 us
+     - -4.99 us
+     - -3.36 us
+     - 18
+     - 0.92 %
+   * - ss_hot
+     - 0.1 us
+     - 0.135 us
+     - 1.741 us
+     - 17
+     - 0.70 %
+   * - ss_hot
+     - 100 us
+     - -7.47 us
+     - -5.86 us
+     - 17
+     - 0.70 %
+   * - ff_cold
+     - 0.1 us
+     - 0.057 us
+     - 1.659 us
+     - 9
+     - 1.45 %
+   * - ff_cold
+     - 100 us
+     - -5.08 us
+     - -3.48 us
+     - 10
+     - 1.54 %
+   * - ff_hot
+     - 0.1 us
+     - 0.078 us
+     - 1.759 us
+     - 8
+     - 1.77 %
+   * - ff_hot
+     - 100 us
+     - -6.15 us
+     - -4.48 us
+     - 8
+     - 3.07 %
+   * - ff_hot_low_vdd
+     - 0.1 us
+     - 0.124 us
+     - 1.741 us
+     - 8
+     - 3.38 %
+   * - ff_hot_low_vdd
+     - 100 us
+     - -7.54 us
+     - -5.86 us
+     - 8
+     - 3.38 %
+   * - ss_cold_low_rc
+     - 0.1 us
+     - 0.131 us
+     - 1.741 us
+     - 7
+     - 2.17 %
+   * - ss_cold_low_rc
+     - 100 us
+     - -4.94 us
+     - -3.26 us
+     - 7
+     - 2.17 %
+   * - ss_hot_low_rc
+     - 0.1 us
+     - 0.172 us
+     - 1.841 us
+     - 6
+     - 1.38 %
+   * - ss_hot_low_rc
+     - 100 us
+     - -7.45 us
+     - -5.76 us
+     - 6
+     - 1.39 %
+   * - ff_cold_high_rc
+     - 0.1 us
+     - 0.049 us
+     - 1.659 us
+     - 22
+     - 0.50 %
+   * - ff_cold_high_rc
+     - 100 us
+     - -5.09 us
+     - -3.48 us
+     - 22
+     - 0.65 %
+   * - ff_hot_high_rc
+     - 0.1 us
+     - 0.065 us
+     - 1.759 us
+     - 20
+     - 3.33 %
+   * - ff_hot_high_rc
+     - 100 us
+     - -6.24 us
+     - -4.58 us
+     - 20
+     - 5.40 %
+
+Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and at the fast and hot corners the bias then falls as vdd rises to 1.98 V. The stage-1 branches (the ib1 output and M1) end about 1.3% lower at ff_hot and about 2.1% lower at ff_hot_high_rc than after a trim at the full supply, against the 0.3% that the budget allows for the supply rise. This is listed in the pending list. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.

@@ -51,7 +51,7 @@ Each crossing is a corner of its own in ``crossings/lna.toml``, which includes t
 
    signoff sim crossings/lna.toml sparam noise startup calibration --corner CORNER --samples 0 -j 2
 
-and prints the table below with ``crossings/table.py`` from the runs under ``build/crossings``. Every row of the specification and of the project that these benches feed is judged at each crossing. The bias row with mismatch is left out (``--samples 0``), and the calibration bench runs its project rows without mismatch (0.1 us ramp, en tied to vdd, and the two clock phases).
+and prints the table below with ``crossings/table.py`` from the runs under ``build/crossings``. The target exits with an error while any crossing misses a row, after every corner has run and the table is printed. Every row of the specification and of the project that these benches feed is judged at each crossing. The bias row with mismatch is left out (``--samples 0``), and the calibration bench runs its project rows without mismatch (0.1 us ramp, en tied to vdd, and the two clock phases).
 
 Results
 -------

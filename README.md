@@ -103,7 +103,8 @@ The reference needs 1.42 V at ss_cold and 1.44 V at ff_cold to come within 1% of
 | benches | ngspice benches, the shared board (`board.inc`), the trim search (`trim.inc`) and `rfmeas.py`, which turns their tables into figures |
 | tests | unit tests of `rfmeas.py`, and the self-checking and reset testbenches of the logic |
 | signoff | the configuration, the locked limits and the pending list |
-| doc | the design review table and the design failures met on the way |
+| crossings | the configuration of the crossings run outside CI (`make crossings`, `make tied-ramps`) and the script that tabulates them |
+| doc | the design review table, the design failures met on the way and the crossings |
 
 ## Use
 

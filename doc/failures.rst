@@ -35,3 +35,15 @@ M1 against MB1 mismatch beyond the bias budget
 
 Reference follower loop short of phase margin
    The first loops run put the phase margin of the CTAT follower loop in ``lna_ref`` at 43.1 degrees at tt, with the loop gain crossing one near 35 MHz, where the second pole at the follower's source already adds about 45 degrees. The compensation MIM on the follower gate was raised from 200 fF to 1 pF, which moves the crossing near 7 MHz. The loops bench now gives 72.8 to 79.8 degrees over the five corners, and the reference still starts within 0.40 us of t_valid on the 0.1 us ramp (startup bench, worst at ss_hot).
+
+Power-on reset released above a valid supply
+   The first sizing of the supply divider in ``lna_por`` put the release at 1.60 to 1.63 V, above the 1.62 V of a valid supply at the slow corners. The divider ratio was raised, and the release now falls between 1.50 and 1.53 V at every corner and resistor corner.
+
+Power-on reset hysteresis lost in its switch
+   The hysteresis first shorted a segment at the top of the divider with a PMOS whose well sat at vdd. Its source was 0.5 V below vdd, and the body effect left it at about 30 kohm, so the hysteresis was only 18 mV at ss_cold. An NMOS now shorts a segment at the bottom of the divider until the supply is good, with its gate at the full supply, and the hysteresis is 56 to 64 mV.
+
+Power-on reset too slow near its trip point
+   At ss_cold the supply settles only 80 mV above the trip point, which leaves the comparator about 8 mV of overdrive. With 2 uA in its tail, the release came 0.5 us after the supply was valid on the 0.1 us ramp. The tail now carries about 8 uA, and the release comes 65 ns after the supply is valid.
+
+Early release without the comparator's hold capacitor
+   With the 8 fF MIM on the comparator output removed to make it faster, the rising supply coupled that node high, and at ss_cold on the 1 us ramp the reset released at 1.47 V, below its trip point. The MIM stays.

@@ -11,8 +11,8 @@ xmoff3 bias3 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=48.01 $ 16k, input drain about 0.28 V
 xmninc ngate idac nsource0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, idac about 0.8 V
 xmnin nsource0 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input unit, lvt at l 1 for matching
-xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ same width a unit as the input cascode
-xmnout0 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:8 of the input, feeds the eight-unit pmos diode
+xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ same width a unit as the input cascode
+xmnout0 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:12 of the input, feeds the twelve-unit pmos diode
 xmnout1 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout2 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout3 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -20,12 +20,18 @@ xmnout4 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 
 xmnout5 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout6 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnout7 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnout8 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnout9 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnout10 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnout11 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos input, self-biased cascode
-* the diode runs at eight units so that the gate line of all 70 units settles within the 150 ns
-* trial. with four units its 45 ns time constant left rep 5 mV short of a 65 mV step at ff_hot.
-xrpc0 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59 $ 1.75k with its twin at 160 uA, unit drains about 0.35 V under vdd
+* the diode runs at twelve units so that the gate line of all 106 units settles within the 150 ns
+* trial. with four units on 70 its 45 ns time constant left rep 5 mV short of a 65 mV step at ff_hot,
+* and twelve on 106 keep the eight-unit ratio that cured it.
+xrpc0 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59 $ 1.75k, three in parallel at 240 uA, unit drains about 0.35 V under vdd
 xrpc1 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59
+xrpc2 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59
 xmpin0 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ unit, 20 uA at gm/id 7
 xmpin1 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpin2 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -34,7 +40,11 @@ xmpin4 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 a
 xmpin5 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpin6 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpin7 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ 40 um a unit at l 1, the density of every output cascode, so each output copies the diode drain
+xmpin8 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpin9 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpin10 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpin11 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5 $ 40 um a unit at l 1, the density of every output cascode, so each output copies the diode drain
 
 * ib1 output, 35 units
 xmpib10 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -74,7 +84,7 @@ xmpib133 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=
 xmpib134 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=140 ad=203 as=205.9 pd=1440.6 ps=1461.18 $ 40 um a unit, as the diode cascode
 
-* bias3 output, 25 units
+* bias3 output, 50 units
 xmpbias30 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias31 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias32 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
@@ -100,28 +110,71 @@ xmpbias321 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2
 xmpbias322 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias323 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmpbias324 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58 $ 40 um a unit, as the diode cascode
+xmpbias325 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias326 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias327 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias328 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias329 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias330 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias331 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias332 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias333 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias334 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias335 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias336 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias337 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias338 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias339 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias340 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias341 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias342 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias343 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias344 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias345 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias346 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias347 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias348 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias349 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=200 ad=290 as=292.9 pd=2058 ps=2078.58 $ 40 um a unit, as the diode cascode
 
 * vcas output, 1 unit
 xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit, 20 uA into the vcas replica
 xmpvcasc vcas pcasc psource_vcas vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* rep output, 1 unit
-xmprep0 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ one unit, so rep is 1 x the dac current
-xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* rep output, 8 units
+* one unit gave 1.1 % sigma against the outputs, the largest term of the calibration. eight units
+* average it, and the preamp senses them with eight copies of the reference resistor in parallel.
+xmprep0 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep1 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep2 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep3 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep4 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep5 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep6 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprep7 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86
 
 * stage 2 bias
-xmb3 mirror3 bias3 vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 nf=2 ad=1.218 as=2.436 pd=8.98 ps=17.96 $ 1:5 of m3, same fingers
-xmb3c bias3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1:5 of the four cg units
+xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair
+xmb3c bias3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 1:2.5 of the four cg units
+xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4 $ two degeneration units, 1:2.5 of those under m3
+xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
 xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
 * cascode gate
 xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cg replica
-xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=72.6 $ 24k, m3 drain about 0.38 V
+xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=95.7 $ 31.5k, the 7.5k above the first cut copies the 0.15 V degeneration drop, so m3 keeps about 0.38 V
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while the buses switch
 
 * stage 2
-xm3 drain3 g3 vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
+xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
+* dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 2.1 at ff_cold
+xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4 $ 300 ohm a unit, 60 ohm for the five
+xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3
 xmaout out bus_a_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 1 unit
 xmadump dump bus_a_dump drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ twin of the output device, so the m3 current is steered and not switched

@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff plots clean
+.PHONY: all main test unit logic signoff plots pairs clean
 
 all: main
 
@@ -22,6 +22,12 @@ signoff: rtl
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# sigma of each bias pair and calibration term, outside ci
+CORNER ?= ff_cold
+SAMPLES ?= 20
+pairs:
+	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png

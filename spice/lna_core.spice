@@ -157,23 +157,24 @@ xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=32 ad
 * stage 2 bias
 xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair
 xmb3c bias3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ 1:2.5 of the four cg units
-xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4 $ two degeneration units, 1:2.5 of those under m3
-xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5 $ two degeneration units, 1:2.5 of those under m3
+xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
 xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
 * cascode gate
 xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cg replica
-xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=95.7 $ 31.5k, the 7.5k above the first cut copies the 0.15 V degeneration drop, so m3 keeps about 0.38 V
+xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=89.9 $ 29.6k, the 5.6k above the first cut copies the 0.11 V degeneration drop, so m3 keeps about 0.38 V
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while the buses switch
 
 * stage 2
 xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
-* dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 2.1 at ff_cold
-xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4 $ 300 ohm a unit, 60 ohm for the five
-xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=4 l=2.4
+* dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 1.8 at ff_cold.
+* 60 ohm left the bias3 output 0.42 V of headroom at ss and 1.6 % low, so it stops at 45 ohm.
+xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5 $ 225 ohm a unit, 45 ohm for the five
+xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
+xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
+xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
+xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
 xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3
 xmaout out bus_a_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ 1 unit

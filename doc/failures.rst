@@ -36,18 +36,18 @@ M1 against MB1 mismatch beyond the bias budget
 Bias row, third attempt
    The first cut left 2 of the 50 samples of the bias row over 6 % (worst 6.85 % at ff_cold). The pairs bench (``make pairs``, operating points at the trimmed code, schematic) split the error at ff_cold, and runs with the mismatch of one device at a time switched off (the kit's ``mult`` instance parameter made very large, 10 samples) named the devices. M1 and MB1 sat at gm/Id 8.6 to 9.5 at ff_cold and 6.4 at tt, not at the planned 6. The M1 pair had a sigma of 3.7 %, of which MB1's threshold gave 4.1 % alone and M1's 1.4 %. The copy cascode, M2 and the gate loop each gave under 0.1 %, and the drain tracking (drain1 above mirror1 by 9 to 21 mV) did not matter. The M3 pair had 3.2 %, from MB3 and M3 about equally. The common error of 1.3 % came from the one-unit replica (1.1 %), then the preamp input pair (0.32 %), its second stage (0.28 %), the sense pair (0.16 %) and the first-stage loads (0.12 %).
 
-   M1 alone gives 1.4 % at L 0.15 um and gm/Id 9, so no size of bias device meets the plan's 1 % a pair, and MB1 at 1:2.5 would only reach about 2.7 % for 0.7 mA more. The pairs are now degenerated at DC instead. Five res_high_po units under M1 (60 ohm, 0.21 V) and one under MB1, and five under M3 (45 ohm, 0.11 V) and two under MB3, divide each pair's threshold mismatch by 1 + gm R, and a 40 pF MIM across each RF set shorts them at 2.4 GHz. MB3 runs at 1:2.5 with a 50-unit bias3 output. The replica has eight units, sensed by eight parallel copies of the reference resistor, and the PMOS diode has twelve units for the 106-unit gate line, the ratio of the second attempt. Two side effects were mended. The higher bias1 left ib1 only 0.43 V under vdd at ff_hot and the ib1 output 2.2 % low, so the sense PMOS of the gate loop is narrower (W 1.5 um) and its pull-up 40 kohm. With 60 ohm under M3 the bias3 output kept 0.42 V at ss and read 1.6 % low, so it stops at 45 ohm.
+   M1 alone gives 1.4 % at L 0.15 um and gm/Id 9, so no size of bias device meets the plan's 1 % a pair, and MB1 at 1:2.5 would only reach about 2.7 % for 0.7 mA more. The pairs are now degenerated at DC instead. Five res_high_po units under M1 (60 ohm, 0.21 V) and one under MB1, and five under M3 (45 ohm, 0.11 V) and two under MB3, divide each pair's threshold mismatch by 1 + gm R, and a 40 pF MIM across each set shorts it at 2.4 GHz. The units are w 8 um, because at w 4 um their own mismatch gave 0.6 % of each pair. MB3 runs at 1:2.5 with a 50-unit bias3 output. The replica has eight units, sensed by eight parallel copies of the reference resistor, and the PMOS diode has twelve units for the 106-unit gate line, the ratio of the second attempt. Two side effects were mended. The higher bias1 left ib1 only 0.43 V under vdd at ff_hot and the ib1 output 2.2 % low, so the sense PMOS of the gate loop is narrower (W 1.5 um) and its pull-up 40 kohm. With 60 ohm under M3 the bias3 output kept 0.42 V at ss and read 1.6 % low, so it stops at 45 ohm.
 
-   Sigma of each term in percent after the change, pairs bench, 20 samples a corner (before, at ff_cold: 3.67, 3.19, 1.25, 0.45 and 1.28):
+   Sigma of each term in percent after the change, pairs bench, 20 samples a corner. At ff_cold the first cut gave 3.67, 3.19, 1.25, 0.45 and 1.28.
 
    ========  ============  ========  ========  =========  =======  =======
    Corner    gm/Id of M1   M1 pair   M3 pair   ib1/rep    Preamp   Common
    ========  ============  ========  ========  =========  =======  =======
-   tt        6.1 to 6.4    1.09      1.22      0.44       0.34     0.57
-   ss_cold   6.5 to 6.8    1.11      1.28      0.57       0.33     0.68
-   ss_hot    5.3 to 5.5    1.00      1.14      0.41       0.32     0.54
-   ff_cold   8.4 to 8.8    1.30      1.28      0.48       0.38     0.62
-   ff_hot    5.8 to 6.0    1.08      1.15      0.36       0.39     0.54
+   tt        6.2 to 6.4    0.93      1.00      0.44       0.34     0.57
+   ss_cold   6.5 to 6.8    0.92      1.02      0.57       0.33     0.68
+   ss_hot    5.3 to 5.5    0.83      0.90      0.41       0.32     0.54
+   ff_cold   8.5 to 8.8    1.14      1.05      0.48       0.38     0.62
+   ff_hot    5.9 to 6.0    0.94      0.95      0.36       0.39     0.54
    ========  ============  ========  ========  =========  =======  =======
 
-   Every one of the 50 samples of the calibration bench (10 a corner, schematic) is now within 6 %. The worst is 5.47 % at ss_cold sample 5, where M3 sits 2.7 % below MB3 and MB3 2.8 % below its target. The worst of each corner is 3.67 % (tt), 5.47 % (ss_cold), 5.15 % (ss_hot), 3.05 % (ff_cold) and 3.38 % (ff_hot). On the M3 branch at ss_cold the random part has a sigma of 1.45 % (4.4 % at 3 sigma), and half an LSB (1.2 %) and the mirror's systematic part (up to 0.9 % low) come on top, about 6.5 % if they all align. The row therefore holds on its 50 samples with little margin, and more margin needs more degeneration under M3, which the bias3 headroom at ss limits, or more area in the preamp pair. The added devices change the order of the mismatch draws, so the sample numbers of this run and of the first cut are not the same dies. The RF rows hold at tt and ff_hot (S21 17.72 and 14.05 dB, S11 -11.2 and -9.0 dB, mu 1.13 and 1.12, noise figure 2.97 and 3.99 dB), and the supply power at tt rose from 13.38 to 14.62 mW.
+   Every one of the 50 samples of the calibration bench (10 a corner, schematic) is now within 6 %. The worst is 4.80 % at ss_cold sample 5, where M3 sits 2.0 % below MB3 and MB3 2.9 % below its target. The worst of each corner is 3.05 % (tt), 4.80 % (ss_cold), 4.57 % (ss_hot), 2.57 % (ff_cold) and 3.56 % (ff_hot). On the M3 branch at ss_cold the random part has a sigma of 1.23 % (3.7 % at 3 sigma), and half an LSB (1.2 %) and the mirror's systematic part (up to 0.9 % low) come on top, about 5.8 % if they all align. More margin needs more degeneration under M3, which the bias3 headroom at ss limits, or more area in the preamp pair and the replica. The added devices change the order of the mismatch draws, so the sample numbers of this run and of the first cut are not the same dies. The RF rows hold at tt and ff_hot (S21 17.71 and 14.04 dB, S11 -11.3 and -9.0 dB, mu 1.13 and 1.12, noise figure 2.97 and 4.00 dB), and the supply power at tt rose from 13.38 to 14.62 mW.

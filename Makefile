@@ -2,7 +2,8 @@ SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff plots crossings tied-ramps clean
+.PHONY: all main test unit logic signoff plots crossings tied-ramps pairs clean
+
 
 all: main
 
@@ -29,6 +30,12 @@ crossings: rtl
 
 tied-ramps: rtl
 	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
+
+# sigma of each bias pair and calibration term, outside ci
+CORNER ?= ff_cold
+SAMPLES ?= 20
+pairs:
+	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png

@@ -4,7 +4,6 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all main test unit logic signoff plots crossings tied-ramps pairs clean
 
-
 all: main
 
 main: rtl

@@ -6,7 +6,7 @@ lna bias pairs and calibration terms at the trimmed code, one mismatch sample a 
 .include controls.inc
 
 xlna rf_in rf_out vdd vdd1 vdd2 0 iref l_en l_code4 l_code3 l_code2 l_code1 l_code0 l_half
-+ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp lna
++ l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp l_rst_n lna
 vsup sup 0 {vdd}
 vsup1 sup1 0 {vdd}
 vsup2 sup2 0 {vdd}

@@ -84,12 +84,12 @@ A second review of the plan, also by reading only, raised five cases. Each was c
      - The S21 row judges schematics, so the extracted second stage is never held to 12 dB. About 100 fF more on the L2 tank at the high-cap corner could cost 4 dB.
      - serious
      - S21 at every corner is to be run with the extracted ``lna_core`` in place of its schematic.
-     - Not built yet: the core is not drawn. Listed in ``signoff/pending`` as ``s21_extracted_core``.
+     - Row ``s21_hg_extracted`` of ``signoff/lna_core.toml`` at every corner, and every row of ``signoff/lna.toml``, which simulates the core extracted from its layout.
    * - S2
      - With en tied to vdd, the logic is never reset at power-up and may never calibrate.
      - serious
      - A power-on reset combined with en, and a calibration run with en tied to vdd.
-     - Not built yet. Listed in ``signoff/pending`` as ``power_on_reset``. Every bench holds en low until t_valid.
+     - ``lna_por`` holds the logic in reset until the supply and the reference are good. Project row ``bias_en_tied`` (calibration with en tied to vdd, 1 us ramp, every corner), and the 0.1 us and 100 us ramps run once outside CI (``make tied-ramps``, recorded in ``doc/crossings.rst``).
    * - S3
      - On a 0.1 us ramp the SAR could trim against an unsettled reference.
      - serious
@@ -103,7 +103,50 @@ A second review of the plan, also by reading only, raised five cases. Each was c
    * - S5
      - The bias budget misses 6% at 3 sigma and only passes through the small sample count of the row.
      - serious
-     - Open. M1 against MB1 mismatch alone reaches about 4% sigma in the kit's models, well beyond the 1% of the budget, so the row misses in the first cut whatever the sample count.
-     - Row ``bias``, listed in ``signoff/pending`` with its worst sample.
+     - The bias pairs are degenerated at DC and the replica has eight units (finding R11 and R12 below). The sigma of each pair is now 0.8 to 1.1 %.
+     - Row ``bias``, 50 samples, all within 6 % on the schematic. The pairs bench (``make pairs``) prints the sigma of each term.
 
-The MB1 bias of the plan, a diode with its cascode gate at vdd, did not survive the corners (see the design failures). It was replaced by a small loop around MB1 and its cascode. This changes the architecture and has not been reviewed yet.
+The MB1 bias of the plan, a diode with its cascode gate at vdd, did not survive the corners (see the design failures). It was replaced by a small loop around MB1 and its cascode, which the review of the first cut below covers.
+
+Review of the first cut
+-----------------------
+
+The first cut as built was reviewed by reading its circuits and the results of its first full run, and the 50 samples of its bias row were read branch by branch. Each finding was checked against that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R11
+     - M1 against MB1 had a sigma of 3.1 % (3.9 % at ff_cold) and M3 against MB3 1.4 %, against 1 % in the budget. The first sample was 4.7 to 6.9 % off at every corner.
+     - serious
+     - Runs with the mismatch of one device at a time switched off put the M1 pair on MB1's threshold (4.1 %) and M1's (1.4 %), with M1 at gm/Id 8.6 to 9.5 at ff_cold. No bias-device size reaches 1 % a pair at L 0.15 um, so both pairs are degenerated at DC (60 ohm under M1, 45 ohm under M3, bypassed by 40 pF MIMs), and MB3 runs at 1:2.5. The pair sigmas are now 0.8 to 1.1 %.
+     - Row ``bias`` (10 samples at every corner). The pairs bench (``make pairs``, outside CI) prints the gm/Id of M1 and the sigma of each pair.
+   * - R12
+     - The calibration loop left a common error with a sigma of 1.0 to 1.6 % on both mirror outputs (sample 6 at -3.7 % at ff_cold).
+     - serious
+     - The one-unit replica gave 1.1 % of the 1.3 %. It now has eight units, sensed by eight copies of the reference resistor, and the common error is 0.54 to 0.68 %.
+     - Row ``bias``. The pairs bench prints the common part.
+   * - R13
+     - A power-on reset that waits for the reference could not meet 2 us, and one made from the reference collapses with it on a slow ramp.
+     - serious
+     - ``lna_por`` compares a divided supply with the voltage of a vertical PNP pair, with hysteresis, and needs no reference to hold the logic in reset. It releases at 1.50 to 1.55 V and combines a reference-good flag and en. Release to done is still 17 clock edges, because the five wait cycles are kept (listed in ``signoff/pending`` as ``release_to_done``).
+     - Project rows ``por_rise``, ``por_fall`` and ``por_hysteresis`` (por bench) and ``bias_en_tied`` at every corner. The 0.1 us and 100 us ramps with en tied were run once outside CI (``make tied-ramps``).
+   * - R14
+     - The benches never put en just after a rising clock edge, which delays done by up to about 80 ns.
+     - minor
+     - None needed. The calibration bench places the clock against en by a parameter.
+     - Project rows ``bias_clock_phase`` (en 2 ns after a rising edge, ss_cold and ff_hot) and ``bias_clock_phase_release`` (the reset released 2 ns after a rising edge, ss_cold).
+   * - R15
+     - Extraction adds capacitance on the output tank, which is mostly the drains of the common-gate devices inside the core, and was estimated to cost about 1.8 dB of S21.
+     - serious
+     - ``lna_core`` is drawn by ``layout/lna_core.py`` and extracted. The extracted out node carries about 43 fF, mostly to drain3, and couples to g3 by under 1 fF, so S21 rose rather than fell and the tank peak moved down. The tank MIM was retuned once, to 6.8 x 6.8 um.
+     - Row ``s21_hg_extracted`` of ``signoff/lna_core.toml`` and every row of ``signoff/lna.toml`` on the extracted core.
+
+The review also checked the phase margin of the MB1 gate loop by hand (about 85 degrees). The loops bench measures it, and the reference's follower loop, at every corner (row ``loop_stability``). The follower loop had 43 degrees at first, and its compensation was raised (see the design failures).
+

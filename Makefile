@@ -1,15 +1,16 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+LAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff plots clean
+.PHONY: all main test unit logic layout signoff plots layout-plot clean
 
 all: main
 
 main: rtl
 	$(SIGNOFF) sim signoff/lna.toml main --corner tt
 
-test: rtl unit logic signoff
+test: rtl unit logic layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -17,7 +18,12 @@ unit:
 logic: rtl
 	bash tests/logic/run.sh
 
-signoff: rtl
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	$(LAYOUT_PYTHON) layout/lna_core.py $@
+
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

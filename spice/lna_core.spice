@@ -156,9 +156,4 @@ xmcdumpn bus_c_dump steer_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0
 xccout bus_c_out vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xccdump bus_c_dump vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 
-* wiring
-cw_g3 g3 vss 5f
-cw_drain3 drain3 vss 10f
-cw_out out vss 15f
-cw_dump dump vss 15f
 .ends lna_core

@@ -1,0 +1,537 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# mirror outputs in units of W 20 L 2 nf 2, each unit with 40 um of cascode at L 1
+MIRROR_UNITS = {"psource0": 8, "psource_ib1": 35, "psource_bias3": 25, "psource_vcas": 1, "psource_rep": 1}
+MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "bias3", "psource_vcas": "vcas", "psource_rep": "rep"}
+CASCODE_FINGERS_PER_UNIT = 4
+
+# stage 2, finger widths in um
+M3_FINGER, M3_FINGERS = 4.2, 10
+MB3_FINGER, MB3_FINGERS = 4.2, 2
+MB3C_FINGER, MB3C_FINGERS = 5.0, 8
+CG_FINGER, CG_FINGERS = 5.0, 10
+
+MIRROR_COLUMNS = 10
+CASCODE_ROW = 35
+RIGHT = 80.0
+
+# gate-bus and vcas mims, side in um
+MIMS = [("vcas", 32.0)] + [(f"bus_{name}_{kind}", 23.0) for name in "abc" for kind in ("out", "dump")]
+
+# res_high_po, w 1, a row each: (length, (first end, second end))
+RESISTORS = [
+    [(48.01, ("idac", "ngate"))],
+    [(9.59, ("pgate", "pcasc")), (9.59, ("pgate", "pcasc"))],
+    [(72.6, ("vrep", "vss"))],
+    [(29.57, ("bias3", "g3"))],
+]
+PORTS = ["g3", "out", "dump", "idac", "ib1", "rep", "steer_a", "steer_b", "steer_c", "en", "vdd", "vss"]
+STRAPS_FIRST = ["out", "dump", "drain3", "g3"]
+
+GRID = 0.005
+SD = 0.33
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20), "polyres": (66, 13),
+    "capm": (89, 44),
+}
+TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+METALS = ["li", "m1", "m2", "m3", "m4"]
+
+# cut, size, space, lower enclosure, upper enclosure
+CUTS = {
+    "li": ("mcon", 0.17, 0.19, 0.0, 0.06),
+    "m1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "m2": ("via2", 0.2, 0.2, 0.085, 0.065),
+    "m3": ("via3", 0.2, 0.2, 0.09, 0.065),
+}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("lna_core")
+index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+text_index = {name: layout.layer(*pair) for name, pair in TEXT.items()}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+
+def label(layer, x, y, name):
+    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+def cuts(layer, x1, y1, x2, y2, size, space):
+    """fill a box with square cuts, centred; at least one"""
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = (x1 + x2 - (nx - 1) * pitch - size) / 2
+    bottom = (y1 + y2 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = snap(left + i * pitch), snap(bottom + j * pitch)
+            box(layer, x, y, x + size, y + size)
+
+
+def stack(x1, y1, x2, y2, low, high):
+    """metal pads on every level from low to high over one box, with cuts between"""
+    levels = METALS[METALS.index(low):METALS.index(high) + 1]
+    for metal in levels:
+        box(metal, x1, y1, x2, y2)
+    for metal in levels[:-1]:
+        cut, size, space, below, above = CUTS[metal]
+        margin = max(below, above)
+        cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
+
+
+def wire(layer, points, width):
+    """orthogonal path of rectangles"""
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def diff_contacts(x1, y1, x2, y2):
+    """licon column, li and first metal over a source or drain strip"""
+    cuts("licon", x1, y1 + 0.06, x2, y2 - 0.06, 0.17, 0.17)
+    box("li", x1, y1 - 0.02, x2, y2 + 0.02)
+    cuts("mcon", x1, y1 + 0.06, x2, y2 - 0.06, 0.17, 0.19)
+    box("m1", x1 - 0.03, y1, x2 + 0.03, y2)
+
+
+def fingers(x0, y0, kind, w, l, strips, gates, lvt=False):
+    """one diffusion from x0, y0 to y0 + w with a gate between each pair of strips. Consecutive
+    fingers on one gate net share a poly bar below the diffusion, strapped in metal 1.
+    Returns the strip centres, the straps as (net, x1, x2) and the right edge."""
+    pitch = l + SD
+    length = len(gates) * pitch + SD
+    box("diff", x0, y0, x0 + length, y0 + w)
+    box("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + w + 0.125)
+    if lvt:
+        box("lvtn", x0 - 0.18, y0 - 0.18, x0 + length + 0.18, y0 + w + 0.18)
+    centres = [x0 + SD / 2 + i * pitch for i in range(len(strips))]
+    for cx in centres:
+        diff_contacts(cx - 0.085, y0 + 0.06, cx + 0.085, y0 + w - 0.06)
+    for j in range(len(gates)):
+        gx = x0 + SD + j * pitch
+        box("poly", gx, y0 - 0.56, gx + l, y0 + w + 0.13)
+
+    straps = []
+    j = 0
+    while j < len(gates):
+        k = j
+        while k + 1 < len(gates) and gates[k + 1] == gates[j]:
+            k += 1
+        left, right = x0 + SD + j * pitch, x0 + SD + k * pitch + l
+        if right - left < 0.33:
+            middle = (left + right) / 2
+            left, right = middle - 0.165, middle + 0.165
+        box("poly", left, y0 - 0.56, right, y0 - 0.2)
+        box("npc", left - 0.02, y0 - 0.58, right + 0.02, y0 - 0.19)
+        inner_left, inner_right = left + 0.08, right - 0.08
+        if inner_right - inner_left < 0.17:
+            middle = (left + right) / 2
+            inner_left, inner_right = middle - 0.085, middle + 0.085
+        cuts("licon", inner_left, y0 - 0.46, inner_right, y0 - 0.29, 0.17, 0.17)
+        box("li", inner_left - 0.08, y0 - 0.46, inner_right + 0.08, y0 - 0.29)
+        cuts("mcon", inner_left, y0 - 0.46, inner_right, y0 - 0.29, 0.17, 0.19)
+        box("m1", inner_left - 0.08, y0 - 0.56, inner_right + 0.08, y0 - 0.22)
+        straps.append((gates[j], inner_left - 0.08, inner_right + 0.08))
+        j = k + 1
+    return centres, straps, x0 + length
+
+
+def alternate(first, second, count):
+    """strip nets of count fingers that alternate between two nets"""
+    return [first if i % 2 == 0 else second for i in range(count + 1)]
+
+
+def tap(x1, y1, x2, y2, kind):
+    """substrate (p) or well (n) tap strip with its contacts up to metal 1"""
+    box("tap", x1, y1, x2, y2)
+    box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
+    box("li", x1, y1, x2, y2)
+    cuts("mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.19)
+    box("m1", x1, y1, x2, y2)
+
+
+def ring(x1, y1, x2, y2, kind, width=0.41):
+    """guard ring whose outer edge is the given box"""
+    tap(x1, y1, x2, y1 + width, kind)
+    tap(x1, y2 - width, x2, y2, kind)
+    tap(x1, y1 + width, x1 + width, y2 - width, kind)
+    tap(x2 - width, y1 + width, x2, y2 - width, kind)
+
+
+def resistor(x0, y0, l, w=1.0):
+    """res_high_po along x, body from x0 to x0 + l; returns the centres of its two heads"""
+    head = 2.08
+    box("poly", x0 - head, y0, x0 + l + head, y0 + w)
+    box("polyres", x0, y0, x0 + l, y0 + w)
+    box("rpm", x0 - head - 0.2, y0 - 0.2, x0 + l + head + 0.2, y0 + w + 0.2)
+    box("psdm", x0 - head - 0.2, y0 - 0.2, x0 + l + head + 0.2, y0 + w + 0.2)
+    box("npc", x0 - head - 0.095, y0 - 0.095, x0 + l + head + 0.095, y0 + w + 0.095)
+    centres = []
+    for start, lo, hi in ((x0 - 2.0, x0 - head, x0 + 0.08), (x0 + l, x0 + l - 0.08, x0 + l + head)):
+        middle = y0 + w / 2
+        box("licon", start, middle - 0.095, start + 2.0, middle + 0.095)
+        box("li", lo, y0, hi, y0 + w)
+        cuts("mcon", lo + 0.15, y0 + 0.1, hi - 0.15, y0 + w - 0.1, 0.17, 0.19)
+        box("m1", lo + 0.05, y0 + 0.05, hi - 0.05, y0 + w - 0.05)
+        centres.append((lo + hi) / 2)
+    return centres
+
+
+# routing: a metal 3 strap a net at the right of every row, metal 2 tracks into them
+TRACK_PITCH = 0.8
+STRAP_PITCH = 1.2
+tracks = {}
+taps = []
+leads = []
+strap_ends = {}
+
+
+def track(net, y, x):
+    """metal 2 track on net at height y, reaching from x to the net's strap"""
+    key = (net, snap(y))
+    tracks[key] = min(tracks.get(key, x), x)
+
+
+def drop(x, y_from, net, y):
+    """metal 1 column from a strip or strap at y_from to the track of net at y"""
+    low, high = sorted((y_from, y))
+    box("m1", x - 0.115, low - 0.16 if y < y_from else low, x + 0.115, high + 0.16 if y > y_from else high)
+    box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    track(net, y, x - 0.2)
+
+
+def gate_track(net, y0, x1, x2):
+    """metal 2 track over a gate strap, with vias along the strap"""
+    y = y0 - 0.39
+    count = max(1, int((x2 - x1 - 0.32) / 1.5) + 1)
+    for i in range(count):
+        x = x1 + 0.16 + (x2 - x1 - 0.32) * (i / (count - 1) if count > 1 else 0.5)
+        box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    track(net, y, x1 - 0.2)
+
+
+def tap_row(x1, x2, y, kind, net):
+    """tap strip from x1 to x2 whose metal 1 runs on to the net's strap"""
+    tap(x1, y, x2, y + 0.41, kind)
+    taps.append((net, y, x2))
+
+
+def tracks_above(y_top, nets):
+    return {net: y_top + 0.6 + i * TRACK_PITCH for i, net in enumerate(nets)}
+
+
+def tracks_below(y0, nets):
+    return {net: y0 - 1.0 - i * TRACK_PITCH for i, net in enumerate(nets)}
+
+
+def connect_strips(centres, nets, y0, w, above):
+    for x, net in zip(centres, nets):
+        if net in above:
+            drop(x, y0 + w - 0.06, net, above[net])
+
+
+class Rows:
+    """rows stacked upwards: a tap strip, tracks below the gates, devices, tracks above"""
+
+    def __init__(self, y):
+        self.cursor = y
+
+    def place(self, height, above=(), below=()):
+        self.y0 = self.cursor + 1.5 + len(below) * TRACK_PITCH
+        self.above = tracks_above(self.y0 + height, above)
+        self.below = tracks_below(self.y0, below)
+        self.tap_y = self.y0 - 1.5 - len(below) * TRACK_PITCH
+        self.cursor = self.y0 + height + 0.6 + len(above) * TRACK_PITCH + 0.2
+        return self.y0
+
+
+def device(rows, x0, kind, w, l, strips, gates, lvt=False, tap_net=None, bar_net=None):
+    """one diffusion of a row: strips rise to the tracks above; each gate strap goes on the
+    metal 2 track over the straps (bar_net), down to a track below, or to the tap (tap_net)"""
+    y0 = rows.y0
+    centres, straps, right = fingers(x0, y0, kind, w, l, strips, gates, lvt)
+    connect_strips(centres, strips, y0, w, rows.above)
+    for net, x1, x2 in straps:
+        middle = (x1 + x2) / 2
+        if net == bar_net:
+            gate_track(net, y0, x1, x2)
+        elif net == tap_net:
+            box("m1", middle - 0.115, rows.tap_y + 0.2, middle + 0.115, y0 - 0.3)
+        else:
+            drop(middle, y0 - 0.4, net, rows.below[net])
+    return right
+
+
+def mirror_plan(units, columns):
+    """common-centroid placement of the mirror units: symmetric pairs about the array centre,
+    odd units in the central pairs, the rest spread evenly, spare places dummies (None)"""
+    total = sum(units.values())
+    count = -(-total // columns)
+    places = [(r, c) for r in range(count) for c in range(columns)]
+    pairs, seen = [], set()
+    for place in places:
+        if place not in seen:
+            partner = (count - 1 - place[0], columns - 1 - place[1])
+            seen.update((place, partner))
+            pairs.append((place, partner))
+    centre = ((count - 1) / 2, (columns - 1) / 2)
+    pairs.sort(key=lambda pair: (pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2)
+    plan = {}
+    singles = [net for net, n in units.items() if n % 2]
+    while singles:
+        first, second = pairs.pop(0)
+        plan[first] = singles.pop(0)
+        plan[second] = singles.pop(0) if singles else None
+    pairs.sort()
+    halves = {net: n // 2 for net, n in units.items()}
+    given = dict.fromkeys(units, 0)
+    for i, (first, second) in enumerate(pairs):
+        lag = {net: halves[net] * (i + 1) / len(pairs) - given[net] for net in units if given[net] < halves[net]}
+        net = max(lag, key=lag.get) if lag else None
+        if net:
+            given[net] += 1
+        plan[first] = plan[second] = net
+    return plan, count
+
+
+def pmos_row_tap(rows, x1, x2, net="vdd"):
+    tap_row(x1, x2, rows.tap_y, "n", net)
+
+
+def mirror_row(rows, x0, slots):
+    """one row of mirror units (None is a dummy) with a dummy at each end"""
+    slots = [None] + slots + [None]
+    strips, gates = ["vdd"], []
+    for net in slots:
+        strips += [net or "vdd", "vdd"]
+        gates += ["pgate" if net else "vdd"] * 2
+    nets = ["vdd"] + [net for net in MIRROR_UNITS if net in slots]
+    rows.place(10.0, above=nets)
+    right = device(rows, x0, "p", 10.0, 2.0, strips, gates, lvt=True, tap_net="vdd", bar_net="pgate")
+    pmos_row_tap(rows, x0 - 0.5, right + 0.5)
+    return right
+
+
+def cascode_rows(rows, x0, pieces):
+    """cascode rows at L 1, fingers of 10 um; pieces are (source, drain, fingers) side by side"""
+    nets = []
+    for source, drain, _ in pieces:
+        nets += [source, drain]
+    rows.place(10.0, above=nets)
+    x, right = x0, x0
+    for source, drain, count in pieces:
+        right = device(rows, x, "p", 10.0, 1.0, alternate(source, drain, count), ["pcasc"] * count,
+                       lvt=True, bar_net="pcasc")
+        x = right + 1.0
+    pmos_row_tap(rows, x0 - 0.5, right + 0.5)
+    return right
+
+
+def chunks(count, limit):
+    parts = -(-count // limit)
+    return [count // parts + (1 if i < count % parts else 0) for i in range(parts)]
+
+
+def cascode_plan(limit):
+    """split each cascode into rows of at most limit fingers, packing small ones together"""
+    rows = []
+    for source, units in MIRROR_UNITS.items():
+        for part in chunks(units * CASCODE_FINGERS_PER_UNIT, limit):
+            piece = (source, MIRROR_DRAINS[source], part)
+            for row in rows:
+                if sum(p[2] for p in row) + part <= limit:
+                    row.append(piece)
+                    break
+            else:
+                rows.append([piece])
+    return rows
+
+
+def mim(x0, y0, w, l, net):
+    """capm from (x0, y0), top plate on metal 4 over a via3 field, bottom plate on metal 3 with
+    a strip below the capm that carries the via3 to its own metal 4 lead"""
+    box("capm", x0, y0, x0 + w, y0 + l)
+    box("m3", x0 - 0.2, y0 - 1.5, x0 + w + 0.2, y0 + l + 0.2)
+    cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
+    box("m4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+    cuts("via3", x0 + 0.2, y0 - 1.25, x0 + w + 0.1, y0 - 1.05, 0.2, 0.2)
+    box("m4", x0, y0 - 1.4, x0 + w + 0.2, y0 - 0.9)
+    leads.append(("vss", y0 - 1.15, x0 + w, 0.5))
+    leads.append((net, y0 + l / 2, x0 + w - 0.2, 2.0))
+
+
+def single(rows, x, kind, w, l, source, drain, gate, lvt=False):
+    """one-finger device whose gate goes down to a track below"""
+    return device(rows, x, kind, w, l, [source, drain], [gate], lvt=lvt)
+
+
+def build(path):
+    rows = Rows(0.0)
+    x0 = 1.0
+
+    # pmos mirror, common centroid with a ring of dummies
+    columns = MIRROR_COLUMNS
+    plan, count = mirror_plan(MIRROR_UNITS, columns)
+    mirror_row(rows, x0, [None] * columns)
+    well_bottom = rows.tap_y - 0.3
+    for r in range(count):
+        pmos_right = mirror_row(rows, x0, [plan[(r, c)] for c in range(columns)])
+    mirror_row(rows, x0, [None] * columns)
+
+    # pmos cascodes
+    for pieces in cascode_plan(CASCODE_ROW):
+        cascode_rows(rows, x0, pieces)
+    box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.y0 + 10.5)
+    rows.cursor += 2.0
+
+    # mims over the pmos arrays
+    y = 3.0
+    for net, size in MIMS:
+        mim(2.0, y, size, size, net)
+        y += size + 4.0
+
+    # nmos mirror: the input unit between four output units each side
+    rows.place(8.0, above=["vss", "nsource1", "nsource0"])
+    strips = ["vss"] + alternate("vss", "nsource1", 4) + ["nsource0"]
+    right_end = device(rows, x0, "n", 8.0, 1.0, strips, ["vss"] + ["ngate"] * 5,
+                       lvt=True, tap_net="vss", bar_net="ngate")
+    right_end = device(rows, right_end + 1.0, "n", 8.0, 1.0, alternate("vss", "nsource1", 4) + ["vss"],
+                       ["ngate"] * 4 + ["vss"], lvt=True, tap_net="vss", bar_net="ngate")
+    tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
+
+    rows.place(8.0, above=["nsource1", "pcasc", "nsource0", "ngate"])
+    right_end = device(rows, x0, "n", 8.0, 1.0, alternate("nsource1", "pcasc", 8), ["idac"] * 8,
+                       lvt=True, bar_net="idac")
+    right_end = device(rows, right_end + 1.0, "n", 8.0, 1.0, ["nsource0", "ngate"], ["idac"],
+                       lvt=True, bar_net="idac")
+    tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
+
+    # resistors
+    for parts in RESISTORS:
+        rows.place(1.0, above=sorted({net for _, ends in parts for net in ends}))
+        x = x0 + 2.3
+        for length, (first, second) in parts:
+            for centre, net in zip(resistor(x, rows.y0, length), (first, second)):
+                drop(centre, rows.y0 + 0.95, net, rows.above[net])
+            x += length + 4.16 + 1.3
+        tap_row(x0 - 0.5, x - 0.8, rows.tap_y, "p", "vss")
+
+    # stage-2 bias cascode and the vcas replica
+    rows.place(max(MB3C_FINGER, 10.0), above=["mirror3", "bias3", "vrep", "vcas"])
+    right_end = device(rows, x0, "n", MB3C_FINGER, 0.3, alternate("mirror3", "bias3", MB3C_FINGERS),
+                       ["vcas"] * MB3C_FINGERS, lvt=True, bar_net="vcas")
+    right_end = device(rows, right_end + 1.0, "n", 10.0, 0.3, ["vrep", "vcas"], ["vcas"], lvt=True, bar_net="vcas")
+    tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
+
+    # m3 with mb3 in the middle, then the common-gate row, inside one guard ring
+    ring_bottom = rows.cursor
+    rows.cursor += 1.5
+    half = M3_FINGERS // 2
+    left_strips = [("vss" if (half - i) % 2 == 0 else "drain3") for i in range(half + 1)]
+    middle_strips = alternate("vss", "mirror3", MB3_FINGERS)[1:]
+    right_strips = left_strips[::-1][1:]
+    strips = left_strips + middle_strips + right_strips
+    gates = ["g3"] * half + ["bias3"] * MB3_FINGERS + ["g3"] * (M3_FINGERS - half)
+    length = len(gates) * (0.15 + SD) + SD
+    rows.place(M3_FINGER, above=["drain3", "vss", "mirror3"], below=["bias3"])
+    ring_left = RIGHT - 55.0
+    device(rows, RIGHT - length, "n", M3_FINGER, 0.15, strips, gates, bar_net="g3")
+    tap_row(ring_left + 0.3, RIGHT + 0.7, rows.tap_y, "p", "vss")
+
+    segments = [("a", CG_FINGERS), ("c", 2 * CG_FINGERS), ("b", CG_FINGERS)]
+    count = sum(2 * n for _, n in segments)
+    length = count * (0.3 + SD) + SD
+    buses = [f"bus_{name}_{kind}" for name, _ in segments for kind in ("out", "dump")]
+    rows.place(CG_FINGER, above=["drain3", "out", "dump"], below=buses)
+    x = RIGHT - length
+    for name, n in segments:
+        for kind in ("out", "dump"):
+            drain = "out" if kind == "out" else "dump"
+            x = device(rows, x, "n", CG_FINGER, 0.3, alternate("drain3", drain, n), [f"bus_{name}_{kind}"] * n,
+                       lvt=True) - SD
+    tap_row(ring_left + 0.3, RIGHT + 0.7, rows.tap_y, "p", "vss")
+    ring(ring_left, ring_bottom, RIGHT + 1.0, rows.cursor + 0.8, "p")
+    rows.cursor += 1.5
+
+    # enable switches and the steering drivers' nmos
+    small_n = [("vss", "en_n", "en", 0.5), ("vss", "ngate", "en_n", 1.0), ("vss", "bias3", "en_n", 1.0)]
+    small_p = [("vdd", "en_n", "en", 1.0), ("vdd", "pgate", "en", 1.0)]
+    pull_ups = []
+    for name in "abc":
+        steer, inverted = f"steer_{name}", f"steer_{name}_n"
+        small_n += [("vss", inverted, steer, 0.5), ("vss", f"bus_{name}_out", inverted, 1.0),
+                    ("vss", f"bus_{name}_dump", steer, 1.0)]
+        small_p += [("vdd", inverted, steer, 1.0)]
+        pull_ups += [("vcas", f"bus_{name}_out", inverted), ("vcas", f"bus_{name}_dump", steer)]
+
+    for parts, kind, well, l, lvt in ((small_n, "n", None, 0.15, False), (small_p, "p", "vdd", 0.15, False),
+                                       ([(s, d, g, 2.0) for s, d, g in pull_ups], "p", "vcas", 0.35, True)):
+        above = list(dict.fromkeys(net for s, d, _, _ in parts for net in (s, d)))
+        below = list(dict.fromkeys(g for _, _, g, _ in parts))
+        height = max(w for *_, w in parts)
+        rows.place(height, above=above, below=below)
+        x = x0
+        for source, drain, gate, w in parts:
+            x = single(rows, x, kind, w, l, source, drain, gate, lvt) + 1.5
+        tap_row(x0 - 0.5, x - 1.0, rows.tap_y, "p" if kind == "n" else "n", well or "vss")
+        if well:
+            box("nwell", x0 - 1.0, rows.tap_y - 0.3, x, rows.y0 + height + 0.5)
+        rows.cursor += 1.5
+
+    finish()
+    layout.write(path)
+
+
+def finish():
+    """tracks, tap strips and mim leads into one metal 3 strap a net, right of every row"""
+    nets = {net for net, _ in tracks} | {net for net, *_ in taps} | {net for net, *_ in leads}
+    order = [net for net in STRAPS_FIRST if net in nets] + sorted(nets - set(STRAPS_FIRST))
+    place = {net: RIGHT + 3.0 + i * STRAP_PITCH for i, net in enumerate(order)}
+    ends = {net: [] for net in order}
+    for (net, y), x in tracks.items():
+        sx = place[net]
+        box("m2", x, y - 0.2, sx + 0.3, y + 0.2)
+        box("via2", sx - 0.1, y - 0.1, sx + 0.1, y + 0.1)
+        ends[net].append(y)
+    for net, y, x in taps:
+        sx = place[net]
+        box("m1", x - 0.2, y, sx + 0.3, y + 0.41)
+        stack(sx - 0.3, y, sx + 0.3, y + 0.41, "m1", "m3")
+        ends[net].append(y + 0.205)
+    for net, y, x, width in leads:
+        sx = place[net]
+        box("m4", x, y - width / 2, sx + 0.3, y + width / 2)
+        cuts("via3", sx - 0.21, y - width / 2 + 0.1, sx + 0.21, y + width / 2 - 0.1, 0.2, 0.2)
+        ends[net] += [y - width / 2, y + width / 2]
+    for net in order:
+        sx = place[net]
+        low, high = min(ends[net]) - 0.4, max(ends[net]) + 0.4
+        box("m3", sx - 0.3, low, sx + 0.3, high)
+        if net in PORTS:
+            label("m3", sx, (low + high) / 2, net)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    build(str(target))

@@ -284,7 +284,8 @@ def device(rows, x0, kind, w, l, strips, gates, lvt=False, tap_net=None, bar_net
 
 def mirror_plan(units, columns):
     """common-centroid placement of the mirror units: symmetric pairs about the array centre,
-    odd units in the central pairs, the rest spread evenly, spare places dummies (None)"""
+    the odd unit of each output in the central pairs (smallest outputs nearest), the rest spread
+    evenly, spare places dummies (None)"""
     total = sum(units.values())
     count = -(-total // columns)
     places = [(r, c) for r in range(count) for c in range(columns)]
@@ -297,7 +298,7 @@ def mirror_plan(units, columns):
     centre = ((count - 1) / 2, (columns - 1) / 2)
     pairs.sort(key=lambda pair: (pair[0][0] - centre[0]) ** 2 + (pair[0][1] - centre[1]) ** 2)
     plan = {}
-    singles = [net for net, n in units.items() if n % 2]
+    singles = sorted((net for net, n in units.items() if n % 2), key=units.get)
     while singles:
         first, second = pairs.pop(0)
         plan[first] = singles.pop(0)

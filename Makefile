@@ -32,6 +32,9 @@ signoff: rtl layout
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png
 
+layout-plot: layout
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png
+
 clean:
 	rm -rf build
 

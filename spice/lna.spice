@@ -28,7 +28,7 @@ l2 out l2_r 8n
 rl2 l2_r vdd2 12.27
 
 * output tank and tap
-xctank2 out vdd2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xctank2 out vdd2 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ centres high gain on 2.44 ghz at tt with the extracted core
 xctap1 out tap sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ tap ratio brings the tank to 50 ohm, loaded q near 5
 xctap2 tap vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 * out of band the tap network is lossless, so mu would sit at 1/|s22|; these two damp it for 0.8 db of s21

@@ -32,3 +32,12 @@ Pure PTAT reference over the DAC range
 
 M1 against MB1 mismatch beyond the bias budget
    The plan allows 3.1 % at 3 sigma for M1 against MB1 and M3 against its bias device together. In the kit's models the 1:5 pair of M1 and MB1 alone shows about 4 % at 1 sigma. Runs of two tt samples with the mismatch of one device switched off at a time put about 83 % of the variance on MB1 (W 12 um, L 0.15 um, 3.6 mV threshold sigma), against about 1.6 mV for M1. The loop that biases MB1 and the cascode copy add a systematic +0.5 %. This is not fixed. More area for MB1 at the same length means a lower ratio than 1:5 and more current (1:2.5 is estimated to cut the sigma by a quarter for about 1.3 mW), which changes the mirror outputs of the plan.
+
+Pull-up probe void on the extracted core
+   The sparam bench read the gate-source voltage and threshold of a steering pull-up through its instance name. Extraction renumbers the devices of the drawn core, so every run with the extracted core stopped with an unknown device. The bench now reads the pull-up from its nodes, as the gate-source voltage and the drop from vcas to the bus that the pull-up holds (under 0.1 uV at every corner), and the threshold is no longer printed.
+
+S21 after extraction
+   Finding R15 of the design review estimated that extraction would cost about 1.8 dB of high-gain S21 at tt. With the schematic's tank MIM (7 x 7 um), the extracted core instead gave 17.83 to 18.08 dB in the band at tt (17.57 dB worst on the schematic with estimated wire loads), and 14.38 dB at ff_hot (13.94 dB). The peak moved down by about 10 MHz, to near 2.43 GHz. Extraction puts 43 fF on out, but 30 fF of it couples to drain3 across the common-gate devices, and out couples to g3 by less than 1 fF. The estimated loads of the schematic (15 fF on out, 10 fF on drain3) are replaced, not added to. A sweep of the tank MIM at tt (6.0, 6.5, 7.0 and 7.5 um) moved the centre by about 50 MHz per um, so the MIM is now 6.8 x 6.8 um, which centres high gain between 2.43 and 2.44 GHz at tt. The tap stays as it was, because S22 in high gain is -12 dB or better across the band at tt.
+
+Extracted core slows every bench about threefold
+   Magic extracts each gate finger as its own device, so the extracted core holds 658 kit devices (78 of them shorted mirror dummies) and 390 coupling capacitors, against about 100 devices in the schematic. One sparam run at tt took 33 CPU seconds instead of 12, and the startup run on the 0.1 us ramp 410 s instead of 129 s. Each reset of a trim search sets up the whole circuit again, and a transient evaluates every finger at each step. The layout keeps its fingers and dummies, so the CI time grows with every bench that includes the core.

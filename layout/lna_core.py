@@ -8,15 +8,14 @@ MIRROR_UNITS = {"psource0": 8, "psource_ib1": 35, "psource_bias3": 25, "psource_
 MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "bias3", "psource_vcas": "vcas", "psource_rep": "rep"}
 CASCODE_FINGERS_PER_UNIT = 4
 
-# stage 2, finger widths in um
-M3_FINGER, M3_FINGERS = 4.2, 10
-MB3_FINGER, MB3_FINGERS = 4.2, 2
+# stage 2 in fingers; mb3 sits in the middle of m3's diffusion, so both take M3_FINGER and
+# M3_FINGERS and MB3_FINGERS must be even
+M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 2
 MB3C_FINGER, MB3C_FINGERS = 5.0, 8
 CG_FINGER, CG_FINGERS = 5.0, 10
 
 MIRROR_COLUMNS = 10
 CASCODE_ROW = 35
-RIGHT = 80.0
 
 # gate-bus and vcas mims, side in um
 MIMS = [("vcas", 32.0)] + [(f"bus_{name}_{kind}", 23.0) for name in "abc" for kind in ("out", "dump")]
@@ -74,7 +73,6 @@ def label(layer, x, y, name):
 
 
 def cuts(layer, x1, y1, x2, y2, size, space):
-    """fill a box with square cuts, centred; at least one"""
     pitch = size + space
     nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
     ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
@@ -87,7 +85,6 @@ def cuts(layer, x1, y1, x2, y2, size, space):
 
 
 def stack(x1, y1, x2, y2, low, high):
-    """metal pads on every level from low to high over one box, with cuts between"""
     levels = METALS[METALS.index(low):METALS.index(high) + 1]
     for metal in levels:
         box(metal, x1, y1, x2, y2)
@@ -97,25 +94,16 @@ def stack(x1, y1, x2, y2, low, high):
         cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin, size, space)
 
 
-def wire(layer, points, width):
-    """orthogonal path of rectangles"""
-    half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-
 def diff_contacts(x1, y1, x2, y2):
-    """licon column, li and first metal over a source or drain strip"""
     cuts("licon", x1, y1 + 0.06, x2, y2 - 0.06, 0.17, 0.17)
     box("li", x1, y1 - 0.02, x2, y2 + 0.02)
     cuts("mcon", x1, y1 + 0.06, x2, y2 - 0.06, 0.17, 0.19)
     box("m1", x1 - 0.03, y1, x2 + 0.03, y2)
 
 
+# one diffusion with a gate between each pair of strips; fingers on one gate net in a run share a
+# poly bar below the diffusion, strapped in metal 1
 def fingers(x0, y0, kind, w, l, strips, gates, lvt=False):
-    """one diffusion from x0, y0 to y0 + w with a gate between each pair of strips. Consecutive
-    fingers on one gate net share a poly bar below the diffusion, strapped in metal 1.
-    Returns the strip centres, the straps as (net, x1, x2) and the right edge."""
     pitch = l + SD
     length = len(gates) * pitch + SD
     box("diff", x0, y0, x0 + length, y0 + w)
@@ -155,30 +143,29 @@ def fingers(x0, y0, kind, w, l, strips, gates, lvt=False):
 
 
 def alternate(first, second, count):
-    """strip nets of count fingers that alternate between two nets"""
     return [first if i % 2 == 0 else second for i in range(count + 1)]
 
 
-def tap(x1, y1, x2, y2, kind):
-    """substrate (p) or well (n) tap strip with its contacts up to metal 1"""
+def tap(x1, y1, x2, y2, kind, metal=True):
     box("tap", x1, y1, x2, y2)
     box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     cuts("licon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.17)
     box("li", x1, y1, x2, y2)
-    cuts("mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.19)
-    box("m1", x1, y1, x2, y2)
+    if metal:
+        cuts("mcon", x1 + 0.12, y1 + 0.12, x2 - 0.12, y2 - 0.12, 0.17, 0.19)
+        box("m1", x1, y1, x2, y2)
 
 
-def ring(x1, y1, x2, y2, kind, width=0.41):
-    """guard ring whose outer edge is the given box"""
+# the right side may stay in li, under the metal 1 that leaves the rows for the straps
+def ring(x1, y1, x2, y2, kind, right_metal=True, width=0.41):
     tap(x1, y1, x2, y1 + width, kind)
     tap(x1, y2 - width, x2, y2, kind)
     tap(x1, y1 + width, x1 + width, y2 - width, kind)
-    tap(x2 - width, y1 + width, x2, y2 - width, kind)
+    tap(x2 - width, y1 + width, x2, y2 - width, kind, right_metal)
 
 
+# res_high_po along x, body from x0 to x0 + l, contacted by the kit's 0.19 x 2 um slots
 def resistor(x0, y0, l, w=1.0):
-    """res_high_po along x, body from x0 to x0 + l; returns the centres of its two heads"""
     head = 2.08
     box("poly", x0 - head, y0, x0 + l + head, y0 + w)
     box("polyres", x0, y0, x0 + l, y0 + w)
@@ -202,17 +189,14 @@ STRAP_PITCH = 1.2
 tracks = {}
 taps = []
 leads = []
-strap_ends = {}
 
 
 def track(net, y, x):
-    """metal 2 track on net at height y, reaching from x to the net's strap"""
     key = (net, snap(y))
     tracks[key] = min(tracks.get(key, x), x)
 
 
 def drop(x, y_from, net, y):
-    """metal 1 column from a strip or strap at y_from to the track of net at y"""
     low, high = sorted((y_from, y))
     box("m1", x - 0.115, low - 0.16 if y < y_from else low, x + 0.115, high + 0.16 if y > y_from else high)
     box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
@@ -221,7 +205,6 @@ def drop(x, y_from, net, y):
 
 
 def gate_track(net, y0, x1, x2):
-    """metal 2 track over a gate strap, with vias along the strap"""
     y = y0 - 0.39
     count = max(1, int((x2 - x1 - 0.32) / 1.5) + 1)
     for i in range(count):
@@ -231,7 +214,6 @@ def gate_track(net, y0, x1, x2):
 
 
 def tap_row(x1, x2, y, kind, net):
-    """tap strip from x1 to x2 whose metal 1 runs on to the net's strap"""
     tap(x1, y, x2, y + 0.41, kind)
     taps.append((net, y, x2))
 
@@ -250,8 +232,8 @@ def connect_strips(centres, nets, y0, w, above):
             drop(x, y0 + w - 0.06, net, above[net])
 
 
+# rows stacked upwards: tap strip, tracks below the gates, devices, tracks above
 class Rows:
-    """rows stacked upwards: a tap strip, tracks below the gates, devices, tracks above"""
 
     def __init__(self, y):
         self.cursor = y
@@ -265,9 +247,9 @@ class Rows:
         return self.y0
 
 
+# strips rise to the tracks above; a gate strap joins the metal 2 track laid over the straps
+# (bar_net), the tap below (tap_net) or its own track below
 def device(rows, x0, kind, w, l, strips, gates, lvt=False, tap_net=None, bar_net=None):
-    """one diffusion of a row: strips rise to the tracks above; each gate strap goes on the
-    metal 2 track over the straps (bar_net), down to a track below, or to the tap (tap_net)"""
     y0 = rows.y0
     centres, straps, right = fingers(x0, y0, kind, w, l, strips, gates, lvt)
     connect_strips(centres, strips, y0, w, rows.above)
@@ -282,10 +264,9 @@ def device(rows, x0, kind, w, l, strips, gates, lvt=False, tap_net=None, bar_net
     return right
 
 
+# common centroid: point-symmetric pairs, the odd unit of each output in the central pairs
+# (smallest outputs nearest), the rest spread evenly, spare places as dummies (None)
 def mirror_plan(units, columns):
-    """common-centroid placement of the mirror units: symmetric pairs about the array centre,
-    the odd unit of each output in the central pairs (smallest outputs nearest), the rest spread
-    evenly, spare places dummies (None)"""
     total = sum(units.values())
     count = -(-total // columns)
     places = [(r, c) for r in range(count) for c in range(columns)]
@@ -320,7 +301,6 @@ def pmos_row_tap(rows, x1, x2, net="vdd"):
 
 
 def mirror_row(rows, x0, slots):
-    """one row of mirror units (None is a dummy) with a dummy at each end"""
     slots = [None] + slots + [None]
     strips, gates = ["vdd"], []
     for net in slots:
@@ -333,8 +313,7 @@ def mirror_row(rows, x0, slots):
     return right
 
 
-def cascode_rows(rows, x0, pieces):
-    """cascode rows at L 1, fingers of 10 um; pieces are (source, drain, fingers) side by side"""
+def cascode_row(rows, x0, pieces):
     nets = []
     for source, drain, _ in pieces:
         nets += [source, drain]
@@ -353,8 +332,8 @@ def chunks(count, limit):
     return [count // parts + (1 if i < count % parts else 0) for i in range(parts)]
 
 
+# each cascode split into rows of at most limit fingers, small ones packed together
 def cascode_plan(limit):
-    """split each cascode into rows of at most limit fingers, packing small ones together"""
     rows = []
     for source, units in MIRROR_UNITS.items():
         for part in chunks(units * CASCODE_FINGERS_PER_UNIT, limit):
@@ -368,9 +347,8 @@ def cascode_plan(limit):
     return rows
 
 
+# the bottom plate reaches below the capm, where via3 takes it up to its own metal 4 lead
 def mim(x0, y0, w, l, net):
-    """capm from (x0, y0), top plate on metal 4 over a via3 field, bottom plate on metal 3 with
-    a strip below the capm that carries the via3 to its own metal 4 lead"""
     box("capm", x0, y0, x0 + w, y0 + l)
     box("m3", x0 - 0.2, y0 - 1.5, x0 + w + 0.2, y0 + l + 0.2)
     cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
@@ -381,14 +359,17 @@ def mim(x0, y0, w, l, net):
     leads.append((net, y0 + l / 2, x0 + w - 0.2, 2.0))
 
 
-def single(rows, x, kind, w, l, source, drain, gate, lvt=False):
-    """one-finger device whose gate goes down to a track below"""
-    return device(rows, x, kind, w, l, [source, drain], [gate], lvt=lvt)
+def right_edge(x0):
+    mirror = x0 + 2 * (MIRROR_COLUMNS + 2) * (2.0 + SD) + SD
+    resistors = max(x0 + 2.3 + sum(length + 5.46 for length, _ in parts) for parts in RESISTORS)
+    common_gate = x0 + 8 * CG_FINGERS * (0.3 + SD) + SD + 2.0
+    return max(mirror, resistors, common_gate) + 1.0
 
 
 def build(path):
     rows = Rows(0.0)
     x0 = 1.0
+    right = right_edge(x0)
 
     # pmos mirror, common centroid with a ring of dummies
     columns = MIRROR_COLUMNS
@@ -401,9 +382,11 @@ def build(path):
 
     # pmos cascodes
     for pieces in cascode_plan(CASCODE_ROW):
-        cascode_rows(rows, x0, pieces)
+        cascode_row(rows, x0, pieces)
     box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.y0 + 10.5)
-    rows.cursor += 2.0
+    ring(x0 - 2.2, well_bottom - 1.2, pmos_right + 2.2, rows.cursor + 0.9, "p", right_metal=False)
+    taps.append(("vss", well_bottom - 1.2, pmos_right + 2.2))
+    rows.cursor += 2.5
 
     # mims over the pmos arrays
     y = 3.0
@@ -447,6 +430,8 @@ def build(path):
     # m3 with mb3 in the middle, then the common-gate row, inside one guard ring
     ring_bottom = rows.cursor
     rows.cursor += 1.5
+    if M3_FINGERS % 2 or MB3_FINGERS % 2:
+        raise ValueError("m3 and mb3 need an even number of fingers to share one diffusion")
     half = M3_FINGERS // 2
     left_strips = [("vss" if (half - i) % 2 == 0 else "drain3") for i in range(half + 1)]
     middle_strips = alternate("vss", "mirror3", MB3_FINGERS)[1:]
@@ -455,23 +440,23 @@ def build(path):
     gates = ["g3"] * half + ["bias3"] * MB3_FINGERS + ["g3"] * (M3_FINGERS - half)
     length = len(gates) * (0.15 + SD) + SD
     rows.place(M3_FINGER, above=["drain3", "vss", "mirror3"], below=["bias3"])
-    ring_left = RIGHT - 55.0
-    device(rows, RIGHT - length, "n", M3_FINGER, 0.15, strips, gates, bar_net="g3")
-    tap_row(ring_left + 0.3, RIGHT + 0.7, rows.tap_y, "p", "vss")
+    ring_left = right - max(length, 8 * CG_FINGERS * (0.3 + SD) + SD) - 2.0
+    device(rows, right - length, "n", M3_FINGER, 0.15, strips, gates, bar_net="g3")
+    tap_row(ring_left + 0.41, right + 0.59, rows.tap_y, "p", "vss")
 
     segments = [("a", CG_FINGERS), ("c", 2 * CG_FINGERS), ("b", CG_FINGERS)]
     count = sum(2 * n for _, n in segments)
     length = count * (0.3 + SD) + SD
     buses = [f"bus_{name}_{kind}" for name, _ in segments for kind in ("out", "dump")]
     rows.place(CG_FINGER, above=["drain3", "out", "dump"], below=buses)
-    x = RIGHT - length
+    x = right - length
     for name, n in segments:
         for kind in ("out", "dump"):
             drain = "out" if kind == "out" else "dump"
             x = device(rows, x, "n", CG_FINGER, 0.3, alternate("drain3", drain, n), [f"bus_{name}_{kind}"] * n,
                        lvt=True) - SD
-    tap_row(ring_left + 0.3, RIGHT + 0.7, rows.tap_y, "p", "vss")
-    ring(ring_left, ring_bottom, RIGHT + 1.0, rows.cursor + 0.8, "p")
+    tap_row(ring_left + 0.41, right + 0.59, rows.tap_y, "p", "vss")
+    ring(ring_left, ring_bottom, right + 1.0, rows.cursor + 0.8, "p")
     rows.cursor += 1.5
 
     # enable switches and the steering drivers' nmos
@@ -493,21 +478,20 @@ def build(path):
         rows.place(height, above=above, below=below)
         x = x0
         for source, drain, gate, w in parts:
-            x = single(rows, x, kind, w, l, source, drain, gate, lvt) + 1.5
+            x = device(rows, x, kind, w, l, [source, drain], [gate], lvt) + 1.5
         tap_row(x0 - 0.5, x - 1.0, rows.tap_y, "p" if kind == "n" else "n", well or "vss")
         if well:
             box("nwell", x0 - 1.0, rows.tap_y - 0.3, x, rows.y0 + height + 0.5)
         rows.cursor += 1.5
 
-    finish()
+    finish(right)
     layout.write(path)
 
 
-def finish():
-    """tracks, tap strips and mim leads into one metal 3 strap a net, right of every row"""
+def finish(right):
     nets = {net for net, _ in tracks} | {net for net, *_ in taps} | {net for net, *_ in leads}
     order = [net for net in STRAPS_FIRST if net in nets] + sorted(nets - set(STRAPS_FIRST))
-    place = {net: RIGHT + 3.0 + i * STRAP_PITCH for i, net in enumerate(order)}
+    place = {net: right + 3.0 + i * STRAP_PITCH for i, net in enumerate(order)}
     ends = {net: [] for net in order}
     for (net, y), x in tracks.items():
         sx = place[net]

@@ -41,3 +41,6 @@ S21 after extraction
 
 Extracted core slows every bench about threefold
    Magic extracts each gate finger as its own device, so the extracted core holds 658 kit devices (78 of them shorted mirror dummies) and 390 coupling capacitors, against about 100 devices in the schematic. One sparam run at tt took 33 CPU seconds instead of 12, and the startup run on the 0.1 us ramp 410 s instead of 129 s. Each reset of a trim search sets up the whole circuit again, and a transient evaluates every finger at each step. The layout keeps its fingers and dummies, so the CI time grows with every bench that includes the core.
+
+Calibration bench blind to stage 2 on the extracted core
+   The calibration bench reads the drain currents of M3 and MB3 by their instance names, which the extracted core does not keep, so its runs stop with an unknown vector once lna_core is simulated from its layout. The whole-circuit, startup, sparam and noise benches run on the extracted core. Not fixed yet. The drain current of M3 can be read outside the core, as the DC current of the L2 return resistor and of the dump resistor together, but MB3 has no branch outside the core, so the row's list of branches has to be settled with the bias study.

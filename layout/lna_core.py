@@ -197,6 +197,7 @@ def track(net, y, x):
 
 
 def drop(x, y_from, net, y):
+    x, y = snap(x), snap(y)
     low, high = sorted((y_from, y))
     box("m1", x - 0.115, low - 0.16 if y < y_from else low, x + 0.115, high + 0.16 if y > y_from else high)
     box("m1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
@@ -208,7 +209,7 @@ def gate_track(net, y0, x1, x2):
     y = y0 - 0.39
     count = max(1, int((x2 - x1 - 0.32) / 1.5) + 1)
     for i in range(count):
-        x = x1 + 0.16 + (x2 - x1 - 0.32) * (i / (count - 1) if count > 1 else 0.5)
+        x = snap(x1 + 0.16 + (x2 - x1 - 0.32) * (i / (count - 1) if count > 1 else 0.5))
         box("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     track(net, y, x1 - 0.2)
 

@@ -1,6 +1,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
-LAYOUT_PYTHON ?= $(PYTHON_EXE)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all main test unit logic layout signoff plots layout-plot clean

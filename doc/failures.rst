@@ -44,3 +44,5 @@ Extracted core slows every bench about threefold
 
 Calibration bench blind to stage 2 on the extracted core
    The calibration bench reads the drain currents of M3 and MB3 by their instance names, which the extracted core does not keep, so its runs stop with an unknown vector once lna_core is simulated from its layout. The whole-circuit, startup, sparam and noise benches run on the extracted core. Not fixed yet. The drain current of M3 can be read outside the core, as the DC current of the L2 return resistor and of the dump resistor together, but MB3 has no branch outside the core, so the row's list of branches has to be settled with the bias study.
+Reference follower loop short of phase margin
+   The first loops run put the phase margin of the CTAT follower loop in ``lna_ref`` at 43.1 degrees at tt, with the loop gain crossing one near 35 MHz, where the second pole at the follower's source already adds about 45 degrees. The compensation MIM on the follower gate was raised from 200 fF to 1 pF, which moves the crossing near 7 MHz. The loops bench now gives 72.8 to 79.8 degrees over the five corners, and the reference still starts within 0.40 us of t_valid on the 0.1 us ramp (startup bench, worst at ss_hot).

@@ -197,7 +197,7 @@ def post_startup(folder):
     print(f"start_us = {1e6 * settle_time(data[:, 0], data[:, 1], values['t_valid'], 0.01):.4f}")
 
 
-BRANCHES = (("mb1", 35), ("mb3", 25), ("m1", 175), ("m3", 125))
+BRANCHES = (("mb1", 35), ("mb3", 50), ("m1", 175), ("m3", 125))
 
 
 def post_calibration(folder):

@@ -1,10 +1,24 @@
 .subckt lna_preamp rep iref outp outn en vdd vss
 * sense resistors, interdigitated with dummies
-xsense_dummy0 vss vss vss sky130_fd_pr__res_high_po w=2 l=45 $ each sense resistor is two w 2 l 45 halves
-xsense_rep0 rep rep_mid vss sky130_fd_pr__res_high_po w=2 l=45 $ about 15 kohm, 0.3 V at 20 uA
-xsense_ref0 iref ref_mid vss sky130_fd_pr__res_high_po w=2 l=45
-xsense_rep1 rep_mid vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_dummy0 vss vss vss sky130_fd_pr__res_high_po w=2 l=45 $ each branch is two w 2 l 45 halves, about 15 kohm
+xsense_rep0 rep rep_mid0 vss sky130_fd_pr__res_high_po w=2 l=45 $ eight branches for the eight-unit replica
+xsense_rep1 rep_mid0 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep2 rep rep_mid1 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep3 rep_mid1 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep4 rep rep_mid2 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep5 rep_mid2 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep6 rep rep_mid3 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep7 rep_mid3 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_ref0 iref ref_mid vss sky130_fd_pr__res_high_po w=2 l=45 $ 0.3 V at 20 uA
 xsense_ref1 ref_mid vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep8 rep rep_mid4 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep9 rep_mid4 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep10 rep rep_mid5 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep11 rep_mid5 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep12 rep rep_mid6 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep13 rep_mid6 vss vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep14 rep rep_mid7 vss sky130_fd_pr__res_high_po w=2 l=45
+xsense_rep15 rep_mid7 vss vss sky130_fd_pr__res_high_po w=2 l=45
 xsense_dummy1 vss vss vss sky130_fd_pr__res_high_po w=2 l=45
 
 * bias

@@ -3,9 +3,20 @@
 * input
 xcblock rf_in gate1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network
 xrbias bias1 gate1 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k, m1 settles in 0.25 us against the dc block
-xcgs gate1 src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.14 pF, sets the real part with a 1 nH ls
-xm1 drain1 gate1 src vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 3.5 mA at gm/id 6
+xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.14 pF, sets the real part with a 1 nH ls
+xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 3.5 mA at gm/id 6
 xm2 tank vdd drain1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=25 ad=45.24 as=45.24 pd=319.54 ps=319.54 $ lvt, 12 uA/um, drain1 stays above 0.75 V at ss_cold
+
+* dc degeneration
+* m1 and mb1 sit near gm/id 9 at ff_cold, where their threshold mismatch alone gave about 4 % sigma.
+* five units under m1 and one under mb1 divide it by 1 + gm r, 2.3 at tt and 2.9 at ff_cold,
+* and the mim shorts them at 2.4 GHz.
+xrdeg0 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4 $ 300 ohm a unit, 60 ohm for the five, 0.21 V at 3.5 mA
+xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
+xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
+xcdeg source1 src sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
 
 * load and coupling
 xctank tank vdd1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, centres the l1 tank at 2.44 GHz
@@ -13,16 +24,18 @@ xrdeq tank vdd1 vss sky130_fd_pr__res_high_po w=20 l=4.3 $ about 91 ohm, loaded 
 xccouple tank g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, large against cgs of m3
 
 * bias device and cascode copy
-xmb1 mirror1 bias1 src vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1:5 of m1, source on src to copy the drop across ls
+xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1:5 of m1
+xrdegb source_mb1 src vss sky130_fd_pr__res_high_po w=4 l=2.4 $ one degeneration unit, returned to src to copy the drop across ls
 xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ 1:5 of m2, copies drain1
 
 * gate loop
 * the cascode gate is at vdd, so mb1 cannot be diode-connected through it. this loop drives bias1
-* and holds ib1 0.5 to 0.7 V under vdd, inside the window of both cascodes.
-xmsense sense1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.35 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ strong inversion, holds ib1 0.5 to 0.7 V under vdd at every corner
+* and holds ib1 0.55 to 0.75 V under vdd, inside the window of both cascodes. at ff_hot 0.43 V
+* left the pmos output cascode short of headroom and the ib1 output 2.2 % low.
+xmsense sense1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, holds ib1 0.55 to 0.75 V under vdd at every corner
 xmsensen sense1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror inverts the sense
 xmdrive bias1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpull vdd bias1 vss sky130_fd_pr__res_high_po w=1 l=152.52 $ 50k, 11 to 26 uA over corners
+xrpull vdd bias1 vss sky130_fd_pr__res_high_po w=1 l=122 $ 40k, about as much current as the first cut 50k gave before bias1 rose by the degeneration drop
 xccomp bias1 ib1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, splits the poles of ib1 and bias1
 
 * wiring

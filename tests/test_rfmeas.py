@@ -148,7 +148,7 @@ def test_calibration_post_reports_worst_branch(tmp_path, capsys):
         bits = (0.0, 1.8, 1.8, 1.8, 0.0)
         rows.append(" ".join(f"{t} {v}" for v in (*bits, done)))
     (tmp_path / "code.txt").write_text("\n".join(rows) + "\n")
-    currents = (35 * 2e-5 * 1.01, 25 * 2e-5 * 0.97, 175 * 2e-5, 125 * 2e-5 * 1.02)
+    currents = (35 * 2e-5 * 1.01, 50 * 2e-5 * 0.97, 175 * 2e-5, 125 * 2e-5 * 1.02)
     (tmp_path / "branches.txt").write_text("\n".join(" ".join(f"{t} {i}" for i in currents) for t in (0.0, 4e-6)) + "\n")
     rfmeas.post_calibration(tmp_path)
     out = capsys.readouterr().out

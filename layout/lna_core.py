@@ -3,30 +3,39 @@ from pathlib import Path
 
 import klayout.db as db
 
-# mirror outputs in units of W 20 L 2 nf 2, each unit with 40 um of cascode at L 1
-MIRROR_UNITS = {"psource0": 8, "psource_ib1": 35, "psource_bias3": 25, "psource_vcas": 1, "psource_rep": 1}
+# mirror outputs in units of one W 20 L 2 finger, each unit with one 40 um cascode finger at L 1
+MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 50, "psource_vcas": 1, "psource_rep": 8}
 MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "bias3", "psource_vcas": "vcas", "psource_rep": "rep"}
-CASCODE_FINGERS_PER_UNIT = 4
+UNIT_WIDTH, CASCODE_WIDTH = 20.0, 40.0
+NMOS_OUTPUTS = 12
 
-# stage 2 in fingers; mb3 sits in the middle of m3's diffusion, so both take M3_FINGER and
-# M3_FINGERS and MB3_FINGERS must be even
-M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 2
-MB3C_FINGER, MB3C_FINGERS = 5.0, 8
-CG_FINGER, CG_FINGERS = 5.0, 10
+# stage 2 in fingers; mb3 sits between the halves of m3 in its own diffusion, both at M3_FINGER
+M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 4
+MB3C_FINGER, MB3C_FINGERS = 10.0, 8
+CG_FINGER, CG_FINGERS = 12.5, 4
 
-MIRROR_COLUMNS = 10
-CASCODE_ROW = 35
+# units in pairs that share a source, so the columns must be even
+MIRROR_COLUMNS = 36
+CASCODE_ROW = 58
+
+# the gap between two diffusions holds a dummy poly line, which is no transistor
+GAP_SPACE = 0.25
+
+# a 40 um cascode finger needs n-tap columns beside it, the kit's latch-up rule allowing 15 um
+CASCODE_ISLAND = 18
 
 # gate-bus and vcas mims, side in um
 MIMS = [("vcas", 32.0)] + [(f"bus_{name}_{kind}", 23.0) for name in "abc" for kind in ("out", "dump")]
 
-# res_high_po, w 1, a row each: (length, (first end, second end))
+# res_high_po, a row each: (length, (first end, second end), width)
 RESISTORS = [
-    [(48.01, ("idac", "ngate"))],
-    [(9.59, ("pgate", "pcasc")), (9.59, ("pgate", "pcasc"))],
-    [(72.6, ("vrep", "vss"))],
-    [(29.57, ("bias3", "g3"))],
+    [(48.01, ("idac", "ngate"), 1.0)],
+    [(9.59, ("pgate", "pcasc"), 1.0)] * 3,
+    [(89.9, ("vrep", "vss"), 1.0)],
+    [(29.57, ("bias3", "g3"), 1.0)],
+    [(1.5, (net, "vss"), 4.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
 ]
+DEGENERATION_MIM = ("source3", 140.0)
 PORTS = ["g3", "out", "dump", "idac", "ib1", "rep", "steer_a", "steer_b", "steer_c", "en", "vdd", "vss"]
 STRAPS_FIRST = ["out", "dump", "drain3", "g3"]
 
@@ -173,9 +182,11 @@ def resistor(x0, y0, l, w=1.0):
     box("psdm", x0 - head - 0.2, y0 - 0.2, x0 + l + head + 0.2, y0 + w + 0.2)
     box("npc", x0 - head - 0.095, y0 - 0.095, x0 + l + head + 0.095, y0 + w + 0.095)
     centres = []
+    slots = max(1, int((w - 0.5) / 0.6) + 1)
     for start, lo, hi in ((x0 - 2.0, x0 - head, x0 + 0.08), (x0 + l, x0 + l - 0.08, x0 + l + head)):
-        middle = y0 + w / 2
-        box("licon", start, middle - 0.095, start + 2.0, middle + 0.095)
+        for i in range(slots):
+            middle = y0 + w / 2 + (i - (slots - 1) / 2) * 0.6
+            box("licon", start, middle - 0.095, start + 2.0, middle + 0.095)
         box("li", lo, y0, hi, y0 + w)
         cuts("mcon", lo + 0.15, y0 + 0.1, hi - 0.15, y0 + w - 0.1, 0.17, 0.19)
         box("m1", lo + 0.05, y0 + 0.05, hi - 0.05, y0 + w - 0.05)
@@ -301,29 +312,71 @@ def pmos_row_tap(rows, x1, x2, net="vdd"):
     tap_row(x1, x2, rows.tap_y, "n", net)
 
 
+# a dummy line is tied in li to the tap strip of its row, so that it holds no floating net
+def dummy_poly(x, rows, w, l):
+    y0, middle, pad = rows.y0, x + l / 2, rows.y0 - 0.4
+    box("poly", x, pad, x + l, y0 + w)
+    box("poly", middle - 0.165, pad - 0.165, middle + 0.165, pad + 0.165)
+    box("licon", middle - 0.085, pad - 0.085, middle + 0.085, pad + 0.085)
+    box("npc", middle - 0.185, pad - 0.185, middle + 0.185, pad + 0.185)
+    box("li", middle - 0.165, rows.tap_y + 0.1, middle + 0.165, pad + 0.165)
+
+
+def gap(l):
+    return l + 2 * GAP_SPACE
+
+
+# pairs of units share a source strip, so every drain strip ends a diffusion and each unit is one
+# finger; dummy poly lines fill the gaps and close both ends of the row
 def mirror_row(rows, x0, slots):
-    slots = [None] + slots + [None]
-    strips, gates = ["vdd"], []
-    for net in slots:
-        strips += [net or "vdd", "vdd"]
-        gates += ["pgate" if net else "vdd"] * 2
     nets = ["vdd"] + [net for net in MIRROR_UNITS if net in slots]
-    rows.place(10.0, above=nets)
-    right = device(rows, x0, "p", 10.0, 2.0, strips, gates, lvt=True, tap_net="vdd", bar_net="pgate")
+    rows.place(UNIT_WIDTH, above=nets)
+    x = x0
+    for i in range(0, len(slots), 2):
+        dummy_poly(x + GAP_SPACE, rows, UNIT_WIDTH, 2.0)
+        x += gap(2.0)
+        pair = slots[i:i + 2]
+        strips = [pair[0] or "vdd", "vdd", pair[1] or "vdd"]
+        gates = ["pgate" if net else "vdd" for net in pair]
+        x = device(rows, x, "p", UNIT_WIDTH, 2.0, strips, gates, lvt=True, tap_net="vdd", bar_net="pgate")
+    dummy_poly(x + GAP_SPACE, rows, UNIT_WIDTH, 2.0)
+    right = x + gap(2.0)
     pmos_row_tap(rows, x0 - 0.5, right + 0.5)
     return right
+
+
+# dummy poly only, above and below the array, with the n-tap of its neighbour
+def dummy_row(rows, x0, columns):
+    rows.place(UNIT_WIDTH)
+    pmos_row_tap(rows, x0 - 0.5, x0 + mirror_length(columns) + 0.5)
+    x = x0
+    for i in range(0, columns, 2):
+        dummy_poly(x + GAP_SPACE, rows, UNIT_WIDTH, 2.0)
+        x += gap(2.0)
+        for j in range(2):
+            dummy_poly(x + SD + j * (2.0 + SD), rows, UNIT_WIDTH, 2.0)
+        x += 2 * (2.0 + SD) + SD
+    dummy_poly(x + GAP_SPACE, rows, UNIT_WIDTH, 2.0)
+    return x + gap(2.0)
+
+
+def mirror_length(columns):
+    return (columns // 2) * (2 * (2.0 + SD) + SD + gap(2.0)) + gap(2.0)
 
 
 def cascode_row(rows, x0, pieces):
     nets = []
     for source, drain, _ in pieces:
         nets += [source, drain]
-    rows.place(10.0, above=nets)
-    x, right = x0, x0
+    rows.place(CASCODE_WIDTH, above=nets)
+    x = x0
     for source, drain, count in pieces:
-        right = device(rows, x, "p", 10.0, 1.0, alternate(source, drain, count), ["pcasc"] * count,
-                       lvt=True, bar_net="pcasc")
-        x = right + 1.0
+        for part in chunks(count, CASCODE_ISLAND):
+            tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + CASCODE_WIDTH, "n")
+            x = device(rows, x + 0.81, "p", CASCODE_WIDTH, 1.0, alternate(source, drain, part), ["pcasc"] * part,
+                       lvt=True, bar_net="pcasc") + 0.4
+    tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + CASCODE_WIDTH, "n")
+    right = x + 0.41
     pmos_row_tap(rows, x0 - 0.5, right + 0.5)
     return right
 
@@ -337,7 +390,7 @@ def chunks(count, limit):
 def cascode_plan(limit):
     rows = []
     for source, units in MIRROR_UNITS.items():
-        for part in chunks(units * CASCODE_FINGERS_PER_UNIT, limit):
+        for part in chunks(units, limit):
             piece = (source, MIRROR_DRAINS[source], part)
             for row in rows:
                 if sum(p[2] for p in row) + part <= limit:
@@ -348,21 +401,22 @@ def cascode_plan(limit):
     return rows
 
 
-# the bottom plate reaches below the capm, where via3 takes it up to its own metal 4 lead
-def mim(x0, y0, w, l, net):
+# the bottom plate reaches below the capm, where via3 takes it up to its own metal 4 lead; leads
+# leave on the right, or on the left for a mim placed right of the straps
+def mim(x0, y0, w, l, net, left=False):
     box("capm", x0, y0, x0 + w, y0 + l)
     box("m3", x0 - 0.2, y0 - 1.5, x0 + w + 0.2, y0 + l + 0.2)
     cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
     box("m4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
     cuts("via3", x0 + 0.2, y0 - 1.25, x0 + w + 0.1, y0 - 1.05, 0.2, 0.2)
     box("m4", x0, y0 - 1.4, x0 + w + 0.2, y0 - 0.9)
-    leads.append(("vss", y0 - 1.15, x0 + w, 0.5))
-    leads.append((net, y0 + l / 2, x0 + w - 0.2, 2.0))
+    leads.append(("vss", y0 - 1.15, x0 if left else x0 + w, 0.5))
+    leads.append((net, y0 + l / 2, x0 + 0.2 if left else x0 + w - 0.2, 2.0))
 
 
 def right_edge(x0):
-    mirror = x0 + 2 * (MIRROR_COLUMNS + 2) * (2.0 + SD) + SD
-    resistors = max(x0 + 2.3 + sum(length + 5.46 for length, _ in parts) for parts in RESISTORS)
+    mirror = x0 + mirror_length(MIRROR_COLUMNS)
+    resistors = max(x0 + 2.3 + sum(length + 5.46 for length, *_ in parts) for parts in RESISTORS)
     common_gate = x0 + 8 * CG_FINGERS * (0.3 + SD) + SD + 2.0
     return max(mirror, resistors, common_gate) + 1.0
 
@@ -372,19 +426,21 @@ def build(path):
     x0 = 1.0
     right = right_edge(x0)
 
-    # pmos mirror, common centroid with a ring of dummies
+    # pmos mirror, common centroid between rows of dummy poly
     columns = MIRROR_COLUMNS
+    if columns % 2:
+        raise ValueError("the mirror columns pair up around shared sources")
     plan, count = mirror_plan(MIRROR_UNITS, columns)
-    mirror_row(rows, x0, [None] * columns)
-    well_bottom = rows.tap_y - 0.3
+    well_bottom = rows.cursor - 0.3
+    dummy_row(rows, x0, columns)
     for r in range(count):
         pmos_right = mirror_row(rows, x0, [plan[(r, c)] for c in range(columns)])
-    mirror_row(rows, x0, [None] * columns)
+    dummy_row(rows, x0, columns)
 
     # pmos cascodes
     for pieces in cascode_plan(CASCODE_ROW):
         cascode_row(rows, x0, pieces)
-    box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.y0 + 10.5)
+    box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.y0 + CASCODE_WIDTH + 0.5)
     ring(x0 - 2.2, well_bottom - 1.2, pmos_right + 2.2, rows.cursor + 0.9, "p", right_metal=False)
     taps.append(("vss", well_bottom - 1.2, pmos_right + 2.2))
     rows.cursor += 2.5
@@ -395,17 +451,22 @@ def build(path):
         mim(2.0, y, size, size, net)
         y += size + 4.0
 
-    # nmos mirror: the input unit between four output units each side
+    # nmos mirror: the input unit between the output units, half each side
+    half = NMOS_OUTPUTS // 2
     rows.place(8.0, above=["vss", "nsource1", "nsource0"])
-    strips = ["vss"] + alternate("vss", "nsource1", 4) + ["nsource0"]
-    right_end = device(rows, x0, "n", 8.0, 1.0, strips, ["vss"] + ["ngate"] * 5,
-                       lvt=True, tap_net="vss", bar_net="ngate")
-    right_end = device(rows, right_end + 1.0, "n", 8.0, 1.0, alternate("vss", "nsource1", 4) + ["vss"],
-                       ["ngate"] * 4 + ["vss"], lvt=True, tap_net="vss", bar_net="ngate")
-    tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
+    dummy_poly(x0, rows, 8.0, 1.0)
+    x = x0 + gap(1.0)
+    strips = alternate("vss", "nsource1", half) + ["nsource0"]
+    x = device(rows, x, "n", 8.0, 1.0, strips, ["ngate"] * (half + 1), lvt=True, tap_net="vss", bar_net="ngate")
+    dummy_poly(x + GAP_SPACE, rows, 8.0, 1.0)
+    x += gap(1.0)
+    x = device(rows, x, "n", 8.0, 1.0, alternate("vss", "nsource1", half), ["ngate"] * half,
+               lvt=True, tap_net="vss", bar_net="ngate")
+    dummy_poly(x + GAP_SPACE, rows, 8.0, 1.0)
+    tap_row(x0 - 0.5, x + gap(1.0) + 0.5, rows.tap_y, "p", "vss")
 
     rows.place(8.0, above=["nsource1", "pcasc", "nsource0", "ngate"])
-    right_end = device(rows, x0, "n", 8.0, 1.0, alternate("nsource1", "pcasc", 8), ["idac"] * 8,
+    right_end = device(rows, x0, "n", 8.0, 1.0, alternate("nsource1", "pcasc", NMOS_OUTPUTS), ["idac"] * NMOS_OUTPUTS,
                        lvt=True, bar_net="idac")
     right_end = device(rows, right_end + 1.0, "n", 8.0, 1.0, ["nsource0", "ngate"], ["idac"],
                        lvt=True, bar_net="idac")
@@ -413,11 +474,12 @@ def build(path):
 
     # resistors
     for parts in RESISTORS:
-        rows.place(1.0, above=sorted({net for _, ends in parts for net in ends}))
+        width = max(w for *_, w in parts)
+        rows.place(width, above=list(dict.fromkeys(net for _, ends, _ in parts for net in ends)))
         x = x0 + 2.3
-        for length, (first, second) in parts:
-            for centre, net in zip(resistor(x, rows.y0, length), (first, second)):
-                drop(centre, rows.y0 + 0.95, net, rows.above[net])
+        for length, (first, second), w in parts:
+            for centre, net in zip(resistor(x, rows.y0, length, w), (first, second)):
+                drop(centre, rows.y0 + w - 0.05, net, rows.above[net])
             x += length + 4.16 + 1.3
         tap_row(x0 - 0.5, x - 0.8, rows.tap_y, "p", "vss")
 
@@ -428,21 +490,24 @@ def build(path):
     right_end = device(rows, right_end + 1.0, "n", 10.0, 0.3, ["vrep", "vcas"], ["vcas"], lvt=True, bar_net="vcas")
     tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
 
-    # m3 with mb3 in the middle, then the common-gate row, inside one guard ring
+    # m3 halves with mb3 between them, each source on its own degeneration, then the common-gate
+    # row, inside one guard ring
     ring_bottom = rows.cursor
     rows.cursor += 1.5
     if M3_FINGERS % 2 or MB3_FINGERS % 2:
-        raise ValueError("m3 and mb3 need an even number of fingers to share one diffusion")
+        raise ValueError("m3 splits in two halves and mb3 ends on its source")
     half = M3_FINGERS // 2
-    left_strips = [("vss" if (half - i) % 2 == 0 else "drain3") for i in range(half + 1)]
-    middle_strips = alternate("vss", "mirror3", MB3_FINGERS)[1:]
-    right_strips = left_strips[::-1][1:]
-    strips = left_strips + middle_strips + right_strips
-    gates = ["g3"] * half + ["bias3"] * MB3_FINGERS + ["g3"] * (M3_FINGERS - half)
-    length = len(gates) * (0.15 + SD) + SD
-    rows.place(M3_FINGER, above=["drain3", "vss", "mirror3"], below=["bias3"])
+    left_strips = [("source3" if (half - i) % 2 == 0 else "drain3") for i in range(half + 1)]
+    islands = [(left_strips, ["g3"] * half), (alternate("source_mb3", "mirror3", MB3_FINGERS), ["bias3"] * MB3_FINGERS),
+               (left_strips[::-1], ["g3"] * half)]
+    length = sum(len(gates) * (0.15 + SD) + SD for _, gates in islands) + 4 * gap(0.15)
+    rows.place(M3_FINGER, above=["drain3", "source3", "source_mb3", "mirror3"], below=["bias3"])
     ring_left = right - max(length, 8 * CG_FINGERS * (0.3 + SD) + SD) - 2.0
-    device(rows, right - length, "n", M3_FINGER, 0.15, strips, gates, bar_net="g3")
+    x = right - length
+    for strips, gates in islands:
+        dummy_poly(x + GAP_SPACE, rows, M3_FINGER, 0.15)
+        x = device(rows, x + gap(0.15), "n", M3_FINGER, 0.15, strips, gates, bar_net="g3")
+    dummy_poly(x + GAP_SPACE, rows, M3_FINGER, 0.15)
     tap_row(ring_left + 0.41, right + 0.59, rows.tap_y, "p", "vss")
 
     segments = [("a", CG_FINGERS), ("c", 2 * CG_FINGERS), ("b", CG_FINGERS)]
@@ -489,10 +554,13 @@ def build(path):
     layout.write(path)
 
 
+# the degeneration mim sits right of the straps, clear of the leads of the other mims
 def finish(right):
     nets = {net for net, _ in tracks} | {net for net, *_ in taps} | {net for net, *_ in leads}
-    order = [net for net in STRAPS_FIRST if net in nets] + sorted(nets - set(STRAPS_FIRST))
+    order = [net for net in STRAPS_FIRST if net in nets] + sorted(nets - set(STRAPS_FIRST) | {DEGENERATION_MIM[0]})
     place = {net: right + 3.0 + i * STRAP_PITCH for i, net in enumerate(order)}
+    net, size = DEGENERATION_MIM
+    mim(max(place.values()) + 3.0, 14.0, size, size, net, left=True)
     ends = {net: [] for net in order}
     for (net, y), x in tracks.items():
         sx = place[net]
@@ -506,7 +574,7 @@ def finish(right):
         ends[net].append(y + 0.205)
     for net, y, x, width in leads:
         sx = place[net]
-        box("m4", x, y - width / 2, sx + 0.3, y + width / 2)
+        box("m4", x, y - width / 2, sx + 0.3 if x < sx else sx - 0.3, y + width / 2)
         cuts("via3", sx - 0.21, y - width / 2 + 0.1, sx + 0.21, y + width / 2 - 0.1, 0.2, 0.2)
         ends[net] += [y - width / 2, y + width / 2]
     for net in order:

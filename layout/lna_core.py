@@ -3,10 +3,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-# mirror outputs in units of one W 20 L 2 finger, each unit with one 40 um cascode finger at L 1
+# mirror outputs in units of one W 20 L 2 finger, each unit with 40 um of cascode at L 1, drawn
+# as fingers of 40 to 50 um
 MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 50, "psource_vcas": 1, "psource_rep": 8}
 MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "bias3", "psource_vcas": "vcas", "psource_rep": "rep"}
-UNIT_WIDTH, CASCODE_WIDTH = 20.0, 40.0
+CASCODE_FINGERS = {"psource0": (10, 48.0), "psource_ib1": (28, 50.0), "psource_bias3": (40, 50.0),
+                   "psource_vcas": (1, 40.0), "psource_rep": (8, 40.0)}
+UNIT_WIDTH = 20.0
 NMOS_OUTPUTS = 12
 
 # stage 2 in fingers; mb3 sits between the halves of m3 in its own diffusion, both at M3_FINGER
@@ -16,7 +19,7 @@ CG_FINGER, CG_FINGERS = 12.5, 4
 
 # units in pairs that share a source, so the columns must be even
 MIRROR_COLUMNS = 36
-CASCODE_ROW = 58
+CASCODE_ROW = 50
 
 # the gap between two diffusions holds a dummy poly line, which is no transistor
 GAP_SPACE = 0.25
@@ -366,16 +369,17 @@ def mirror_length(columns):
 
 def cascode_row(rows, x0, pieces):
     nets = []
-    for source, drain, _ in pieces:
+    for source, drain, *_ in pieces:
         nets += [source, drain]
-    rows.place(CASCODE_WIDTH, above=nets)
+    height = max(width for *_, width in pieces)
+    rows.place(height, above=nets)
     x = x0
-    for source, drain, count in pieces:
+    for source, drain, count, width in pieces:
         for part in chunks(count, CASCODE_ISLAND):
-            tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + CASCODE_WIDTH, "n")
-            x = device(rows, x + 0.81, "p", CASCODE_WIDTH, 1.0, alternate(source, drain, part), ["pcasc"] * part,
+            tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + height, "n")
+            x = device(rows, x + 0.81, "p", width, 1.0, alternate(source, drain, part), ["pcasc"] * part,
                        lvt=True, bar_net="pcasc") + 0.4
-    tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + CASCODE_WIDTH, "n")
+    tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + height, "n")
     right = x + 0.41
     pmos_row_tap(rows, x0 - 0.5, right + 0.5)
     return right
@@ -389,9 +393,9 @@ def chunks(count, limit):
 # each cascode split into rows of at most limit fingers, small ones packed together
 def cascode_plan(limit):
     rows = []
-    for source, units in MIRROR_UNITS.items():
-        for part in chunks(units, limit):
-            piece = (source, MIRROR_DRAINS[source], part)
+    for source, (count, width) in CASCODE_FINGERS.items():
+        for part in chunks(count, limit):
+            piece = (source, MIRROR_DRAINS[source], part, width)
             for row in rows:
                 if sum(p[2] for p in row) + part <= limit:
                     row.append(piece)
@@ -440,7 +444,7 @@ def build(path):
     # pmos cascodes
     for pieces in cascode_plan(CASCODE_ROW):
         cascode_row(rows, x0, pieces)
-    box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.y0 + CASCODE_WIDTH + 0.5)
+    box("nwell", x0 - 1.0, well_bottom, pmos_right + 1.0, rows.cursor - 0.5)
     ring(x0 - 2.2, well_bottom - 1.2, pmos_right + 2.2, rows.cursor + 0.9, "p", right_metal=False)
     taps.append(("vss", well_bottom - 1.2, pmos_right + 2.2))
     rows.cursor += 2.5

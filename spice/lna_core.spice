@@ -44,7 +44,7 @@ xmpin8 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 a
 xmpin9 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpin10 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpin11 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=12 ad=69.6 as=81.2 pd=483.48 ps=564.06 $ one 40 um finger a unit at l 1, the density of every output cascode, so each output copies the diode drain
+xmpinc pgate pcasc psource0 vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=1 nf=10 ad=69.6 as=83.52 pd=482.9 ps=579.48 $ 40 um a unit at l 1 in ten 48 um fingers, the density of every output cascode, so each output copies the diode drain
 
 * ib1 output, 35 units
 xmpib10 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -82,7 +82,7 @@ xmpib131 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=
 xmpib132 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpib133 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpib134 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=35 ad=208.8 as=208.8 pd=1450.44 ps=1450.44 $ one 40 um finger a unit, as the diode cascode
+xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=28 ad=203 as=217.5 pd=1408.12 ps=1508.7 $ 40 um a unit in 50 um fingers, as the diode cascode
 
 * bias3 output, 50 units
 xmpbias30 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -135,7 +135,7 @@ xmpbias346 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1
 xmpbias347 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias348 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias349 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=50 ad=290 as=301.6 pd=2014.5 ps=2095.08 $ one 40 um finger a unit, as the diode cascode
+xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=40 ad=290 as=304.5 pd=2011.6 ps=2112.18 $ 40 um a unit in 50 um fingers, as the diode cascode
 
 * vcas output, 1 unit
 xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit, 20 uA into the vcas replica
@@ -152,7 +152,7 @@ xmprep4 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5
 xmprep5 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmprep6 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmprep7 psource_rep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9
+xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=46.4 as=58 pd=322.32 ps=402.9 $ one 40 um finger a unit
 
 * stage 2 bias
 xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair

@@ -36,7 +36,7 @@ RESISTORS = [
     [(9.59, ("pgate", "pcasc"), 1.0)] * 3,
     [(89.9, ("vrep", "vss"), 1.0)],
     [(29.57, ("bias3", "g3"), 1.0)],
-    [(1.5, (net, "vss"), 4.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
+    [(4.26, (net, "vss"), 8.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
 ]
 DEGENERATION_MIM = ("source3", 140.0)
 PORTS = ["g3", "out", "dump", "idac", "ib1", "rep", "steer_a", "steer_b", "steer_c", "en", "vdd", "vss"]

@@ -157,8 +157,8 @@ xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=
 * stage 2 bias
 xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair
 xmb3c bias3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:2.5 of the four cg units, 10 um fingers near their 12.5 um
-xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5 $ two degeneration units, 1:2.5 of those under m3
-xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
+xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26 $ two degeneration units, 1:2.5 of those under m3
+xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
 xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
 * cascode gate
@@ -169,12 +169,12 @@ xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while th
 * stage 2
 xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
 * dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 1.8 at ff_cold.
-* 60 ohm left the bias3 output 0.42 V of headroom at ss and 1.6 % low, so it stops at 45 ohm.
-xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5 $ 225 ohm a unit, 45 ohm for the five
-xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
-xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
-xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
-xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=4 l=1.5
+* 60 ohm left the bias3 output 0.42 V of headroom at ss and 1.6 % low, so it stops at 45 ohm. the units are w 8 um, as under m1.
+xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26 $ 225 ohm a unit, 45 ohm for the five
+xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
+xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
+xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
+xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
 xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3.
 * 12.5 um fingers, two and a half times the first cut, cut the devices that extraction gives.

@@ -10,12 +10,12 @@ xm2 tank vdd drain1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=25 ad=45.24 a
 * dc degeneration
 * m1 and mb1 sit near gm/id 9 at ff_cold, where their threshold mismatch alone gave about 4 % sigma.
 * five units under m1 and one under mb1 divide it by 1 + gm r, 2.3 at tt and 2.9 at ff_cold,
-* and the mim shorts them at 2.4 GHz.
-xrdeg0 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4 $ 300 ohm a unit, 60 ohm for the five, 0.21 V at 3.5 mA
-xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
-xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=4 l=2.4
+* and the mim shorts them at 2.4 GHz. at w 4 um the units' own mismatch gave 0.6 % of the pair, so they are w 8 um.
+xrdeg0 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05 $ 300 ohm a unit, 60 ohm for the five, 0.21 V at 3.5 mA
+xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
+xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
+xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
+xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xcdeg source1 src sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
 
 * load and coupling
@@ -25,7 +25,7 @@ xccouple tank g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, large against cgs 
 
 * bias device and cascode copy
 xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1:5 of m1
-xrdegb source_mb1 src vss sky130_fd_pr__res_high_po w=4 l=2.4 $ one degeneration unit, returned to src to copy the drop across ls
+xrdegb source_mb1 src vss sky130_fd_pr__res_high_po w=8 l=6.05 $ one degeneration unit, returned to src to copy the drop across ls
 xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ 1:5 of m2, copies drain1
 
 * gate loop

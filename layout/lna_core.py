@@ -24,7 +24,7 @@ CASCODE_ROW = 50
 # the gap between two diffusions holds a dummy poly line, which is no transistor
 GAP_SPACE = 0.25
 
-# a 40 um cascode finger needs n-tap columns beside it, the kit's latch-up rule allowing 15 um
+# cascode fingers of 40 to 50 um need n-tap columns beside them, since the latch-up rule allows 15 um
 CASCODE_ISLAND = 18
 
 # gate-bus and vcas mims, side in um
@@ -348,7 +348,7 @@ def mirror_row(rows, x0, slots):
     return right
 
 
-# dummy poly only, above and below the array, with the n-tap of its neighbour
+# dummy poly only, above and below the array, with a tap strip of its own
 def dummy_row(rows, x0, columns):
     rows.place(UNIT_WIDTH)
     pmos_row_tap(rows, x0 - 0.5, x0 + mirror_length(columns) + 0.5)

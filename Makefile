@@ -1,15 +1,16 @@
 SIGNOFF ?= signoff
 PYTHON ?= /usr/bin/python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic signoff plots crossings tied-ramps pairs clean
+.PHONY: all main test unit logic layout signoff plots layout-plot crossings tied-ramps pairs clean
 
 all: main
 
 main: rtl
 	$(SIGNOFF) sim signoff/lna.toml main --corner tt
 
-test: rtl unit logic signoff
+test: rtl unit logic layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -17,7 +18,12 @@ unit:
 logic: rtl
 	bash tests/logic/run.sh
 
-signoff: rtl
+layout: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py
+	$(LAYOUT_PYTHON) layout/lna_core.py $@
+
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -38,6 +44,9 @@ pairs:
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 clean:
 	rm -rf build

@@ -29,11 +29,11 @@ signoff: rtl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-crossings: rtl
+crossings: rtl layout
 	@mkdir -p build/crossings
 	bash crossings/run.sh
 
-tied-ramps: rtl
+tied-ramps: rtl layout
 	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
 # sigma of each bias pair and calibration term, outside ci

@@ -14,6 +14,10 @@ LOOPS = {
 }
 
 
+# operating points that the deck prints before the loop runs
+OPERATING_POINTS = {"vcas", "pullup_vgs", "bus_on_drop", "pair_vgs", "pair_vth", "pair_vds", "tail_vds"}
+
+
 class LoopError(Exception):
     pass
 
@@ -108,7 +112,10 @@ def run():
     probed = folder / "loops_cells.spice"
     probed.write_text(insert_probes(cells.read_text(), LOOPS))
     (folder / "run.sp").write_text(netlist.compose(netlist.BENCHES / "loops.sp", header, probed, folder))
-    netlist.run_ngspice(folder / "run.sp", folder / "run.log")
+    log = netlist.run_ngspice(folder / "run.sp", folder / "run.log")
+    for line in log.splitlines():
+        if line.split("=")[0].strip() in OPERATING_POINTS:
+            print(line.strip())
     margins = {}
     for name in LOOPS:
         frequency, voltage_run = read_run(folder / f"voltage_{name}.txt")

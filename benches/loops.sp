@@ -14,6 +14,24 @@ rload rf_out 0 50
 
 .include trim.inc
 
+* operating points of the steering pull-ups and of the preamp, which is enabled for this one point
+.control
+alterparam pre=1
+reset
+op
+* the drawn core's devices are renumbered by extraction, so the pull-up is read from its nodes
+let pullup_vgs = v(xlna.xcore.steer_a_n) - v(xlna.xcore.vcas)
+let bus_on_drop = v(xlna.xcore.vcas) - v(xlna.xcore.bus_a_out)
+let vcas = v(xlna.xcore.vcas)
+let pair_vgs = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vgs]
+let pair_vth = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vth]
+let pair_vds = @m.xlna.xpre.xin_rep0.msky130_fd_pr__pfet_01v8_lvt[vds]
+let tail_vds = @m.xlna.xpre.xtail1.msky130_fd_pr__pfet_01v8_lvt[vds]
+print vcas pullup_vgs bus_on_drop pair_vgs pair_vth pair_vds tail_vds
+alterparam pre=0
+reset
+.endc
+
 .control
 ac dec 20 1e3 1e10
 wrdata voltage_mb1.txt v(xlna.ib1) v(xlna.xs1.loop_mb1) i(v.xlna.xs1.vloop_mb1)

@@ -78,3 +78,9 @@ Bias row, third attempt
    ========  ============  ========  ========  =========  =======  =======
 
    Every one of the 50 samples of the calibration bench (10 a corner, schematic) is now within 6 %. The worst is 4.80 % at ss_cold sample 5, where M3 sits 2.0 % below MB3 and MB3 2.9 % below its target. The worst of each corner is 3.05 % (tt), 4.80 % (ss_cold), 4.57 % (ss_hot), 2.57 % (ff_cold) and 3.56 % (ff_hot). On the M3 branch at ss_cold the random part has a sigma of 1.23 % (3.7 % at 3 sigma), and half an LSB (1.2 %) and the mirror's systematic part (up to 0.9 % low) come on top, about 5.8 % if they all align. More margin needs more degeneration under M3, which the bias3 headroom at ss limits, or more area in the preamp pair and the replica. The added devices change the order of the mismatch draws, so the sample numbers of this run and of the first cut are not the same dies. The RF rows hold at tt and ff_hot (S21 17.71 and 14.04 dB, S11 -11.3 and -9.0 dB, mu 1.13 and 1.12, noise figure 2.97 and 4.00 dB), and the supply power at tt rose from 13.38 to 14.62 mW.
+
+Power-on reset held by mismatch at the slow corners
+   With mismatch, two of the 50 samples of the bias row (sample 4 at ss_cold and at ss_hot) never calibrated, because ``lna_por`` did not release at 1.62 V. The comparator's inputs move by only about 70 mV a volt of supply near the trip, so each millivolt of offset in the PMOS pair or its NMOS load moves the trip point by about 14 mV. Runs of the por bench at ss_cold with 24 mismatch seeds (outside CI) gave trip points from 1.476 to 1.598 V, a sigma near 40 mV, and two seeds with no release below 1.62 V. Larger comparator devices were tried (a pair of W 20 L 4 or W 40 L 2, loads of W 2 L 4 or W 4 L 4). Each of them moved the state of the comparator at low supply, so at ss_cold the reset released near 1.30 to 1.36 V in most seeds, below the headroom of the reference. The first design is kept and the bias row is listed as open. A comparator input with a larger slope against the supply, or a defined state of its output below its working range, is needed.
+
+Steering fault blind on the drawn core
+   The planted fault that cross-wires the drivers of segment C patched the schematic of ``lna_core``, which no longer matched its layout once the core was extracted, and the sparam bench read inner nets of the core that a mismatched extraction does not name. The fault now cross-wires the drivers in ``layout/lna_core.py``, and the operating points of the pull-ups and the preamp moved from the sparam bench to the loops bench. Under the fault the gain step is -3.0 to -3.3 dB.

@@ -56,7 +56,7 @@ and prints the table below with ``crossings/table.py`` from the runs under ``bui
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``make crossings`` on the schematic (transistors with junction areas and estimated wire loads, the core not yet extracted). Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` on the schematic (transistors with junction areas and estimated wire loads), before the core was drawn and before the third attempt at the bias row changed stage 1 and the core. The crossings have not been run again on the extracted core. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1

@@ -135,7 +135,7 @@ The first cut as built was reviewed by reading its circuits and the results of i
    * - R13
      - A power-on reset that waits for the reference could not meet 2 us, and one made from the reference collapses with it on a slow ramp.
      - serious
-     - ``lna_por`` compares a divided supply with the voltage of a vertical PNP pair, with hysteresis, and needs no reference to hold the logic in reset. It releases at 1.50 to 1.55 V and combines a reference-good flag and en. Release to done is still 17 clock edges, because the five wait cycles are kept (listed in ``signoff/pending`` as ``release_to_done``).
+     - ``lna_por`` compares a divided supply with the voltage of a vertical PNP pair, with hysteresis, and needs no reference to hold the logic in reset. It releases at 1.50 to 1.55 V and combines a reference-good flag and en. Release to done is still 17 clock edges, because the five wait cycles are kept (listed in ``signoff/pending`` as ``release_to_done``). With mismatch its trip point has a sigma near 40 mV at ss_cold, and in two of the 50 samples of the bias row it never releases, so the bias row stays open.
      - Project rows ``por_rise``, ``por_fall`` and ``por_hysteresis`` (por bench) and ``bias_en_tied`` at every corner. The 0.1 us and 100 us ramps with en tied were run once outside CI (``make tied-ramps``).
    * - R14
      - The benches never put en just after a rising clock edge, which delays done by up to about 80 ns.
@@ -145,8 +145,9 @@ The first cut as built was reviewed by reading its circuits and the results of i
    * - R15
      - Extraction adds capacitance on the output tank, which is mostly the drains of the common-gate devices inside the core, and was estimated to cost about 1.8 dB of S21.
      - serious
-     - ``lna_core`` is drawn by ``layout/lna_core.py`` and extracted. The extracted out node carries about 43 fF, mostly to drain3, and couples to g3 by under 1 fF, so S21 rose rather than fell and the tank peak moved down. The tank MIM was retuned once, to 6.8 x 6.8 um.
+     - ``lna_core`` is drawn by ``layout/lna_core.py`` and extracted. In the first drawing the extracted out node carried about 43 fF, mostly to drain3, and coupled to g3 by under 1 fF, so S21 rose rather than fell and the tank peak moved down. The tank MIM was retuned once, to 6.8 x 6.8 um, and the redrawn core keeps the peak at 2.44 GHz at tt.
      - Row ``s21_hg_extracted`` of ``signoff/lna_core.toml`` and every row of ``signoff/lna.toml`` on the extracted core.
 
 The review also checked the phase margin of the MB1 gate loop by hand (about 85 degrees). The loops bench measures it, and the reference's follower loop, at every corner (row ``loop_stability``). The follower loop had 43 degrees at first, and its compensation was raised (see the design failures).
 
+The third attempt at the bias row and the drawn core changed the plan in these places, which have not been reviewed yet: M1, MB1, M3 and MB3 sit on res_high_po degeneration bypassed by 40 pF MIMs, MB3 runs at 1:2.5 from a 50-unit output of the mirror (the bias row holds it at 50 x iref), the replica has eight units sensed by eight copies of the reference resistor, the PMOS diode of the mirror has twelve units, vcas sits at 1.24 V at tt, and the supply power at tt is 14.7 mW.

@@ -40,7 +40,7 @@ S21 after extraction
    Finding R15 of the design review estimated that extraction would cost about 1.8 dB of high-gain S21 at tt. With the schematic's tank MIM (7 x 7 um), the extracted core instead gave 17.83 to 18.08 dB in the band at tt (17.57 dB worst on the schematic with estimated wire loads), and 14.38 dB at ff_hot (13.94 dB). The peak moved down by about 10 MHz, to near 2.43 GHz. Extraction puts 43 fF on out, but 30 fF of it couples to drain3 across the common-gate devices, and out couples to g3 by less than 1 fF. The estimated loads of the schematic (15 fF on out, 10 fF on drain3) are replaced, not added to. A sweep of the tank MIM at tt (6.0, 6.5, 7.0 and 7.5 um) moved the centre by about 50 MHz per um, so the MIM is now 6.8 x 6.8 um, which centres high gain between 2.43 and 2.44 GHz at tt. The tap stays as it was, because S22 in high gain is -12 dB or better across the band at tt. The core redrawn for the bias study (see the next note) gives 18.04 to 18.20 dB in high gain at tt with the peak at 2.44 GHz, and 14.03 dB worst at ff_hot (sparam bench, extracted core), so the MIM stays at 6.8 um.
 
 Extracted core slows every bench about threefold
-   Magic extracts each gate finger as its own device. The first layout drew every mirror unit in two fingers of 10 um, every cascode in 10 um fingers and every common-gate unit in 5 um fingers, and closed each mirror row with dummy transistors, so the extracted core held 658 kit devices (78 of them shorted mirror dummies) and 390 coupling capacitors against about 100 devices in the schematic. One sparam run at tt took 33 CPU seconds instead of 12, and one calibration run at tt 61 s, over its limit of 40 s. The core is now drawn with one 20 um finger a mirror unit (two units share a source strip, so each drain strip ends a diffusion), cascode fingers of 40 to 50 um, common-gate fingers of 12.5 um and the bias cascode of MB3 in 10 um fingers. Dummy poly lines tied to the row's tap close the rows and fill the gaps between diffusions in place of dummy transistors, and n-tap columns between the cascode islands keep every p-diffusion within the 15 um of the latch-up rule. The schematic carries the same finger counts. With the bias study's mirror (106 units, against 70 before), the extracted core holds 299 transistors (2 of them shorted dummies), 13 resistors, 8 MIMs and 432 coupling capacitors. At tt, one sparam run now takes 20.7 CPU seconds and one calibration run 35.7 s (schematic 9.7 s and 21.0 s). Of each, 6.5 s is the extraction of the core, which a sign-off run does once for all its benches, so the simulation itself takes 13.2 s and 28.2 s. The startup run on the 0.1 us ramp takes 195 s of simulation against 134 s on the schematic (410 s with the first layout), and the run on the 100 us ramp 8 s against 5 s. Both runs of the extracted core start at 0.337 us at tt, as the schematic does.
+   Magic extracts each gate finger as its own device. The first layout drew every mirror unit in two fingers of 10 um, every cascode in 10 um fingers and every common-gate unit in 5 um fingers, and closed each mirror row with dummy transistors, so the extracted core held 658 kit devices (78 of them shorted mirror dummies) and 390 coupling capacitors against about 100 devices in the schematic. One sparam run at tt took 33 CPU seconds instead of 12, and one calibration run at tt 61 s, over its limit of 40 s. The core is now drawn with one 20 um finger a mirror unit (two units share a source strip, so each drain strip ends a diffusion), cascode fingers of 40 to 50 um, common-gate fingers of 12.5 um and the bias cascode of MB3 in 10 um fingers. Dummy poly lines tied to the row's tap close the rows and fill the gaps between diffusions in place of dummy transistors, and n-tap columns between the cascode islands keep every p-diffusion within the 15 um of the latch-up rule. The schematic carries the same finger counts. With the bias study's mirror (106 units, against 70 before), the extracted core holds 299 transistors (2 of them shorted dummies), 13 resistors, 8 MIMs and 432 coupling capacitors. At tt, one sparam run now takes 20.7 CPU seconds and one calibration run 35.7 s (schematic 9.7 s and 21.0 s). Of each, 6.5 s is the extraction of the core, which a sign-off run does once for all its benches, so the simulation itself takes 13.2 s and 28.2 s. The startup run on the 0.1 us ramp takes 195 s of simulation against 134 s on the schematic (410 s with the first layout), and the run on the 100 us ramp 8 s against 5 s. Both runs of the extracted core start at 0.337 us at tt, as the schematic does. The startup transient then stepped at 50 ps (a 2000th of the ramp) for all of its 3.1 us, and it now steps at 1 ns on the fast ramp, so both startup runs at tt take 49 CPU seconds together, extraction included, and still give 0.338 us.
 
 Calibration bench blind to stage 2 on the extracted core
    The calibration bench read the drain currents of M3 and MB3 by their instance names, which the extracted core does not keep, so its runs stopped with an unknown vector once lna_core was simulated from its layout. The bench now sums the drain currents of the extracted devices that share the gate, the model and the drain and source nets of each schematic device, and stops unless their widths add up to the schematic width within 1 %. With the drawn core, row bias_fast_ramp is met at every corner, worst 1.61 % at tt (calibration bench, extracted core, no mismatch).

@@ -27,7 +27,7 @@ def main(folder, output):
         axis.set_title(title)
         axis.grid(True, which="both", linewidth=0.3)
     gain_axis.legend(fontsize=8)
-    figure.suptitle("schematic, tt, sparam bench", fontsize=9)
+    figure.suptitle("lna_core extracted from its layout, other blocks schematic; tt, sparam bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

@@ -1,11 +1,11 @@
 """Phase margin of the bias and reference loops, by Middlebrook's double injection at a gate inside each loop."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import netlist
+import rfmeas
 
 # loop name: the cell, and the instance whose gate is cut; the gate side is the loop's input
 LOOPS = {
@@ -94,17 +94,11 @@ def phase_margin_deg(frequency, gain):
 
 def read_run(path):
     """Frequency and the three complex columns (driven node, gate node, probe current) of a wrdata table."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"{path}: missing")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise LoopError(f"{path}: unreadable ({error})") from None
-    if data.size == 0 or data.shape[1] != 9 or not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: expected 9 finite columns")
-    columns = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(3)]
-    return data[:, 0], columns
+        frequency, columns = rfmeas.complex_vectors(path, 3)
+    except rfmeas.MeasureError as error:
+        raise LoopError(str(error)) from None
+    return frequency, columns
 
 
 def run():

@@ -56,7 +56,7 @@ and prints the table below with ``crossings/table.py`` from the runs under ``bui
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``make crossings`` on the schematic (transistors with junction areas and estimated wire loads), before the core was drawn and before the third attempt at the bias row changed stage 1 and the core. The crossings have not been run again on the extracted core. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``crossings/run.sh`` at every corner above (the six corners split over three parallel invocations with ``CROSSING_CORNERS``), with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after the third attempt at the bias row. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,94 +71,94 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - ff_hot_high_rc
    * - s21_hg
      - at least 12 dB
-     - 17.486 dB
-     - 13.505 dB
-     - 16.062 dB
-     - 12.912 dB
-     - 20.517 dB
-     - 16.303 dB
+     - 17.801 dB
+     - 13.597 dB
+     - 16.33 dB
+     - 13.109 dB
+     - 20.859 dB
+     - 16.541 dB
    * - gain_step
      - at least 9, at most 15 dB
-     - 11.634 dB
-     - 12.131 dB
-     - 12.309 dB
-     - 12.122 dB
-     - 11.688 dB
-     - 11.632 dB
+     - 12.448 dB
+     - 11.885 dB
+     - 12.341 dB
+     - 12.205 dB
+     - 12.414 dB
+     - 12.404 dB
    * - nf_hg
      - at most 4.5 dB
-     - 2.34 dB
-     - 4.321 dB
-     - 2.6695 dB
-     - 4.557 dB, missed on the schematic
-     - 1.8932 dB
-     - 3.5626 dB
+     - 2.3143 dB
+     - 4.32 dB
+     - 2.5936 dB
+     - 4.5527 dB, missed on the schematic
+     - 1.8612 dB
+     - 3.6066 dB
    * - nf_hg_stretch
      - at most 3.5 dB
-     - 2.34 dB
-     - 4.321 dB, missed on the schematic (stretch)
-     - 2.6695 dB
-     - 4.557 dB, missed on the schematic (stretch)
-     - 1.8932 dB
-     - 3.5626 dB, missed on the schematic (stretch)
+     - 2.3143 dB
+     - 4.32 dB, missed on the schematic (stretch)
+     - 2.5936 dB
+     - 4.5527 dB, missed on the schematic (stretch)
+     - 1.8612 dB
+     - 3.6066 dB, missed on the schematic (stretch)
    * - s11
      - at most -7 dB
-     - -14.611 dB
-     - -9.4024 dB
-     - -9.9972 dB
-     - -9.518 dB
-     - -16.57 dB
-     - -12.381 dB
+     - -12.724 dB
+     - -8.7883 dB
+     - -9.681 dB
+     - -8.8873 dB
+     - -15.576 dB
+     - -10.93 dB
    * - stability
      - at least 1
      - 1.1254
-     - 1.1172
-     - 1.1056
-     - 1.1179
+     - 1.1163
+     - 1.1046
+     - 1.1171
      - 1.124
      - 1.1178
    * - startup
      - at most 1 us
-     - 0.2635 us
-     - 0.2715 us
-     - 0.2807 us
-     - 0.3682 us
-     - 0.2205 us
-     - 0.3984 us
+     - 0.2735 us
+     - 0.3029 us
+     - 0.2905 us
+     - 0.3924 us
+     - 0.2246 us
+     - 0.4061 us
    * - bias_fast_ramp
      - at most 6 %
-     - 0.9223 %
-     - 3.3793 %
-     - 2.1731 %
-     - 1.384 %
-     - 0.4996 %
-     - 3.3341 %
+     - 1.1621 %
+     - 2.1386 %
+     - 1.6685 %
+     - 0.8183 %
+     - 0.4663 %
+     - 1.8544 %
    * - bias_en_tied
      - at most 6 %
-     - 0.9224 %
-     - 3.377 %
-     - 2.1748 %
-     - 1.3876 %
-     - 0.4993 %
-     - 3.3717 %
+     - 1.1622 %
+     - 2.135 %
+     - 1.6696 %
+     - 0.752 %
+     - 0.4661 %
+     - 1.8453 %
    * - bias_clock_phase
      - at most 6 %
-     - 0.9223 %
-     - 3.3778 %
-     - 2.1744 %
-     - 1.3865 %
-     - 0.5006 %
-     - 3.3596 %
+     - 1.1622 %
+     - 2.1364 %
+     - 1.6694 %
+     - 0.7522 %
+     - 0.4678 %
+     - 1.849 %
    * - bias_clock_phase_release
      - at most 6 %
-     - 0.9223 %
-     - 3.3769 %
-     - 2.1748 %
-     - 1.3878 %
-     - 0.4997 %
-     - 3.3715 %
+     - 1.1622 %
+     - 2.1349 %
+     - 1.6695 %
+     - 0.752 %
+     - 0.4667 %
+     - 1.8454 %
 
-Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.56 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 12.91 dB, 0.9 dB above its limit. This case is listed in the pending list with its value and is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank. The stretch noise figure is missed at ff_hot_low_vdd and ff_hot_high_rc, as it is at ff_hot. The bias error without mismatch reaches 3.38% at ff_hot_low_vdd and 3.34% at ff_hot_high_rc, against at most 1.77% at the corners of the specification, so the margin for mismatch there is smaller than the budget assumes.
+Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.55 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 13.11 dB, 1.1 dB above its limit. This case is listed in the pending list with its value and is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank. The stretch noise figure is missed at ff_hot_low_vdd, ss_hot_low_rc and ff_hot_high_rc. The bias error without mismatch reaches 2.14% at ff_hot_low_vdd, against at most 1.61% at the corners of the specification.
 
 En tied to vdd on every ramp
 ----------------------------
@@ -167,7 +167,7 @@ The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us 
 
    signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
-at the corners of the specification and at the crossings. One run on the 100 us ramp takes about 4 to 5 CPU minutes. The figures below come from one such run on the schematic. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+at the corners of the specification and at the crossings. One run on the 100 us ramp takes about 4 to 5 CPU minutes. The figures below come from one such run on the schematic, before the core was drawn and before the third attempt at the bias row. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
 
 .. list-table::
    :header-rows: 1

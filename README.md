@@ -63,7 +63,7 @@ The plot is drawn by `doc/plots.py` (`make plots`) from the tables of the sparam
 
 Operating points at tt, printed by the loops bench: vcas 1.239 V, and the steering pull-ups of the on segments at |VGS| 1.239 V with under 0.1 uV from vcas to the bus they hold. The preamp pair (pfet_01v8_lvt) sits at |VGS| 0.524 V, |VTH| 0.450 V and |VDS| 0.496 V, with 0.978 V across its tail.
 
-Across the five corners every transistor row is met except the bias row. The 3.5 dB noise stretch is missed at ss_hot and ff_hot. The crossings of the specification's ranges, run once outside CI on the schematic before the core was drawn, are in the document Crossings; one of them (ss, 85 C, low res and cap) misses the noise row at 4.56 dB and is listed. `build/signoff/lna/spec/table.md` holds the whole table after a run.
+Across the five corners every transistor row is met except the bias row. The 3.5 dB noise stretch is missed at ss_hot and ff_hot. The crossings of the specification's ranges, run once outside CI with the extracted core, are in the document Crossings. One of them (ss, 85 C, low res and cap) misses the noise row at 4.55 dB and is listed. `build/signoff/lna/spec/table.md` holds the whole table after a run.
 
 | Bench | CPU time of one run at tt, extraction of the core included |
 |---|---|

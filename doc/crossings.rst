@@ -167,7 +167,7 @@ The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us 
 
    signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
-at the corners of the specification and at the crossings. One run on the 100 us ramp takes about 4 to 5 CPU minutes. The figures below come from one such run on the schematic, before the core was drawn and before the third attempt at the bias row. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+at the corners of the specification and at the crossings. One run on the 100 us ramp takes several CPU minutes. The figures below come from one such run (with ``-j 8``) with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after the third attempt at the bias row. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
 
 .. list-table::
    :header-rows: 1
@@ -183,120 +183,120 @@ at the corners of the specification and at the crossings. One run on the 100 us 
      - 0.087 us
      - 1.751 us
      - 13
-     - 1.68 %
+     - 1.61 %
    * - tt
      - 100 us
      - -6.11 us
      - -4.46 us
      - 14
-     - 1.57 %
+     - 1.16 %
    * - ss_cold
      - 0.1 us
      - 0.103 us
      - 1.741 us
      - 18
-     - 0.92 %
+     - 1.16 %
    * - ss_cold
      - 100 us
      - -4.99 us
      - -3.36 us
-     - 18
-     - 0.92 %
+     - 19
+     - 1.94 %
    * - ss_hot
      - 0.1 us
      - 0.135 us
      - 1.741 us
      - 17
-     - 0.70 %
+     - 1.23 %
    * - ss_hot
      - 100 us
      - -7.47 us
      - -5.86 us
      - 17
-     - 0.70 %
+     - 1.24 %
    * - ff_cold
      - 0.1 us
      - 0.057 us
      - 1.659 us
      - 9
-     - 1.45 %
+     - 1.38 %
    * - ff_cold
      - 100 us
-     - -5.08 us
-     - -3.48 us
+     - -5.07 us
+     - -3.38 us
      - 10
-     - 1.54 %
+     - 1.66 %
    * - ff_hot
      - 0.1 us
      - 0.078 us
      - 1.759 us
      - 8
-     - 1.77 %
+     - 1.11 %
    * - ff_hot
      - 100 us
      - -6.15 us
      - -4.48 us
      - 8
-     - 3.07 %
+     - 1.89 %
    * - ff_hot_low_vdd
      - 0.1 us
-     - 0.124 us
+     - 0.120 us
      - 1.741 us
      - 8
-     - 3.38 %
+     - 2.14 %
    * - ff_hot_low_vdd
      - 100 us
-     - -7.54 us
+     - -7.53 us
      - -5.86 us
      - 8
-     - 3.38 %
+     - 2.13 %
    * - ss_cold_low_rc
      - 0.1 us
-     - 0.131 us
+     - 0.136 us
      - 1.741 us
      - 7
-     - 2.17 %
+     - 1.67 %
    * - ss_cold_low_rc
      - 100 us
      - -4.94 us
      - -3.26 us
      - 7
-     - 2.17 %
+     - 1.67 %
    * - ss_hot_low_rc
      - 0.1 us
-     - 0.172 us
+     - 0.168 us
      - 1.841 us
      - 6
-     - 1.38 %
+     - 0.82 %
    * - ss_hot_low_rc
      - 100 us
      - -7.45 us
      - -5.76 us
      - 6
-     - 1.39 %
+     - 0.75 %
    * - ff_cold_high_rc
      - 0.1 us
      - 0.049 us
      - 1.659 us
      - 22
-     - 0.50 %
+     - 0.47 %
    * - ff_cold_high_rc
      - 100 us
      - -5.09 us
      - -3.48 us
      - 22
-     - 0.65 %
+     - 0.59 %
    * - ff_hot_high_rc
      - 0.1 us
      - 0.065 us
      - 1.759 us
      - 20
-     - 3.33 %
+     - 1.85 %
    * - ff_hot_high_rc
      - 100 us
      - -6.24 us
      - -4.58 us
      - 20
-     - 5.40 %
+     - 3.97 %
 
-Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and at the fast and hot corners the bias then falls as vdd rises to 1.98 V. The stage-1 branches (the ib1 output and M1) end about 1.3% lower at ff_hot and about 2.1% lower at ff_hot_high_rc than after a trim at the full supply, against the 0.3% that the budget allows for the supply rise. This is listed in the pending list. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
+Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and the bias then moves as vdd rises to the corner's supply. At ff_hot_high_rc the error grows from 1.85% (0.1 us ramp) to 3.97%, and at ss_cold from 1.16% to 1.94%, against the 0.3% that the budget allows for the supply rise. This is listed in the pending list. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.

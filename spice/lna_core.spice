@@ -139,7 +139,7 @@ xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 n
 
 * vcas output, 1 unit
 xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit, 20 uA into the vcas replica
-xmpvcasc vcas pcasc psource_vcas vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpvcasc vcas pcasc psource_vcas vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 um, as every output cascode
 
 * rep output, 8 units
 * one unit gave 1.1 % sigma against the outputs, the largest term of the calibration. eight units

@@ -33,7 +33,7 @@ xload_mirror out_one load vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.2
 xout_one_hold out_one vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts low on a fast ramp
 
 * gain stage
-xgain_load vdd_ok_b bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgain_load vdd_ok_b bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the bias diode, so the gain stage trips at the load current
 xgain vdd_ok_b out_one vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while out_one sits under its threshold, so vdd_ok_b defaults high
 xgain_hold vdd_ok_b vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts high on a fast ramp
 xok_p vdd_ok vdd_ok_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.5 keeps the crowbar current small on slow ramps

@@ -176,6 +176,20 @@ module lna_ctrl_tb;
     endtask
 
     // en tied high, released by the power-on reset alone
+    // waits for done, then checks the final code against the comparator model
+    task automatic finish_search(input logic [4:0] expected, input string what);
+        fork
+            wait (done === 1'b1);
+            #3000;
+        join_any
+        disable fork;
+        check(done === 1'b1, {"done never rose ", what});
+
+        #1000;
+        check(code === expected, $sformatf("final code %b, expected %b", code, expected));
+        check(half === 1'b1, "half low after done");
+    endtask
+
     task automatic calibrate_por(input int goal, input int phase);
         logic [4:0] expected;
         drop_rst_n();
@@ -191,16 +205,7 @@ module lna_ctrl_tb;
         @(posedge clk);
         #(phase);
         rst_n = 1'b1;
-        fork
-            wait (done === 1'b1);
-            #3000;
-        join_any
-        disable fork;
-        check(done === 1'b1, "done never rose after the power-on reset");
-
-        #1000;
-        check(code === expected, $sformatf("final code %b, expected %b", code, expected));
-        check(half === 1'b1, "half low after done");
+        finish_search(expected, "after the power-on reset");
         check(fires == 5, $sformatf("%0d latch firings", fires));
     endtask
 
@@ -235,16 +240,7 @@ module lna_ctrl_tb;
         @(posedge clk);
         #(phase);
         en = 1'b1;
-        fork
-            wait (done === 1'b1);
-            #3000;
-        join_any
-        disable fork;
-        check(done === 1'b1, "done never rose");
-
-        #1000;
-        check(code === expected, $sformatf("final code %b, expected %b", code, expected));
-        check(half === 1'b1, "half low after done");
+        finish_search(expected, "after en");
         check(pre_en === 1'b0, "pre_en high after done");
         check(latch_clk === 1'b0, "latch_clk high after done");
         check(fires == 5, $sformatf("%0d latch firings", fires));

@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic layout signoff plots layout-plot crossings tied-ramps pairs clean
+.PHONY: all main test unit logic flow layout signoff plots layout-plot flow-plot crossings tied-ramps pairs clean
 
 all: main
 
@@ -17,6 +17,9 @@ unit:
 
 logic: rtl
 	bash tests/logic/run.sh
+
+flow:
+	bash flow/run.sh
 
 layout: build/gds/lna_core.gds
 
@@ -47,6 +50,9 @@ plots:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png
+
+flow-plot: flow
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/flow/results/sky130hd/lna_ctrl/base/6_final.gds doc/lna_ctrl_layout.png 600
 
 clean:
 	rm -rf build

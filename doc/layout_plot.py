@@ -31,4 +31,4 @@ def main(gds, png, height=900):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(sys.argv[1], sys.argv[2], *(int(height) for height in sys.argv[3:4]))

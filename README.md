@@ -47,6 +47,17 @@ The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has ze
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+The calibration logic goes through the stock OpenROAD flow on sky130hd by `flow/run.sh` (the flow bench). In `signoff sim signoff/lna.toml flow` it came to 86 cells in a core of 2,522 um2 (a die of 54 x 54 um), routed with no DRC, antenna or routing violation. Each corner is then timed on the routed layout in its own OpenROAD session, with parasitics extracted by the kit's max or min rules and derates of 5%.
+
+| Corner | Liberty | Extraction | Setup slack | Hold slack |
+|---|---|---|---|---|
+| slow | ss, 100 C, 1.60 V | max | 8.18 ns | 0.64 ns |
+| fast | ff, -40 C, 1.95 V | min | 9.32 ns | 0.16 ns |
+
+The least setup slack is on the 10 ns bound of en and rst_n to the asynchronous clears. The paths of one clock cycle keep more than 27 ns. The picture shows the routed layout from the GDS of the same run (`make flow-plot`).
+
+![lna_ctrl routed layout](doc/lna_ctrl_layout.png)
+
 The SAR of the logic and the trim search of the benches take the same decision, one through the transistor comparator in a transient and the other from operating points. With no mismatch and the 0.1 us supply ramp (calibration bench, row bias_fast_ramp, and the trim search of the sparam bench), they agree exactly at every corner.
 
 | Corner | SAR code | Trim-search code | Bias error | done after t_valid |
@@ -113,15 +124,17 @@ The reference needs 1.42 V at ss_cold and 1.44 V at ff_cold to come within 1% of
 | layout | `lna_core.py`, the klayout.db script that draws the core (`make layout` writes `build/gds/lna_core.gds`) |
 | tests | unit tests of the bench measurements and deck builders, the self-checking and reset testbenches of the logic, and the planted faults |
 | signoff | the configurations of the whole circuit (`lna.toml`) and of the drawn core (`lna_core.toml`), the locked limits and the pending list |
+| flow | `run.sh`, which takes `lna_ctrl` through the OpenROAD flow on sky130hd and times the routed logic at its slow and fast corners (`make flow`), with its configuration, constraints and report scripts |
 | crossings | the configuration of the crossings run outside CI (`make crossings`, `make tied-ramps`) and the script that tabulates them |
 | doc | the design review table, the design failures met on the way and the crossings |
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool of the workplace, which runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and `signoff`, the sign-off tool of the workplace, which runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ```
 make          # builds the logic and runs the whole-circuit bench at tt, printing its figures
+make flow     # routes the logic through the OpenROAD flow and prints its violations and slack
 bash .ci/run  # installs what the project uses and runs make test: unit tests, logic testbenches, signoff run
 ```
 

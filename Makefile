@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic layout signoff plots layout-plot crossings tied-ramps pairs clean
+.PHONY: all main test unit logic layout signoff model plots layout-plot crossings tied-ramps pairs clean
 
 all: main
 
@@ -35,6 +35,11 @@ crossings: rtl layout
 
 tied-ramps: rtl layout
 	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
+
+# behavioural model against the transistors, one corner
+MODEL_CORNER ?= tt
+model: rtl layout
+	$(SIGNOFF) sim signoff/lna.toml model --corner $(MODEL_CORNER)
 
 # sigma of each bias pair and calibration term, outside ci
 CORNER ?= ff_cold

@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic flow layout signoff model plots layout-plot flow-plot crossings tied-ramps pairs clean
+.PHONY: all main test unit logic flow layout signoff model plots datasheet-table layout-plot flow-plot crossings tied-ramps pairs clean
 
 all: main
 
@@ -50,8 +50,13 @@ SAMPLES ?= 20
 pairs:
 	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
 
+# datasheet plots and table, from the last signoff run of each configuration
 plots:
-	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png
+	$(PYTHON) doc/plots.py build/signoff/lna/spec doc
+
+datasheet-table:
+	$(PYTHON) doc/datasheet_table.py doc/datasheet_table.rst \
+	  signoff/lna.toml build/signoff/lna/spec signoff/lna_core.toml build/signoff/lna_core/spec
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png

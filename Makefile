@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic layout signoff plots layout-plot crossings tied-ramps pairs clean
+.PHONY: all main test unit logic layout signoff plots layout-plot crossings tied-ramps pairs two-tone clean
 
 all: main
 
@@ -41,6 +41,17 @@ CORNER ?= ff_cold
 SAMPLES ?= 20
 pairs:
 	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
+
+# low-gain intercept of the transistors from a two-tone transient, beside the model's, outside ci
+TWO_TONE_LOG := build/two_tone/spec/two_tone/tt/post.log
+MODEL_LOG := build/two_tone_model/spec/model/tt/command.log
+two-tone: layout
+	$(SIGNOFF) sim signoff/lna.toml two_tone --corner tt --out build/two_tone
+	@grep -E '^(p_in|iip3|gain|im3|fund|floor)' $(TWO_TONE_LOG)
+	@grep -q '^name = "model"$$' signoff/lna.toml || \
+	  { echo "two-tone: signoff/lna.toml has no model bench, so the model's iip3_lg_dbm can't be set beside it" >&2; exit 1; }
+	$(SIGNOFF) sim signoff/lna.toml model --corner tt --out build/two_tone_model
+	$(PYTHON) benches/twotone.py compare $(TWO_TONE_LOG) $(MODEL_LOG)
 
 plots:
 	$(PYTHON) doc/plots.py build/signoff/lna/spec/sparam/tt doc/sparam_tt.png

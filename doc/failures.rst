@@ -84,3 +84,6 @@ Power-on reset held by mismatch at the slow corners
 
 Steering fault blind on the drawn core
    The planted fault that cross-wires the drivers of segment C patched the schematic of ``lna_core``, which no longer matched its layout once the core was extracted, and the sparam bench read inner nets of the core that a mismatched extraction does not name. The fault now cross-wires the drivers in ``layout/lna_core.py``, and the operating points of the pull-ups and the preamp moved from the sparam bench to the loops bench. Under the fault the gain step is -3.0 to -3.3 dB.
+
+Latch clock gate left untimed in the flow
+   ``latch_clk`` is the clock gated by the fire register, and synthesis made the gate a nor2b_1 with an inverted input, so OpenSTA inferred no clock gating check, and a glitch of fire against clk at the gate went untimed. The constraints now find the gate by walking back from the port and put a hold data check from its clock pin to its enable pin. The check first compared edges a cycle apart (100.3 ns of hold slack), so a hold multicycle of -1 puts both on the same edge (0.31 ns at the fast corner when it was added). Its setup counterpart to the falling edge paired the wrong edges in OpenSTA (-50.7 ns, then +149 ns with a setup multicycle of 2), so it is not checked, and the constraints say so. The path has half a clock period.

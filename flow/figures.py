@@ -1,4 +1,4 @@
-"""Violations and slack of the routed logic, from the flow's reports and the sign-off sessions."""
+"""Violations and slack of the routed logic, from the flow's reports and the openroad runs of each check."""
 
 import math
 import re
@@ -46,8 +46,8 @@ def route_log_count(path):
     return int(counts[-1])
 
 
-def session_figures(path, names):
-    """The figures NAME = NUMBER that one session printed, each exactly once and finite."""
+def run_figures(path, names):
+    """The figures NAME = NUMBER that one openroad run printed, each exactly once and finite."""
     found = {}
     for line in read_text(path).splitlines():
         match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
@@ -74,9 +74,9 @@ def figures(drc_report, route_log, layout_out, slow_out, fast_out):
     logged = route_log_count(route_log)
     if drc != logged:
         raise ReportError(f"{drc_report} lists {drc} violations, the router's log {logged}")
-    layout = session_figures(layout_out, ["antenna_violations", "unrouted_nets", "cells", "core_area_um2"])
-    slow = session_figures(slow_out, ["setup_ns", "hold_ns"])
-    fast = session_figures(fast_out, ["setup_ns", "hold_ns"])
+    layout = run_figures(layout_out, ["antenna_violations", "unrouted_nets", "cells", "core_area_um2"])
+    slow = run_figures(slow_out, ["setup_ns", "hold_ns"])
+    fast = run_figures(fast_out, ["setup_ns", "hold_ns"])
 
     parts = {
         "setup_slow_ns": slow["setup_ns"],

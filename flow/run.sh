@@ -43,22 +43,22 @@ results=$work/results/sky130hd/lna_ctrl/base
 reports=$work/reports/sky130hd/lna_ctrl/base
 logs=$work/logs/sky130hd/lna_ctrl/base
 
-# one session for the layout and one for each corner
-session() {
+# one openroad run for the layout and one for each corner
+check() {
     local name=$1
     shift
     if ! env FLOW_RESULTS="$results" FLOW_REPORTS="$work/signoff/$name" FLOW_SDC="$root/flow/lna_ctrl.sdc" "$@" \
             openroad -exit -no_init -no_splash "$root/flow/report.tcl" > "$work/signoff/$name.log" 2>&1; then
         tail -n 20 "$work/signoff/$name.log" >&2
-        echo "run.sh: the $name session failed" >&2
+        echo "run.sh: the $name check failed" >&2
         exit 1
     fi
 }
 mkdir -p "$work/signoff/layout" "$work/signoff/slow" "$work/signoff/fast"
-session layout FLOW_CHECK=layout
-session slow FLOW_CHECK=timing FLOW_LIB="$slow_lib" \
+check layout FLOW_CHECK=layout
+check slow FLOW_CHECK=timing FLOW_LIB="$slow_lib" \
     FLOW_RULES="$rules/rules.openrcx.sky130A.max.calibre"
-session fast FLOW_CHECK=timing FLOW_LIB="$fast_lib" \
+check fast FLOW_CHECK=timing FLOW_LIB="$fast_lib" \
     FLOW_RULES="$rules/rules.openrcx.sky130A.min.calibre"
 
 "$python" "$root/flow/figures.py" "$reports/5_route_drc.rpt" "$logs/5_2_route.log" \

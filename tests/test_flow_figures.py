@@ -70,9 +70,9 @@ def test_route_log_without_a_count_fails(tmp_path):
         figures.route_log_count(write(tmp_path / "route.log", "[INFO DRT-0198] Complete detail routing.\n"))
 
 
-def test_session_figures_are_read_with_their_sign(tmp_path):
+def test_run_figures_are_read_with_their_sign(tmp_path):
     path = write(tmp_path / "slow.log", "setup_ns = 8.184\nhold_ns = -0.25\nother = 4\n")
-    assert figures.session_figures(path, ["setup_ns", "hold_ns"]) == {"setup_ns": 8.184, "hold_ns": -0.25}
+    assert figures.run_figures(path, ["setup_ns", "hold_ns"]) == {"setup_ns": 8.184, "hold_ns": -0.25}
 
 
 @pytest.mark.parametrize(
@@ -85,9 +85,9 @@ def test_session_figures_are_read_with_their_sign(tmp_path):
         ("setup_ns = 8.1\nhold_ns = 0.2ns\n", "not a number"),
     ],
 )
-def test_garbled_session_fails(tmp_path, text, message):
+def test_garbled_run_log_fails(tmp_path, text, message):
     with pytest.raises(figures.ReportError, match=message):
-        figures.session_figures(write(tmp_path / "slow.log", text), ["setup_ns", "hold_ns"])
+        figures.run_figures(write(tmp_path / "slow.log", text), ["setup_ns", "hold_ns"])
 
 
 def test_violations_add_router_antenna_and_unrouted_counts(tmp_path):
@@ -118,7 +118,7 @@ def test_report_and_log_that_disagree_fail(tmp_path):
         figures.figures(*write_runs(tmp_path, (8.2, 0.6), (9.3, 0.16), logged=0))
 
 
-def test_missing_session_log_fails_the_command(tmp_path, capsys):
+def test_missing_run_log_fails_the_command(tmp_path, capsys):
     paths = list(write_runs(tmp_path, (8.2, 0.6), (9.3, 0.16)))
     paths[4].unlink()
     assert figures.main([str(path) for path in paths]) == 1

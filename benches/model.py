@@ -17,11 +17,20 @@ CENTRE = 2.44e9
 INCIDENT = 0.5
 INJECTED = 1.0
 STEPS = ("hg", "mg", "lg")
+# the tones of the two-tone bench, 20 MHz apart, and the frequencies of the linearity runs of the blocks deck
+TONES = (2.43e9, 2.45e9)
+LINEAR_RUNS = ("difference", "sum", "products")
+BODY_STEPS = 11
 
 # devices swept at dc: cell, schematic device, and the sweep deck's nets for its drain, gate, source and body
 DEVICES = {
     "m1": ("lna_stage1", "xm1", ("drain1", "gate1", "0", "body1")),
     "m3": ("lna_core", "xm3", ("drain3", "gate3", "0", "body3")),
+}
+# nodes of each device in the blocks deck: gate, drain and source, with the body at vss
+PROBES = {
+    "m1": ("v(xlna.xs1.gate1)", "v(xlna.xs1.drain1)", "v(xlna.xs1.source1)"),
+    "m3": ("v(xlna.g3)", "v(xlna.xcore.drain3)", "v(xlna.xcore.source3)"),
 }
 
 # noise groups by instance path, where the first group that holds a device takes it. The coils and the output
@@ -86,9 +95,33 @@ def device_copies(netlist_text, cell, device, nets, prefix):
     return lines
 
 
+def with_injections(netlist_text):
+    """The sign-off netlist with a zero current source across the channel of each swept device, named
+    iinject_DEVICE in its cell, for the linearity runs of the blocks deck."""
+    schematic = schematic_cells()
+    lines = netlist.joined_lines(netlist_text)
+    for device, (cell, schematic_device, _) in DEVICES.items():
+        drain, _, source, _ = netlist.mos_terminals(schematic, cell, schematic_device)
+        start = next((k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]), None)
+        if start is None:
+            raise BenchError(f"the netlist has no subcircuit {cell}")
+        end = next((k for k in range(start, len(lines)) if lines[k].lower().startswith(".ends")), None)
+        if end is None:
+            raise BenchError(f"subcircuit {cell} has no end")
+        body = [line.lower().split() for line in lines[start + 1:end]]
+        for net in (drain, source):
+            if not any(net in words[1:] for words in body if words and not words[0].startswith("*")):
+                raise BenchError(f"net {net} of {schematic_device} is not in the netlist of {cell}")
+        lines.insert(end, f"iinject_{device} {drain} {source} dc 0 ac 0")
+    return "\n".join(lines) + "\n"
+
+
 def run_blocks(header, cells, folder):
-    """Trim search, operating points, S21, noise and ac runs of the whole circuit, with a current source at g3."""
-    deck = netlist.compose(netlist.BENCHES / "model_blocks.sp", header, cells, folder)
+    """Trim search, operating points, S21, noise and ac runs of the whole circuit, with a current source at g3
+    and one across the channel of each swept device."""
+    injected = folder / "cells_injected.spice"
+    injected.write_text(with_injections(cells.read_text()))
+    deck = netlist.compose(netlist.BENCHES / "model_blocks.sp", header, injected, folder)
     top = folder / "top.spice"
     text = top.read_text()
     if text.lower().count("\n.ends") != 1:
@@ -105,7 +138,7 @@ def run_blocks(header, cells, folder):
 
 
 def run_sweeps(header, cells, folder, operating):
-    """DC sweeps of copies of M1 and M3 with ideal bias at their operating points."""
+    """DC sweeps of copies of M1 and M3 with ideal bias about their operating points, in gate, drain and body."""
     deck = netlist.compose(netlist.BENCHES / "model_sweep.sp", header, cells, folder).splitlines()
     text = cells.read_text()
     copies = []
@@ -116,9 +149,41 @@ def run_sweeps(header, cells, folder, operating):
         raise BenchError("sweep deck does not end with .end")
     (folder / "sweep.sp").write_text("\n".join(deck[:-1] + copies + settings + [".end"]) + "\n")
     netlist.run_ngspice(folder / "sweep.sp", folder / "sweep.log")
-    names, rows = model.read_table(folder / "sweep.txt")
-    offset = rows[:, 0]
-    return {device: (offset, model.column(names, rows, f"id_{device}")) for device in DEVICES}
+    tables = [model.read_table(folder / f"sweep_{step}.txt") for step in range(BODY_STEPS)]
+    points = np.concatenate([np.stack([model.column(names, rows, axis) for axis in ("gate", "drain", "body")], axis=1)
+                             for names, rows in tables])
+    return {device: (points, np.concatenate([model.column(names, rows, f"id_{device}") for names, rows in tables]))
+            for device in DEVICES}
+
+
+def controls(names, rows, device):
+    """vgs, vds and vbs of a device, one row a frequency, from a table of its node voltages."""
+    gate, drain, source = (model.column(names, rows, probe) for probe in PROBES[device])
+    return np.stack([gate - source, drain - source, -source], axis=1)
+
+
+def linear_runs(folder):
+    """Spectra of the intermodulation model from the linearity runs of the blocks deck: the port's gain to
+    rf_out and, for each device, its drive from the port, its coupling from every device and its output."""
+    names, rows = model.read_table(folder / "linear_port.txt")
+    frequency = rows[:, 0]
+    gain = model.Spectrum(frequency, model.column(names, rows, "v(rf_out)") / INCIDENT)
+    drive = {device: model.Spectrum(frequency, controls(names, rows, device) / INCIDENT) for device in DEVICES}
+    injected = {}
+    for source in DEVICES:
+        tables = [model.read_table(folder / f"linear_{source}_{run}.txt") for run in LINEAR_RUNS]
+        injected[source] = (np.concatenate([rows[:, 0] for _, rows in tables]), tables)
+    devices = {}
+    for device in DEVICES:
+        coupling = {}
+        for source, (frequency, tables) in injected.items():
+            coupling[source] = model.Spectrum(frequency, np.concatenate([controls(names, rows, device)
+                                                                         for names, rows in tables]) / INJECTED)
+        frequency, tables = injected[device]
+        output = model.Spectrum(frequency, np.concatenate([model.column(names, rows, "v(rf_out)")
+                                                           for names, rows in tables]) / INJECTED)
+        devices[device] = (drive[device], coupling, output)
+    return gain, devices
 
 
 def ac_table(folder, name, *vectors):
@@ -180,26 +245,32 @@ def figures(folder, operating, sweeps):
     out["nf_model_db"] = 10 * np.log10(total[worst])
     out["nf_transistor_db"] = transistor_nf.max()
 
-    # low-gain iip3, each device at its gate and then at the port
-    _, (gate1, source1, gate3, source3) = ac_table(folder, "gates_lg.txt", "v(xlna.xs1.gate1)", "v(xlna.xs1.source1)",
-                                                   "v(xlna.g3)", "v(xlna.xcore.source3)")
-    gains = {"m1": (gate1[0] - source1[0]) / INCIDENT, "m3": (gate3[0] - source3[0]) / INCIDENT}
-    amplitudes = {}
-    for device, (offset, current) in sweeps.items():
-        coefficients = model.polynomial_at(offset, current, 0.0)
-        a1, a3 = coefficients[1], coefficients[3]
+    # low-gain iip3 from the taylor series of each device and the linearity runs
+    gain, responses = linear_runs(folder)
+    devices = {}
+    for device, (points, current) in sweeps.items():
+        coefficients = model.taylor_fit(points, current)
+        drive, coupling, output = responses[device]
+        devices[device] = model.Nonlinearity(coefficients, drive, coupling, output)
+    product, combined, terms = model.worst_product(devices, gain, TONES)
+    difference, first = TONES[1] - TONES[0], min(TONES)
+    for device, nonlinearity in devices.items():
+        a1, a2, a3 = (nonlinearity.coefficients[(order, 0, 0)] for order in (1, 2, 3))
         if not model.compressive(a1, a3):
-            print(f"note: {device} expands at its operating point (a3/a1 = {a3 / a1:.4g} /V^2), "
-                  "so its term is from |a3| and the other term is expected to dominate", file=sys.stderr)
-        gate = model.gate_amplitude(a1, a3)
-        amplitudes[device] = model.port_amplitude(gate, gains[device])
+            print(f"note: {device} expands at its operating point (a3/a1 = {a3 / a1:.4g} /V^2)", file=sys.stderr)
+        centre = nonlinearity.drive(CENTRE)
         out[f"{device}_vgs"] = operating[f"{device}_vgs"]
         out[f"{device}_a1"] = a1
+        out[f"{device}_a2"] = a2
         out[f"{device}_a3"] = a3
-        out[f"{device}_gate_gain_db"] = model.db20(gains[device])
-        out[f"a_iip3_{device}_v"] = gate
-        out[f"iip3_{device}_dbm"] = model.available_dbm(amplitudes[device])
-    out["iip3_lg_dbm"] = model.available_dbm(model.combined_amplitude(amplitudes.values()))
+        out[f"{device}_gate_gain_db"] = model.db20(centre[0])
+        out[f"{device}_vds_per_vgs"] = abs(centre[1] / centre[0])
+        out[f"{device}_z_difference_ohm"] = abs(nonlinearity.coupling[device](difference)[0])
+        out[f"{device}_z_sum_ohm"] = abs(nonlinearity.coupling[device](2 * first)[0])
+        out[f"a_iip3_{device}_v"] = model.gate_amplitude(a1, a3)
+        out[f"iip3_{device}_dbm"] = model.available_dbm(terms[device])
+    out["iip3_product_ghz"] = product / 1e9
+    out["iip3_lg_dbm"] = model.available_dbm(combined)
     return out
 
 

@@ -60,9 +60,32 @@ alter vport1 acmag = 0
 alter @i.xlna.iinject[acmag] = 1
 ac lin 51 2.2e9 2.7e9
 wrdata inject_lg.txt v(xlna.g3) v(rf_out)
-alter vport1 acmag = 1
+
+* intermodulation responses for tones at 2.43 and 2.45 GHz, the tones of the two-tone bench. the bench
+* places iinject_m1 and iinject_m3 across the channels of m1 and m3, and each is driven alone at the
+* difference (20 MHz) and sum frequencies of the tones and at the products (2.41 and 2.47 GHz)
 alter @i.xlna.iinject[acmag] = 0
-ac lin 1 2.44e9 2.44e9
-wrdata gates_lg.txt v(xlna.xs1.gate1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.source3)
+alter vport1 acmag = 1
+ac lin 3 2.43e9 2.45e9
+wrdata linear_port.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+alter vport1 acmag = 0
+
+alter @i.xlna.xs1.iinject_m1[acmag] = 1
+ac lin 1 20e6 20e6
+wrdata linear_m1_difference.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+ac lin 3 4.86e9 4.90e9
+wrdata linear_m1_sum.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+ac lin 7 2.41e9 2.47e9
+wrdata linear_m1_products.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+alter @i.xlna.xs1.iinject_m1[acmag] = 0
+
+alter @i.xlna.xcore.iinject_m3[acmag] = 1
+ac lin 1 20e6 20e6
+wrdata linear_m3_difference.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+ac lin 3 4.86e9 4.90e9
+wrdata linear_m3_sum.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+ac lin 7 2.41e9 2.47e9
+wrdata linear_m3_products.txt v(xlna.xs1.gate1) v(xlna.xs1.drain1) v(xlna.xs1.source1) v(xlna.g3) v(xlna.xcore.drain3) v(xlna.xcore.source3) v(rf_out)
+alter @i.xlna.xcore.iinject_m3[acmag] = 0
 .endc
 .end

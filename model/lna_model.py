@@ -233,18 +233,70 @@ def input_referred_terms(names, rows, groups, default, resistance=Z0):
 
 # linearity
 
-def polynomial_at(voltage, current, centre, span=0.1, order=5):
-    """Coefficients a0 .. a_order of id(v) = a0 + a1 v + a2 v^2 + ..., with v taken from `centre`, fitted
-    over centre +- span. A fit above third order keeps a1 and a3 free of the higher terms."""
-    voltage, current = sweep(voltage, current, least=2 * (order + 1))
-    inside = np.abs(voltage - centre) <= span * (1 + 1e-9)
-    if inside.sum() < 2 * (order + 1):
-        raise ModelError(f"only {inside.sum()} points within {span} V of {centre:.4f} V")
-    if voltage[inside][0] > centre - 0.9 * span or voltage[inside][-1] < centre + 0.9 * span:
-        raise ModelError(f"sweep does not cover {centre:.4f} +- {span} V")
-    u = (voltage[inside] - centre) / span
-    scaled = np.polynomial.polynomial.polyfit(u, current[inside], order)
-    return scaled / span ** np.arange(order + 1)
+CONTROLS = ("vgs", "vds", "vbs")
+
+
+def exponents(order, count=len(CONTROLS)):
+    """Exponents of every monomial of `count` controls with total degree up to `order`, lowest first."""
+    found = [()]
+    for _ in range(count):
+        found = [term + (power,) for term in found for power in range(order + 1)]
+    return sorted((term for term in found if sum(term) <= order), key=lambda term: (sum(term), term[::-1]))
+
+
+def taylor_fit(points, current, span=0.05, order=5):
+    """Coefficients c_e of id(u) = sum of c_e u^e about the origin, one per exponent e, where u holds the offsets
+    of vgs, vds and vbs from the operating point. The fit uses the points with every offset within +- span, and
+    a fit above third order keeps the first three orders free of the higher terms."""
+    try:
+        points = np.asarray(points, dtype=float)
+        current = np.asarray(current, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"sweep is not numeric ({error})") from None
+    if points.ndim != 2 or points.shape[1] != len(CONTROLS) or current.shape != (points.shape[0],):
+        raise ModelError(f"sweep needs one current for each point of {len(CONTROLS)} offsets")
+    if not np.all(np.isfinite(points)) or not np.all(np.isfinite(current)):
+        raise ModelError("sweep holds a value that is not a number")
+    inside = np.all(np.abs(points) <= span * (1 + 1e-9), axis=1)
+    for axis, name in enumerate(CONTROLS):
+        levels = np.unique(np.round(points[inside, axis] / span, 6))
+        if levels.size < order + 2 or levels[0] > -0.9 or levels[-1] < 0.9:
+            raise ModelError(f"sweep does not cover {name} +- {span} V in {order + 2} or more steps")
+    terms = exponents(order)
+    scaled = points[inside] / span
+    basis = np.stack([np.prod(scaled ** np.array(term), axis=1) for term in terms], axis=1)
+    fitted, _, rank, _ = np.linalg.lstsq(basis, current[inside], rcond=None)
+    if rank < len(terms):
+        raise ModelError(f"sweep fixes only {rank} of the {len(terms)} terms of the fit")
+    return {term: value / span ** sum(term) for term, value in zip(terms, fitted)}
+
+
+def term_of(*axes):
+    """Exponents of the monomial that is the product of the controls at these axes."""
+    return tuple(axes.count(axis) for axis in range(len(CONTROLS)))
+
+
+def quadratic_part(coefficients):
+    """Symmetric matrix C2 with u.C2.u equal to the terms of degree two."""
+    matrix = np.zeros((len(CONTROLS), len(CONTROLS)))
+    for i in range(len(CONTROLS)):
+        for j in range(len(CONTROLS)):
+            term = term_of(i, j)
+            matrix[i, j] = coefficients.get(term, 0.0) * (1 if i == j else 0.5)
+    return matrix
+
+
+def cubic_part(coefficients):
+    """Symmetric tensor C3 with C3(u, u, u) equal to the terms of degree three. A term is shared among the
+    orderings of its indices, 3!/(e1! e2! e3!) of them."""
+    tensor = np.zeros((len(CONTROLS),) * 3)
+    for i in range(len(CONTROLS)):
+        for j in range(len(CONTROLS)):
+            for k in range(len(CONTROLS)):
+                term = term_of(i, j, k)
+                orderings = 6 / np.prod([math.factorial(power) for power in term])
+                tensor[i, j, k] = coefficients.get(term, 0.0) / orderings
+    return tensor
 
 
 def compressive(a1, a3):
@@ -252,7 +304,8 @@ def compressive(a1, a3):
 
 
 def gate_amplitude(a1, a3):
-    """Peak amplitude at the gate where the third-order product would equal the fundamental, sqrt(4/3 |a1/a3|)."""
+    """Peak amplitude at the gate where the third-order product would equal the fundamental, sqrt(4/3 |a1/a3|),
+    for the device alone at fixed drain and body."""
     if not a1 > 0:
         raise ModelError(f"a1 = {a1:.4g} A/V: the device does not amplify at its operating point")
     if a3 == 0:
@@ -260,12 +313,100 @@ def gate_amplitude(a1, a3):
     return math.sqrt(4 / 3 * abs(a1 / a3))
 
 
-def port_amplitude(gate, gain):
-    """Incident-wave amplitude at the port that gives `gate` at the device, through a voltage gain."""
-    magnitude = abs(gain)
+class Spectrum:
+    """Phasors of a linear run at its frequencies, one row a frequency. A negative frequency gives the
+    conjugate, as for a real signal."""
+
+    def __init__(self, frequency, values):
+        frequency = np.asarray(frequency, dtype=float)
+        values = np.asarray(values, dtype=complex)
+        if frequency.ndim != 1 or frequency.size == 0 or values.shape[0] != frequency.size:
+            raise ModelError("a spectrum needs one row of values for each frequency")
+        if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(values)) or np.any(frequency <= 0):
+            raise ModelError("a spectrum holds a frequency or value that is not a positive number")
+        self.frequency, self.values = frequency, values
+
+    def __call__(self, frequency):
+        match = np.nonzero(np.isclose(self.frequency, abs(frequency), rtol=1e-9, atol=0))[0]
+        if match.size != 1:
+            raise ModelError(f"the run has no point at {abs(frequency):.6g} Hz")
+        value = self.values[match[0]]
+        return value if frequency > 0 else np.conj(value)
+
+
+@dataclass(frozen=True)
+class Nonlinearity:
+    """One transistor in the low-gain circuit. `coefficients` is its Taylor series in (vgs, vds, vbs), `drive` its
+    controls per volt of incident wave, `coupling` maps each transistor (itself included) to this one's controls
+    per ampere of channel current added in that one, and `output` is the output per ampere of its own channel current."""
+    coefficients: dict
+    drive: Spectrum
+    coupling: dict
+    output: Spectrum
+
+
+def difference_current(quadratic, p, q):
+    """Second-order channel current at f1 - f2 from controls p at f1 and q at f2."""
+    return p @ quadratic @ np.conj(q)
+
+
+def sum_current(quadratic, p):
+    """Second-order channel current at 2 f1 from controls p at f1."""
+    return p @ quadratic @ p / 2
+
+
+def intermod_current(quadratic, cubic, p, q, difference, total):
+    """Channel current at 2 f1 - f2: the cubic term 3/4 C3(p, p, q*) and the mixing of p with the controls
+    `difference` at f1 - f2 and of q* with `total` at 2 f1, which the second-order currents leave."""
+    return 0.75 * np.einsum("ijk,i,j,k", cubic, p, p, np.conj(q)) + p @ quadratic @ difference + np.conj(q) @ quadratic @ total
+
+
+def intermod_outputs(devices, first, second):
+    """Output at 2 first - second from each transistor's own third-order current, for incident waves of 1 V peak
+    at both tones. The second-order currents of every transistor reach every other through `coupling`."""
+    if not devices:
+        raise ModelError("no transistor to take the intermodulation from")
+    parts = {name: (quadratic_part(device.coefficients), cubic_part(device.coefficients)) for name, device in devices.items()}
+    p = {name: np.asarray(device.drive(first)) for name, device in devices.items()}
+    q = {name: np.asarray(device.drive(second)) for name, device in devices.items()}
+    if any(value.shape != (len(CONTROLS),) for value in (*p.values(), *q.values())):
+        raise ModelError(f"every drive must give the {len(CONTROLS)} controls")
+    difference = {name: difference_current(parts[name][0], p[name], q[name]) for name in devices}
+    total = {name: sum_current(parts[name][0], p[name]) for name in devices}
+    outputs = {}
+    for name, device in devices.items():
+        missing = [source for source in devices if source not in device.coupling]
+        if missing:
+            raise ModelError(f"{name} has no coupling from {', '.join(missing)}")
+        at_difference = sum(np.asarray(device.coupling[source](first - second)) * difference[source] for source in devices)
+        at_sum = sum(np.asarray(device.coupling[source](2 * first)) * total[source] for source in devices)
+        current = intermod_current(*parts[name], p[name], q[name], at_difference, at_sum)
+        outputs[name] = complex(device.output(2 * first - second)) * current
+    return outputs
+
+
+def intercept_amplitudes(devices, gain, first, second):
+    """Incident-wave amplitude of each transistor's term at the product 2 first - second, sqrt(|gain| / |output|),
+    where `gain` is the output per volt of incident wave at `first`."""
+    magnitude = abs(complex(gain(first)))
     if not magnitude > 0:
-        raise ModelError("zero gain from the port to the device")
-    return gate / magnitude
+        raise ModelError("zero gain from the port to the output")
+    amplitudes = {}
+    for name, output in intermod_outputs(devices, first, second).items():
+        amplitudes[name] = math.sqrt(magnitude / abs(output)) if output != 0 else math.inf
+    return amplitudes
+
+
+def worst_product(devices, gain, tones):
+    """Frequency, combined amplitude and terms of whichever product, below or above the tones, is the larger."""
+    low, high = sorted(tones)
+    if not 0 < low < high:
+        raise ModelError(f"tones {tones} must be positive and distinct")
+    results = []
+    for first, second in ((low, high), (high, low)):
+        terms = intercept_amplitudes(devices, gain, first, second)
+        results.append((2 * first - second, combined_amplitude(terms.values()), terms))
+    return min(results, key=lambda result: result[1])
 
 
 def combined_amplitude(amplitudes):
@@ -273,7 +414,8 @@ def combined_amplitude(amplitudes):
     amplitudes = [float(value) for value in amplitudes]
     if not amplitudes or any(not value > 0 for value in amplitudes):
         raise ModelError("every term must be a positive amplitude")
-    return 1 / math.sqrt(sum(1 / value ** 2 for value in amplitudes))
+    total = sum(1 / value ** 2 for value in amplitudes)
+    return 1 / math.sqrt(total) if total > 0 else math.inf
 
 
 def available_dbm(amplitude, resistance=Z0):

@@ -87,3 +87,7 @@ Steering fault blind on the drawn core
 
 Latch clock gate left untimed in the flow
    ``latch_clk`` is the clock gated by the fire register, and synthesis made the gate a nor2b_1 with an inverted input, so OpenSTA inferred no clock gating check, and a glitch of fire against clk at the gate went untimed. The constraints now find the gate by walking back from the port and put a hold data check from its clock pin to its enable pin. The check first compared edges a cycle apart (100.3 ns of hold slack), so a hold multicycle of -1 puts both on the same edge (0.31 ns at the fast corner when it was added). Its setup counterpart to the falling edge paired the wrong edges in OpenSTA (-50.7 ns, then +149 ns with a setup multicycle of 2), so it is not checked, and the constraints say so. The path has half a clock period.
+
+Low-gain IIP3 of the first model above the two-tone figure
+   The first model took each transistor's term of the low-gain IIP3 from a1 and a3 of a DC sweep at fixed drain and body voltage, referred to the port through the gain to its vgs. At tt it gave -8.60 dBm (model bench, extracted core), and the low-gain two-tone transient of the whole circuit (``make two-tone``, tones at 2.43 and 2.45 GHz, extracted core) gave -9.96 dBm, a difference of 1.36 dB. With the vgs of M1 and M3 saved in a run at -35 dBm, the product split into a stage-1 part of -4.40 dBm and a part from M3 alone of -8.54 dBm, nearly in phase, against model terms of -4.08 and -6.71 dBm. A 1 uF ideal capacitor across the DC degeneration of M1 (a diagnostic copy, not the design) raised the stage-1 part by 1.56 dB, and one across the degeneration of M3 raised the M3 part by 0.40 dB. One cause is therefore the second-order current at the 20 MHz tone spacing, which develops a voltage across the degeneration and mixes back through a2. The rest of the M3 part comes from its drain: M3 sits at vds 0.37 V, near the edge of saturation, and its drain swings by 0.46 of its vgs, so the cross terms in vgs and vds that a sweep at fixed drain leaves out make its effective a3 about 25 % larger. The first model also left out the feedback through Ls and the input match at the product frequency, which divides the product of M1 by about 1.45, and in the M1 term the errors nearly cancelled.
+   The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.

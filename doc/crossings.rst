@@ -158,7 +158,7 @@ The table was printed by ``crossings/table.py`` from one run of ``crossings/run.
      - 0.4667 %
      - 1.8454 %
 
-Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.55 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 13.11 dB, 1.1 dB above its limit. This case is listed in the pending list with its value and is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank. The stretch noise figure is missed at ff_hot_low_vdd, ss_hot_low_rc and ff_hot_high_rc. The bias error without mismatch reaches 2.14% at ff_hot_low_vdd, against at most 1.61% at the corners of the specification.
+Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.55 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 13.11 dB, 1.1 dB above its limit. This case is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank (see Open misses). The stretch noise figure is missed at ff_hot_low_vdd, ss_hot_low_rc and ff_hot_high_rc. The bias error without mismatch reaches 2.14% at ff_hot_low_vdd, against at most 1.61% at the corners of the specification.
 
 En tied to vdd on every ramp
 ----------------------------
@@ -299,4 +299,29 @@ at the corners of the specification and at the crossings. One run on the 100 us 
      - 20
      - 3.97 %
 
-Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and the bias then moves as vdd rises to the corner's supply. At ff_hot_high_rc the error grows from 1.85% (0.1 us ramp) to 3.97%, and at ss_cold from 1.16% to 1.94%, against the 0.3% that the budget allows for the supply rise. This is listed in the pending list. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
+Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and the bias then moves as vdd rises to the corner's supply. At ff_hot_high_rc the error grows from 1.85% (0.1 us ramp) to 3.97%, and at ss_cold from 1.16% to 1.94%, against the 0.3% that the budget allows for the supply rise (see Open misses). On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
+
+Open misses
+-----------
+
+The runs of this document are outside CI, so their misses are recorded here and in the datasheet rather than in the pending list of the sign-off, which holds what CI judges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Value
+     - Limit or budget
+     - Reason, and what is not built
+   * - High-gain noise figure at ss_hot_low_rc
+     - 4.553 dB (S21 13.11 dB)
+     - 4.5 dB, the specification's
+     - The de-Q resistor and the tank capacitance are both low, so the gain to the gate of M3 falls to 12.85 dB. A new balance of the stage-1 gain, the de-Q resistor and the tank is not built.
+   * - Bias error after the supply rises, en tied to vdd, 100 us ramp, ff_hot_high_rc
+     - 3.97 % (1.85 % on the 0.1 us ramp), no mismatch
+     - 0.3 % of the bias budget for the supply rise, inside the 6 % of the row
+     - The trim is made near 1.50 V and vdd then rises to 1.98 V. The row holds without mismatch, but with mismatch it is not shown.
+   * - Release to done, en tied to vdd, 0.1 us ramp, ss_hot_low_rc
+     - 1.84 us after t_valid (17 clock edges from the release)
+     - 1.6 to 1.7 us in the document LNA architecture (section Operation), inside the 2 us of the bias row
+     - The five wait cycles that cover the overshoot of the mirror and of MB1 after en are kept, which leaves 0.16 us of settling. Holding bias1 and the gate of M1 near their operating point while en is low, then cutting the wait, is not built.

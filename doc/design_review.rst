@@ -29,7 +29,7 @@ First review
      - The stage-1 gain was not tied to a node, so a model taking its gain from the pad would be 10.6 dB off.
      - serious
      - Every gain is referred to the incident wave at the 50 ohm port.
-     - The sparam bench prints ``g3_gain_db``, the gain from the incident wave to the gate of M3. The model rows are still pending.
+     - The sparam bench prints ``g3_gain_db``, the gain from the incident wave to the gate of M3, and the model bench fits its stage-1 gain to the same node from a port run. Row ``model_agreement``.
    * - R4
      - The bias row held only the mirror outputs, so the M1 and M3 currents kept an uncalibrated spread.
      - serious
@@ -49,7 +49,7 @@ First review
      - The linearity budget had no M1 term.
      - serious
      - An M1 term is budgeted and the stage-1 gain is capped.
-     - Row ``iip3_lg`` belongs to the behavioural model, which is not built yet (pending).
+     - Row ``iip3_lg``. The model bench prints the M1 and M3 terms and their sum at every corner, and ``make two-tone`` checks the sum at tt against a two-tone transient.
    * - R8
      - Steering pull-ups with their gate at vss could not pass vcas at ss and -40 C.
      - serious

@@ -1,0 +1,419 @@
+2.4 GHz Self-Calibrating LNA
+============================
+
+The IP is a low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g receiver, built at transistor level on SKY130. An inductively degenerated cascode is followed by a current-steering cascode, which gives about 18 dB of S21 at typical in high gain. The second stage steers its signal current in quarters between the output tank and a decoupled dump node, so the gain steps by 0, -6 and -12 dB while the supply current stays constant. The bias is trimmed at start-up: a 5-bit current DAC feeds the bias mirror, and successive-approximation logic searches the DAC until a replica's drop across a kit resistor matches a 20 uA reference current through a matched resistor. The trim removes the process spread of the on-chip reference.
+
+The second stage and its bias mirror (``lna_core``) are drawn and extracted. The input stage, the reference, the DAC, the comparator and the power-on reset are schematics with junction areas and estimated wire loads. All coils are off the drawn core and are modelled as lumped parts with the Q given below.
+
+Block diagram
+-------------
+
+::
+
+   50 ohm --Lg 11 nH (off-chip, Q 30)--+ rf_in          vdd1 (bond)               vdd2 (bond)
+                                       |                  |                         |
+                                 lna_stage1 ---------- L1 tank --C--> lna_core: stage 2 ---- L2 tank --C tap--> rf_out
+                                 M1 + M2, Ls           (de-Q R1)      M3 + CG 1:1:2 --> dump node (RC from vdd)
+                                       ^ ib1                          ^ vcas        ^ steer
+                                       |                              |             |
+   lna_ref (on vdd) --> lna_dac (24 + code units) --> lna_core: cascode bias mirror --> replica (8 x iref)
+                           ^ code[4:0], half                                             |
+                           |                                                             v
+   clk, en, gain[1:0] --> lna_ctrl (SystemVerilog) <-- lna_latch (StrongARM) <-- lna_preamp <-- iref (20 uA)
+                              ^ rst_n
+                           lna_por (supply threshold with hysteresis, reference good, en)
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - View
+   * - ``lna_stage1``
+     - M1 common source (W 60 um, L 0.15 um) and M2 cascode, source coil Ls, extra gate-source MIM, DC block and gate bias resistor, bias device MB1 with its gate loop, L1 tank MIM, de-Q resistor R1, coupling MIM to stage 2
+     - schematic
+   * - ``lna_core``
+     - M3 common source at a fixed current, common-gate segments A, B and C (1, 1 and 2 units) that route their current to the output tank or the dump node, steering drivers, and the cascode bias mirror with its replica
+     - drawn and extracted
+   * - ``lna_ref``
+     - self-biased PTAT plus CTAT reference with start-up, running from vdd whatever en is
+     - schematic
+   * - ``lna_dac``
+     - 5-bit binary PMOS current DAC, 23.5 base units plus 1 to 16 units and a half unit
+     - schematic
+   * - ``lna_preamp``
+     - matched replica and reference resistors and a resistively loaded preamp
+     - schematic
+   * - ``lna_latch``
+     - StrongARM latch with an SR output latch
+     - schematic
+   * - ``lna_por``
+     - power-on reset: a divided supply against a 1:8 PNP pair, with hysteresis, a reference-good flag and en
+     - schematic
+   * - ``lna_ctrl``
+     - enable synchroniser, start wait, 5-bit SAR, latch clock gate, gain decoder
+     - SystemVerilog, placed and routed on sky130hd
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V. Reference, DAC, mirror, comparator, logic, and the dump node through its filter
+   * - vdd1, vdd2
+     - supply
+     - return of the L1 and of the L2 tank, each on its own pad with its own decoupling
+   * - vss
+     - ground
+     - down-bonded paddle
+   * - rf_in
+     - input
+     - gate of M1 through the on-chip DC block. Lg is off-chip, in series with the 50 ohm source
+   * - rf_out
+     - output
+     - 50 ohm, from the capacitive tap of the output tank
+   * - en
+     - input
+     - low turns off the DAC, mirror, stages and comparator and holds the logic in reset at mid-scale. A rising edge starts a calibration. It can be tied to vdd, and the power-on reset then starts the calibration
+   * - clk
+     - input
+     - 10 MHz clock, used only while calibrating
+   * - gain[1:0]
+     - input
+     - 00 high gain (segments A, B and C to the output), 01 medium (A and B), 10 and 11 low (A)
+   * - iref
+     - input
+     - 20 uA reference current into the on-chip reference resistor
+   * - done
+     - output
+     - high once the calibration has ended
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply vdd, vdd1, vdd2
+     - 1.62 to 1.98 V, valid from 1.62 V
+   * - Temperature
+     - -40 to 85 C
+   * - Clock
+     - 10 MHz while calibrating
+   * - Reference current
+     - 20 uA from a high-impedance source
+   * - Source and load
+     - 50 ohm
+   * - Gate coil Lg (off-chip)
+     - 11 nH, Q 30
+   * - Source coil Ls, tank coils L1 and L2 (off the drawn core)
+     - 0.975 nH, 3 nH and 8 nH, Q 10 at 2.44 GHz
+   * - Board
+     - 150 fF on each RF pad, 1 nH bond on each supply pad
+
+Every RF figure below is referred to the incident wave at the 50 ohm input port, which is half the source EMF. The rf_in pad sits 10.6 dB higher behind Lg.
+
+Calibration
+-----------
+
+The supply is valid from t_valid, when vdd crosses 1.62 V. en rises there, or is tied to vdd, in which case ``lna_por`` holds ``rst_n`` low until the supply is above its rising threshold and the reference is good. Two clock cycles synchronise the release and five more let the DAC, mirror and replica settle, because the mirror and the MB1 loop overshoot for about 0.6 us after en. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises the latch clock is gated off and the preamp is disabled, so no clock activity remains while the LNA amplifies.
+
+A gain change only moves the steering gates and needs no new calibration. Dropping en stops the bias and resets the SAR, and raising it again recalibrates. Without a clock the code stays at mid-scale and the LNA amplifies with an uncalibrated bias. Without iref the search ends at code 0, the lowest current.
+
+The timing below comes from the main bench (1 us supply ramp, en raised at t_valid) and the calibration bench (0.1 us ramp, row bias_fast_ramp, no mismatch) of the run named under Performance. Both simulate the whole circuit in a transient with the logic co-simulated in Icarus, ``lna_core`` extracted and the other blocks schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found
+     - done after t_valid, 1 us ramp
+     - Reset release after t_valid, 0.1 us ramp
+     - done after t_valid, 0.1 us ramp
+     - Bias error, 0.1 us ramp
+   * - tt
+     - 13
+     - 1.64 us
+     - 87 ns
+     - 1.75 us
+     - 1.61 %
+   * - ss_cold
+     - 18
+     - 1.64 us
+     - 103 ns
+     - 1.74 us
+     - 1.16 %
+   * - ss_hot
+     - 17
+     - 1.64 us
+     - 135 ns
+     - 1.74 us
+     - 1.23 %
+   * - ff_cold
+     - 9
+     - 1.62 us
+     - 57 ns
+     - 1.66 us
+     - 1.38 %
+   * - ff_hot
+     - 8
+     - 1.62 us
+     - 78 ns
+     - 1.76 us
+     - 1.11 %
+
+The bias row is measured 2 us after t_valid and held to the end of the run. The plot shows one calibration at tt with mismatch (sample 1 of the bias row): the code against time, and the error of the four bias branches (the two mirror outputs MB1 and MB3, and the drain currents of M1 and M3) against their targets of 35, 50, 175 and 125 times iref.
+
+The power-on reset releases ``rst_n`` once the supply is above its rising threshold, the reference drives at least about half of its current into a sense resistor, and en is high. It asserts again below its falling threshold.
+
+.. list-table:: Power-on reset, por bench, supply ramped at about 0.1 V/us
+   :header-rows: 1
+
+   * - Corner
+     - Rising threshold
+     - Falling threshold
+     - Hysteresis
+   * - tt
+     - 1.517 V
+     - 1.437 V
+     - 80 mV
+   * - ss_cold
+     - 1.553 V
+     - 1.441 V
+     - 113 mV
+   * - ss_hot
+     - 1.506 V
+     - 1.430 V
+     - 76 mV
+   * - ff_cold
+     - 1.527 V
+     - 1.441 V
+     - 85 mV
+   * - ff_hot
+     - 1.502 V
+     - 1.436 V
+     - 66 mV
+
+.. image:: calibration_tt.png
+
+Performance
+-----------
+
+The table below holds every row of the specification and of the project, with its limit and its least, typical and worst value over the five corners. It was generated by ``make datasheet-table`` from the values of ``.ci/run`` on a fresh clone of commit c74bf7f, the run that also gave every other figure of this document except the two-tone check and drew its plots (``make plots``). In every transistor row ``lna_core`` is extracted from its layout with its wiring capacitance and the other blocks are schematics with junction areas and estimated wire loads. The RF benches use the code of a trim search held through the kit buffers, and the calibration and main benches use the code that the logic finds.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+In the bias row two of the 50 runs gave no value, because the power-on reset did not release in mismatch sample 4 at ss_cold and at ss_hot (see Limitations). The noise stretch of 3.5 dB is missed at ss_hot and ff_hot. Every other row is met.
+
+.. list-table:: Gain steps, sparam bench, worst in band
+   :header-rows: 1
+
+   * - gain[1:0]
+     - Segments to the output
+     - S21 at tt
+     - S21, lowest corner
+   * - 00
+     - A, B, C
+     - 18.04 dB
+     - 14.03 dB (ff_hot)
+   * - 01
+     - A, B
+     - 11.51 dB
+     - 7.91 dB (ff_hot)
+   * - 10, 11
+     - A
+     - 5.59 dB
+     - 2.19 dB (ff_hot)
+
+.. include:: datasheet_table.rst
+
+.. image:: band_corners.png
+
+.. image:: sparam_tt.png
+
+Behavioural model
+-----------------
+
+``model/lna_model.py`` describes the LNA by a few equations whose parameters come from short block runs at the corner in question. The model bench (``benches/model.py``, ``make model``) makes those runs on the sign-off netlist, so ``lna_core`` is extracted, and in the same command simulates the transistors' own high-gain S21 to compare.
+
+Each stage is a resonance, H(f) = H0 / (1 + jQ(f/f0 - f0/f)). The stage-1 gain G1 runs from the incident wave to the gate of M3 and is fitted to an ac run driven from the port. The stage-2 gain G2 runs from the gate of M3 to rf_out into 50 ohm, and is fitted in each gain step to an ac run that injects a current at the gate of M3 with the port terminated. Both fits use 51 points from 2.2 to 2.7 GHz, and 1/abs(H)^2 = c0 + c1 f^2 + c2/f^2 makes them linear least-squares problems. The model's high-gain S21 is G1 times G2 in high gain, and its step is G2 in high gain over G2 in low gain.
+
+The noise figure follows Friis, F = F1 + (F2 - 1)/Ga1, where the stage terms are the output noise of each block's devices in a .noise run, referred to the source. The board and Lg belong to stage 1, and the coils and output network of the top level to the stage that they load. The blocks' terms must add up to the total output noise within 1%, so the model's noise figure equals that of the transistors by construction.
+
+The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its operating point in vgs, vds and vbs (+-50 mV each), and its drain current is fitted as a fifth-order series in the three offsets. The terms of second and third order give the channel current at each product (2 f1 - f2 and 2 f2 - f1) from the cubic term and from the mixing of each tone with the second-order currents at the difference (f2 - f1) and sum (2 f1) frequencies. How much vgs, vds and vbs of each device move per volt of incident wave at each tone, how much a current across either channel moves them at the difference and sum frequencies, and how much a product current reaches rf_out, all come from ac runs of the low-gain circuit, with a current source placed across each channel. A device's term is the incident-wave amplitude at which its product at rf_out equals the fundamental. The two terms are added in phase, 1/A^2 = 1/A1^2 + 1/A3^2, which is the worst case, and the larger of the two products is taken. The model assumes tones at 2.43 and 2.45 GHz, 20 MHz apart, because the mixing through the degeneration depends on the spacing. M3 sees the whole stage-1 swing in every gain step, and the output devices of stage 2 are not modelled.
+
+.. list-table:: Model bench, every corner (model on the extracted core, run named under Performance)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - G1 at 2.44 GHz
+     - 14.59 dB
+     - 15.30 dB
+     - 14.40 dB
+     - 14.95 dB
+     - 13.22 dB
+   * - G2 at 2.44 GHz, high, medium, low gain
+     - 3.62, -2.94, -8.81 dB
+     - 3.25, -3.26, -9.21 dB
+     - 1.29, -5.10, -11.10 dB
+     - 4.22, -2.11, -7.77 dB
+     - 1.62, -4.60, -10.34 dB
+   * - High-gain S21, lowest in band, model and transistors
+     - 18.03, 18.04 dB
+     - 17.80, 17.80 dB
+     - 14.90, 14.90 dB
+     - 18.32, 18.38 dB
+     - 13.97, 14.03 dB
+   * - Largest S21 difference over the band (row model_agreement)
+     - 0.024 dB
+     - 0.025 dB
+     - 0.029 dB
+     - 0.058 dB
+     - 0.056 dB
+   * - Noise figure, worst in band, and its stage-1 and stage-2 terms of F
+     - 3.02 dB, 0.48, 0.40
+     - 2.31 dB, 0.37, 0.24
+     - 3.98 dB, 0.72, 0.65
+     - 2.07 dB, 0.30, 0.22
+     - 4.07 dB, 0.62, 0.79
+   * - sqrt(4/3 abs(a1/a3)) of M1 and M3 at a fixed drain, peak at vgs
+     - 0.77, 0.78 V
+     - 0.76, 0.79 V
+     - 0.88, 0.84 V
+     - 0.49, 0.66 V
+     - 0.80, 0.75 V
+   * - vgs of M1 and M3 per ampere across its own channel at 20 MHz
+     - 22.7, 23.7 ohm
+     - 22.7, 24.4 ohm
+     - 25.9, 27.1 ohm
+     - 17.4, 19.2 ohm
+     - 21.8, 21.9 ohm
+   * - IIP3 terms at the port, M1 and M3
+     - -3.76, -8.27 dBm
+     - -3.50, -8.94 dBm
+     - -2.82, -7.77 dBm
+     - -6.22, -9.89 dBm
+     - -3.88, -8.05 dBm
+   * - Low-gain IIP3, both terms, worse product (row iip3_lg)
+     - -9.59 dBm
+     - -10.03 dBm
+     - -8.98 dBm
+     - -11.44 dBm
+     - -9.46 dBm
+
+At tt the IIP3 is 1.9 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because both devices tolerate about 0.77 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take about 1 dB of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest. At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
+
+The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves a numerical floor 30 dB under the smallest product.
+
+.. list-table:: Two-tone transient, low gain, tt (make two-tone)
+   :header-rows: 1
+
+   * - Incident power a tone
+     - Fundamental at rf_out
+     - Products at 2.41 and 2.47 GHz
+     - IIP3 from this level
+   * - -35 dBm
+     - -29.30 dBm
+     - -79.38 and -79.38 dBm
+     - -9.96 dBm
+   * - -30 dBm
+     - -24.48 dBm
+     - -64.34 and -64.26 dBm
+     - -10.11 dBm
+   * - -25 dBm
+     - -20.05 dBm
+     - -49.52 and -49.45 dBm
+     - -10.30 dBm
+
+The products rise by 2.99 dB a dB and the fundamental by 0.93 dB a dB, so the lowest level gives the intercept, -9.96 dBm. The model gives -9.59 dBm at tt for the same tones, 0.38 dB above it. The first form of the model, with a1 and a3 of each device at a fixed drain alone, gave -8.60 dBm, 1.36 dB above the transistors, and it was mended after this check (see the design failures). Nothing in the model is fitted to the two-tone figures.
+
+Layout
+------
+
+``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 332 x 399 um and holds 299 extracted transistors. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
+
+In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 14.03 dB at its worst corner (ff_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
+
+.. image:: lna_core_layout.png
+
+Calibration logic
+-----------------
+
+``rtl/lna_ctrl.sv`` is the same source in the whole-circuit benches, where ngspice co-simulates it through d_cosim with Icarus, and in the OpenROAD flow. Its self-checking testbench and its reset test run in Icarus (rows logic_bench and logic_reset, no failure and no unknown output), and both drive the reset from ``rst_n`` as well as from en.
+
+``flow/run.sh`` (``make flow``, the flow bench) takes it through the stock OpenROAD flow on sky130hd, repaired at a slow and a fast corner, and times the routed layout at each corner in its own OpenROAD run with parasitics from the kit's max or min rules and 5% derates on cells and nets. The fast Liberty of the kit is at 1.95 V, 30 mV under the top of the supply range.
+
+.. list-table:: Routed logic, flow bench of the run named under Performance
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Cells, core area, die
+     - 86, 2,522 um2, 54 x 54 um
+   * - DRC, antenna and routing violations
+     - 0
+   * - Setup slack, slow (ss, 100 C, 1.60 V, max RC) and fast (ff, -40 C, 1.95 V, min RC)
+     - 8.18 ns and 9.32 ns
+   * - Hold slack, slow and fast
+     - 0.64 ns and 0.16 ns
+
+The least setup slack is on the 10 ns bound from en and rst_n to the asynchronous clears, and the paths of one clock cycle keep more than 27 ns.
+
+.. image:: lna_ctrl_layout.png
+
+Limitations
+-----------
+
+Every row of the specification is built. The bias row stands open in ``signoff/pending``, which CI prints, with its measured value and reason. The other three cases below come from runs outside CI and are recorded in the document Crossings (section Open misses).
+
+- Bias row. 48 of the 50 mismatch samples are within 6% (worst 3.95%, ff_cold sample 4). In sample 4 at ss_cold and at ss_hot the power-on reset never releases at 1.62 V, because the mismatch of its comparator moves the rising threshold with a sigma near 40 mV at ss_cold, and the calibration never starts.
+- Release to done. The calibration takes 17 clock edges from the release. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing outside the five corners), done comes 1.84 us after t_valid, which leaves 0.16 us of the 2 us for settling.
+- Supply rise after the trim. On a 100 us ramp with en tied to vdd the trim is made near 1.50 V, and the bias error then grows to 3.97% at ff_hot with high resistors and capacitors (no mismatch) as vdd rises, against the 0.3% that the bias budget allows.
+- At ss, 85 C and 1.62 V with low resistors and capacitors (a crossing outside the five corners) the high-gain noise figure is 4.55 dB.
+
+The noise of the clocked comparator is not simulated, because ngspice has no periodic noise analysis and its devices are silent in transient. The coils are lumped with a fixed Q, and the extraction of the core holds capacitance only.

@@ -21,7 +21,7 @@ The second stage and its bias mirror (`lna_core`) are drawn by `layout/lna_core.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing, the behavioural model and the layouts. The short table below comes from the same run, one `.ci/run` on a fresh clone, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
+The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit c74bf7f, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and 
 | Bias error, 10 mismatch samples a corner, transistors | 3.14 % | 3.95 % (ff_cold), 2 samples not calibrated | 6 % or less | calibration |
 | Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.07 dB | 15.06 dB (ss_hot) | 12 dB or more | main |
 | Supply power, transistors | 14.69 mW | | 16 mW or less (tt) | main |
-| Low-gain IIP3, model | -8.60 dBm | -11.07 dBm (ff_cold) | -15 dBm or more | model |
+| Low-gain IIP3, model | -9.59 dBm | -11.44 dBm (ff_cold) | -15 dBm or more | model |
 | High-gain S21, model against transistors | 0.024 dB | 0.058 dB (ff_cold) | 1 dB or less | model |
 | Routed logic, violations and worst slack | 0 and 0.16 ns | | 0 and 0 ns or more | flow |
 
@@ -44,7 +44,7 @@ Every other row is met at every corner, and the 3.5 dB noise stretch is missed a
 | calibration | 36 s |
 | startup, 0.1 us and 100 us ramps together | 49 s |
 | main | 121 s |
-| model | 23 s (73 s at ff_cold) |
+| model | 26 s (103 s at ff_cold) |
 | flow, once | 70 s |
 
 ## Repository
@@ -70,6 +70,7 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout with its
 make          # builds the logic and runs the whole-circuit bench at tt, printing its figures
 make flow     # routes the logic through the OpenROAD flow and prints its violations and slack
 make model    # runs the behavioural model against the transistors at one corner (MODEL_CORNER, tt by default)
+make two-tone # low-gain two-tone transient of the whole circuit at tt, beside the model's IIP3 (outside CI, about 8 CPU minutes)
 bash .ci/run  # installs what the project uses and runs make test: unit tests, logic testbenches, signoff run
 ```
 
@@ -77,8 +78,8 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-Every row of the specification is built. `signoff/pending` lists each row that is not met, with its measured value and reason, and CI prints it. The bias row is open because two of its 50 samples are held in reset by `lna_por`, and the analysis of its three attempts is in `doc/failures.rst`. The pending list also names the release-to-done time that was not shortened, the bias shift when the trim is made on a slow supply ramp, and the crossing that misses the noise row. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`).
+Every row of the specification is built. `signoff/pending`, which CI prints at its end, holds the bias row with its measured value and reason, and the 5 GHz band that the specification leaves for later. The bias row is open because two of its 50 samples are held in reset by `lna_por`, and the analysis of its three attempts is in `doc/failures.rst`. Three misses of runs outside CI are recorded in the document Crossings (section Open misses): the noise figure at ss, 85 C with low resistors and capacitors (4.55 dB), the bias shift when the trim is made on a slow supply ramp, and the release-to-done time that was not shortened. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`).
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone used 64 CPU minutes (user and system) and 11 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end. In that run `signoff/lna.toml` judged 25 rows (18 locked and 7 of the project), of which 19 were met, the stretch row missed, and the bias row and the four rows of the model and the flow stand open, and its two planted faults were caught. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS.
+The whole of `bash .ci/run` on a fresh clone of commit c74bf7f used 79 CPU minutes (user and system) and 13 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 23 of its 24 items, with the bias row open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS.

@@ -269,6 +269,8 @@ In the bias row two of the 50 runs gave no value, because the power-on reset did
 
 .. image:: band_corners.png
 
+The first plot shows S21 and S11 over the band in high (solid), medium (dashed) and low gain (dotted), and the high-gain noise figure, at every corner (sparam and noise benches). The second shows the three gain steps at tt from 0.1 to 20 GHz. Out of the band, S21 has a second peak of about 4 dB near 0.95 GHz in high gain, where mu still stays above 1.1.
+
 .. image:: sparam_tt.png
 
 Behavioural model

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: main
 
-main: rtl
+main: rtl layout
 	$(SIGNOFF) sim signoff/lna.toml main --corner tt
 
 test: rtl unit logic layout signoff
@@ -47,7 +47,7 @@ model: rtl layout
 # sigma of each bias pair and calibration term, outside ci
 CORNER ?= ff_cold
 SAMPLES ?= 20
-pairs:
+pairs: rtl layout
 	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
 
 # low-gain intercept of the transistors from a two-tone transient, beside the model's, outside ci

@@ -91,3 +91,6 @@ Latch clock gate left untimed in the flow
 Low-gain IIP3 of the first model above the two-tone figure
    The first model took each transistor's term of the low-gain IIP3 from a1 and a3 of a DC sweep at fixed drain and body voltage, referred to the port through the gain to its vgs. At tt it gave -8.60 dBm (model bench, extracted core), and the low-gain two-tone transient of the whole circuit (``make two-tone``, tones at 2.43 and 2.45 GHz, extracted core) gave -9.96 dBm, a difference of 1.36 dB. With the vgs of M1 and M3 saved in a run at -35 dBm, the product split into a stage-1 part of -4.40 dBm and a part from M3 alone of -8.54 dBm, nearly in phase, against model terms of -4.08 and -6.71 dBm. A 1 uF ideal capacitor across the DC degeneration of M1 (a diagnostic copy, not the design) raised the stage-1 part by 1.56 dB, and one across the degeneration of M3 raised the M3 part by 0.40 dB. One cause is therefore the second-order current at the 20 MHz tone spacing, which develops a voltage across the degeneration and mixes back through a2. The rest of the M3 part comes from its drain: M3 sits at vds 0.37 V, near the edge of saturation, and its drain swings by 0.46 of its vgs, so the cross terms in vgs and vds that a sweep at fixed drain leaves out make its effective a3 about 25 % larger. The first model also left out the feedback through Ls and the input match at the product frequency, which divides the product of M1 by about 1.45, and in the M1 term the errors nearly cancelled.
    The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.
+
+Overshoot after en not removed
+   The five wait cycles after the synchroniser could not be cut to two, which would bring done within 1.4 us of the later of rst_n and en. Transients of the whole circuit on the 0.1 us ramp with the extracted core and no mismatch, with the search still waiting at mid-scale, show where the replica's overshoot comes from. At tt rep reaches 0.43 V 0.12 us after en against its settled 0.316 V, and it stays within 1 mV of it only from 0.6 us. Two branches start slowly while en is low holds them off. The vcas output of the mirror is one unit (20 uA), and it charges the 2 pF vcas MIM and the 1.06 pF MIMs of the three gate buses that high gain connects to it, so vcas reaches 1.0 V 0.45 us after en at tt and 0.6 us at ss_hot. Until then the cascode of MB3 is off and the 50-unit bias3 output sits at 1.6 to 1.8 V in triode. The MB1 loop raises bias1 through its 40 kohm pull-up into the 1.25 pF Miller MIM and, through 10 kohm, the 4 pF input DC block, so the 35-unit ib1 output also sits near vdd for 0.3 us at tt and 0.55 us at ss_hot. Both outputs leave triode late and move the shared gate line of the mirror, and rep with it. Diagnostic copies of the netlist (not the design) showed each part. A 10 kohm pull-up brought ib1 down within 0.3 us at tt, but rep still moved by 20 mV at 0.5 us through the bias3 output. An NMOS diode from bias3 to vcas, which conducts only while bias3 is far above vcas, brought vcas to 1.1 V within 0.3 us at tt, but at ss_hot and ss_cold it stops near 0.7 V, and rep still moves by 15 to 35 mV at 0.55 us there. An NMOS diode from ib1 to bias1 stops near 1.0 V and left the MB1 loop as slow as before. LVT PMOS diodes with their wells at their sources (bias3 into vcas and ib1 into bias1), together with the 10 kohm pull-up, bring vcas to 1.05 V within 0.2 us at tt, but at ss_cold rep is still 5 % above its settled value 0.45 us after en, the earliest first decision that two wait cycles allow, because MB3 overshoots by 14 % while the bias3 output leaves triode. The cure needs a larger vcas output or a start-up path inside the drawn core, with a faster MB1 loop whose phase margin the loops bench shows again. It is not built, so the wait stays at five cycles and done rises up to 1.84 us after t_valid (``release_to_done`` in ``signoff/pending``).

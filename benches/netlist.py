@@ -111,7 +111,9 @@ def drain_current(netlist_cells, schematic_cells, instance, device, model):
 
 def with_device_currents(deck, netlist_text):
     """The deck with every schematic drain current that the netlist lacks replaced by the sum over its
-    devices: saved one by one, and combined in a vector before the control lines use it."""
+    devices: saved one by one, and combined in a vector before the control lines use it. The vector is
+    made after the first run of a transient, and again after every operating point, whose plot holds
+    only that point."""
     netlist_cells = subcircuits(netlist_text)
     schematic_cells = {"": {}}
     for path in sorted((ROOT / "spice").glob("lna_*.spice")):
@@ -131,7 +133,7 @@ def with_device_currents(deck, netlist_text):
         if lower.startswith(".save"):
             for token, (names, _, _) in replaced.items():
                 line = line.replace(token, " ".join(names))
-        elif replaced and lower.strip() == "run" and not defined:
+        elif replaced and (lower.strip() == "op" or (lower.strip() == "run" and not defined)):
             lines.append(line)
             lines.extend(f"let {name} = {expression}" for _, expression, name in replaced.values())
             defined = True
@@ -141,7 +143,7 @@ def with_device_currents(deck, netlist_text):
                 line = line.replace(token, name)
         lines.append(line)
     if replaced and not defined:
-        raise NetlistError("the deck has no run line to define the summed currents after")
+        raise NetlistError("the deck has no run or op line to define the summed currents after")
     return "\n".join(lines) + "\n"
 
 

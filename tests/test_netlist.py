@@ -55,3 +55,22 @@ def test_width_reads_units_and_multipliers():
     assert netlist.width_of(["x1", "w=650000u"]) == pytest.approx(0.65)
     assert netlist.width_of(["x1", "w=2", "m=3"]) == pytest.approx(6)
     assert netlist.width_of(["x1", "l=2"]) is None
+
+
+
+def test_summed_currents_are_made_after_each_operating_point():
+    fingers = "".join(f"X{k} drain3 g3 source3 vss {MODEL} w=4.2 l=0.15\n" for k in range(10))
+    extracted = f".subckt lna_core g3 drain3 vss\n{fingers}.ends\n"
+    token = f"@m.xlna.xcore.xm3.m{MODEL}[id]"
+    deck = f"title\n.control\nop\nlet low = {token}\nreset\nop\nlet high = {token}/low\n.endc\n"
+    lines = netlist.with_device_currents(deck, extracted).splitlines()
+    made = [k for k, line in enumerate(lines) if line.startswith("let id_xcore_xm3 = 0 + @m.xlna.xcore.x0.")]
+    assert made == [k + 1 for k, line in enumerate(lines) if line == "op"] and len(made) == 2
+    assert "let low = id_xcore_xm3" in lines and "let high = id_xcore_xm3/low" in lines
+
+
+def test_a_deck_without_an_analysis_line_fails():
+    fingers = "".join(f"X{k} drain3 g3 source3 vss {MODEL} w=4.2 l=0.15\n" for k in range(10))
+    extracted = f".subckt lna_core g3 drain3 vss\n{fingers}.ends\n"
+    with pytest.raises(netlist.NetlistError):
+        netlist.with_device_currents(f"title\n.control\nlet x = @m.xlna.xcore.xm3.m{MODEL}[id]\n.endc\n", extracted)

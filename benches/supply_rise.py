@@ -1,0 +1,23 @@
+"""Supply-rise bench: the plain deck benches/supply_rise.sp, run on the sign-off netlist of the corner. The
+drain currents of M3 and MB3 are summed over their fingers where the core is extracted."""
+
+import sys
+
+import netlist
+
+
+def main():
+    try:
+        header, cells, folder = netlist.signoff_inputs()
+        deck = netlist.compose(netlist.BENCHES / "supply_rise.sp", header, cells, folder)
+        deck = netlist.with_device_currents(deck, cells.read_text())
+        (folder / "run.sp").write_text(deck)
+        print(netlist.run_ngspice(folder / "run.sp", folder / "run.log"))
+    except netlist.NetlistError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

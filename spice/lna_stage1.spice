@@ -1,4 +1,4 @@
-.subckt lna_stage1 rf_in src tank g3 ib1 vdd vdd1 vss
+.subckt lna_stage1 rf_in src tank g3 ib1 vbp vdd vdd1 vss
 
 * input
 xcblock rf_in gate1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network
@@ -30,12 +30,15 @@ xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 a
 
 * gate loop
 * the cascode gate is at vdd, so mb1 cannot be diode-connected through it. this loop drives bias1
-* and holds ib1 0.55 to 0.75 V under vdd, inside the window of both cascodes. at ff_hot 0.43 V
-* left the pmos output cascode short of headroom and the ib1 output 2.2 % low.
-xmsense sense1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, holds ib1 0.55 to 0.75 V under vdd at every corner
+* and holds ib1 0.42 to 0.81 V under vdd over the corners, inside the window of both cascodes, and
+* within 35 mV of that from 1.5 to 1.98 V. at ff_hot 0.43 V left the pmos output cascode short of
+* headroom and the ib1 output 2.2 % low.
+xmsense sense1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, sets the drop of ib1 under vdd
 xmsensen sense1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror inverts the sense
 xmdrive bias1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpull vdd bias1 vss sky130_fd_pr__res_high_po w=1 l=122 $ 40k, about as much current as the first cut 50k gave before bias1 rose by the degeneration drop
+* the pull-up is a copy of the dac unit current, not a resistor from vdd, so the sense current and
+* the drop of ib1 under vdd stay put as vdd rises after the trim
+xpull bias1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2 $ 12 to 15 uA over the corners, within 3 % from 1.5 to 1.98 V
 xccomp bias1 ib1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, splits the poles of ib1 and bias1
 
 * wiring

@@ -91,3 +91,25 @@ Latch clock gate left untimed in the flow
 Low-gain IIP3 of the first model above the two-tone figure
    The first model took each transistor's term of the low-gain IIP3 from a1 and a3 of a DC sweep at fixed drain and body voltage, referred to the port through the gain to its vgs. At tt it gave -8.60 dBm (model bench, extracted core), and the low-gain two-tone transient of the whole circuit (``make two-tone``, tones at 2.43 and 2.45 GHz, extracted core) gave -9.96 dBm, a difference of 1.36 dB. With the vgs of M1 and M3 saved in a run at -35 dBm, the product split into a stage-1 part of -4.40 dBm and a part from M3 alone of -8.54 dBm, nearly in phase, against model terms of -4.08 and -6.71 dBm. A 1 uF ideal capacitor across the DC degeneration of M1 (a diagnostic copy, not the design) raised the stage-1 part by 1.56 dB, and one across the degeneration of M3 raised the M3 part by 0.40 dB. One cause is therefore the second-order current at the 20 MHz tone spacing, which develops a voltage across the degeneration and mixes back through a2. The rest of the M3 part comes from its drain: M3 sits at vds 0.37 V, near the edge of saturation, and its drain swings by 0.46 of its vgs, so the cross terms in vgs and vds that a sweep at fixed drain leaves out make its effective a3 about 25 % larger. The first model also left out the feedback through Ls and the input match at the product frequency, which divides the product of M1 by about 1.45, and in the M1 term the errors nearly cancelled.
    The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.
+
+Trimmed bias following the supply
+   With the trim made at 1.45 V and the code held, the bias at 1.98 V was 2.10 % (ff_cold) to 8.51 % (ff_hot with high res and cap) above its trimmed value, and still 0.86 to 3.16 % with the trim at 1.62 V (supply_rise bench, extracted core, no mismatch). The bench prints the shift of each stage of the chain, and operating points at both supplies split it. The reference output rose by 0.24 to 0.42 % from 1.62 to 1.98 V (0.39 to 0.80 % from 1.45 V) and the DAC by 0.02 to 0.18 % more. The PTAT part came from its 1:8 pair, whose drain moved with ncascode (3.2 mV at ss_cold from 1.45 V), a bias made from an uncascoded copy of the core current. The CTAT part came from its uncascoded bias (2.7 % at ss_cold), and the output sink under vbp ran at 0.11 V of drain, because vbp is only 0.19 V at ss_cold and 1.45 V. The mirror in ``lna_core`` added 0.14 to 0.28 % between idac and the replica from 1.62 V, because its NMOS output cascode holds nsource1 only to 6 mV while its drain pcasc follows vdd, and 3.5 % at ss_cold from 1.45 V, where that cascode has no headroom left. Its outputs then rose against the replica wherever their cascodes had lost headroom at the trim supply. The bias3 output sits 0.47 V under vdd at ss_hot and 1.62 V (0.40 V at ff_hot and 1.45 V), and the vcas output 0.31 V under vdd, so vcas rose by 50 mV up to 1.98 V and the drains of M3 and MB3 by 42 to 47 mV. The ib1 output was held by the MB1 gate loop, whose pull-up was a 40 kohm resistor from vdd, so the sense current followed vdd and ib1 sat only 0.38 V under vdd at ff_hot with high res and cap at 1.62 V, 0.50 V at 1.98 V.
+
+   The pull-up of the MB1 gate loop is now a PMOS copy of the DAC unit current on vbp (W 40 um, L 2 um, 12 to 18 uA over the corners, within 3 % from 1.5 to 1.98 V). The drop of ib1 under vdd now moves by about 35 mV from 1.5 to 1.98 V, against 0.21 V at ff_hot from 1.45 V before, and lies between 0.42 V (ff_hot with high res and cap) and 0.81 V (ss_cold). With the trim at 1.62 V the ib1 branch moves by 0.18 to 0.68 % and M1 by 0.04 to 0.33 % (before 0.48 to 3.11 % and 0.58 to 3.16 %), and at ff_hot with high res and cap the row figure falls from 3.16 to 1.05 %. In runs with the extracted core, the loops bench gives 85.0 to 86.4 degrees for the MB1 loop at tt, ff_hot and ss_cold, the project's calibration rows hold at 1.62 % at tt and 1.53 % at ff_hot (bias row at tt, 10 mismatch samples, worst 2.80 %), the main bench gives 14.68 mW at tt, the noise and sparam benches give the figures of before at tt and ff_hot, and the startup bench gives 0.31 and 0.40 us at ff_hot and ss_hot on the 0.1 us ramp, as before.
+
+   Three changes of the reference were tried and withdrawn. Copies of the core current at L 16 um for ncascode and the CTAT bias, with the pair and output cascodes at L 4 um, took the reference part at ss_cold from 0.42 to 0.25 % (trim at 1.62 V), but they put about 2000 um2 of gate on pgate, and the calibration at tt then ended at code 11 with a 6.3 % error. With cascodes of L 4 um in the PTAT core, the CTAT mirror and the sum, and a cascode on the ncascode copy in place of the long copies, it was 0.21 %, but the reference started 1.16 us after a valid supply at ff_hot on the 0.1 us ramp (0.31 us before), and the calibration at ff_hot never raised done. The L 4 um cascodes alone gave 0.40 % and 0.51 us, and the calibration at ff_hot still did not end. ``lna_ref`` is therefore unchanged.
+
+   The row is still missed at every corner, at 2.10 to 8.44 % with the trim at 1.45 V and 0.86 to 1.33 % at 1.62 V, and the worst branch is now M3 or MB3 everywhere. That part lies in the drawn core, which was not changed. Its bias3 node (the gate voltage of MB3 with its degeneration, 1.15 to 1.17 V at ss) and its vcas replica (about 1.3 V at ss) leave their output cascodes no headroom below about 1.65 V and 1.8 V at ss, and a schematic copy of the core with the vcas output uncascoded gave 1.29 % at ss_hot with the trim at 1.62 V, and 1.26 % with the cascode drop of the mirror also halved. The bias3 and vcas outputs need a form that works 0.35 V under vdd, and the NMOS output cascode a drain that does not follow vdd.
+
+   The lowest trim supply at which the code equals the code trimmed at 1.62 V, or differs from it by one LSB with the bias error within 6 % at the trim supply and at 1.98 V, comes from sweeps of trim_vdd from 1.62 V down to 1.30 V in 20 mV steps (supply_rise bench, extracted core, no mismatch). The replica keeps the code right further down than the outputs keep their current, so the table also gives the lowest supply at which the bias at the trim supply is still within 6 %. The held-code shift to 1.98 V is above 0.5 % at every supply of the sweep.
+
+   ===============  ============  ==============  =================  =============  ================
+   Corner           Code, 1.62 V  Code correct    Bias within 6 %    Shift, 1.62 V  Shift, 6 % floor
+   ===============  ============  ==============  =================  =============  ================
+   tt               14            1.34 V          1.40 V             0.86 %         7.23 %
+   ss_cold          18            1.48 V          1.48 V             1.09 %         5.63 %
+   ss_hot           17            1.46 V          1.48 V             1.33 %         5.87 %
+   ff_cold          9             1.38 V          1.38 V             0.90 %         5.02 %
+   ff_hot           8             1.36 V          1.42 V             0.99 %         5.04 %
+   ff_hot, high rc  21            1.30 V or less  1.42 V             1.05 %         6.77 %
+   ===============  ============  ==============  =================  =============  ================

@@ -38,7 +38,7 @@ xmsensen sense1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0
 xmdrive bias1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the pull-up is a copy of the dac unit current, not a resistor from vdd, so the sense current and
 * the drop of ib1 under vdd stay put as vdd rises after the trim
-xpull bias1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2 $ 12 to 15 uA over the corners, within 3 % from 1.5 to 1.98 V
+xpull bias1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2 $ 12 to 18 uA over the corners, within 3 % from 1.5 to 1.98 V
 xccomp bias1 ib1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, splits the poles of ib1 and bias1
 
 * wiring

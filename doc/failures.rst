@@ -93,7 +93,7 @@ Low-gain IIP3 of the first model above the two-tone figure
    The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.
 
 Trimmed bias following the supply
-   With the trim made at 1.45 V and the code held, the bias at 1.98 V was 2.10 % (ff_cold) to 8.51 % (ff_hot with high res and cap) above its trimmed value, and still 0.86 to 3.16 % with the trim at 1.62 V (supply_rise bench, extracted core, no mismatch). The bench prints the shift of each stage of the chain, and operating points at both supplies split it. The reference output rose by 0.24 to 0.42 % from 1.62 to 1.98 V (0.39 to 0.80 % from 1.45 V) and the DAC by 0.02 to 0.18 % more. The PTAT part came from its 1:8 pair, whose drain moved with ncascode (3.2 mV at ss_cold from 1.45 V), a bias made from an uncascoded copy of the core current. The CTAT part came from its uncascoded bias (2.7 % at ss_cold), and the output sink under vbp ran at 0.11 V of drain, because vbp is only 0.19 V at ss_cold and 1.45 V. The mirror in ``lna_core`` added 0.14 to 0.28 % between idac and the replica from 1.62 V, because its NMOS output cascode holds nsource1 only to 6 mV while its drain pcasc follows vdd, and 3.5 % at ss_cold from 1.45 V, where that cascode has no headroom left. Its outputs then rose against the replica wherever their cascodes had lost headroom at the trim supply. The bias3 output sits 0.47 V under vdd at ss_hot and 1.62 V (0.40 V at ff_hot and 1.45 V), and the vcas output 0.31 V under vdd, so vcas rose by 50 mV up to 1.98 V and the drains of M3 and MB3 by 42 to 47 mV. The ib1 output was held by the MB1 gate loop, whose pull-up was a 40 kohm resistor from vdd, so the sense current followed vdd and ib1 sat only 0.38 V under vdd at ff_hot with high res and cap at 1.62 V, 0.50 V at 1.98 V.
+   With the trim made at 1.45 V and the code held, the bias at 1.98 V was 2.10 % (ff_cold) to 8.51 % (ff_hot with high res and cap) above its trimmed value, and still 0.86 to 3.16 % with the trim at 1.62 V (supply_rise bench, extracted core, no mismatch). The bench prints the shift of each stage of the chain, and operating points at both supplies split it. The reference output rose by 0.24 to 0.42 % from 1.62 to 1.98 V (0.39 to 0.80 % from 1.45 V) and the DAC by 0.02 to 0.18 % more. The PTAT part came from its 1:8 pair, whose drain moved by 5.1 mV at ss_cold from 1.45 V, 3.2 mV of it with ncascode, a bias made from an uncascoded copy of the core current. The CTAT part came from its uncascoded bias (2.7 % at ss_cold), and the output sink under vbp ran at 0.11 V of drain, because vbp is only 0.19 V at ss_cold and 1.45 V. The mirror in ``lna_core`` added 0.14 to 0.28 % between idac and the replica from 1.62 V, because its NMOS output cascode holds nsource1 only to 6 mV while its drain pcasc follows vdd, and 3.5 % at ss_cold from 1.45 V, where that cascode has no headroom left. Its outputs then rose against the replica wherever their cascodes had lost headroom at the trim supply. The bias3 output sits 0.47 V under vdd at ss_hot and 1.62 V (0.40 V at ff_hot and 1.45 V), and the vcas output 0.31 V under vdd, so vcas rose by 50 mV up to 1.98 V and the drains of M3 and MB3 by 42 to 47 mV. The ib1 output was held by the MB1 gate loop, whose pull-up was a 40 kohm resistor from vdd, so the sense current followed vdd and ib1 sat only 0.38 V under vdd at ff_hot with high res and cap at 1.62 V, 0.50 V at 1.98 V.
 
    The pull-up of the MB1 gate loop is now a PMOS copy of the DAC unit current on vbp (W 40 um, L 2 um, 12 to 18 uA over the corners, within 3 % from 1.5 to 1.98 V). The drop of ib1 under vdd now moves by about 35 mV from 1.5 to 1.98 V, against 0.21 V at ff_hot from 1.45 V before, and lies between 0.42 V (ff_hot with high res and cap) and 0.81 V (ss_cold). With the trim at 1.62 V the ib1 branch moves by 0.18 to 0.68 % and M1 by 0.04 to 0.33 % (before 0.48 to 3.11 % and 0.58 to 3.16 %), and at ff_hot with high res and cap the row figure falls from 3.16 to 1.05 %. In runs with the extracted core, the loops bench gives 85.0 to 86.4 degrees for the MB1 loop at tt, ff_hot and ss_cold, the project's calibration rows hold at 1.16 to 1.62 % over the five corners (bias row at tt, 10 mismatch samples, worst 2.80 %), the main bench gives 14.68 mW at tt, the noise and sparam benches give the figures of before at tt and ff_hot, and the startup bench gives 0.31 and 0.40 us at ff_hot and ss_hot on the 0.1 us ramp, as before. With en tied to vdd at ff_hot with high res and cap, the calibration_tied bench of the crossings gives a bias error of 2.98 % on the 100 us ramp (3.97 % before, design review finding R17) and 3.26 % on the 0.1 us ramp.
 

@@ -10,8 +10,8 @@ status=0
 
 for corner in $corners; do
     out=build/crossings/$corner
-    echo "signoff sim crossings/lna.toml sparam noise startup calibration --corner $corner --samples 0 -j 2"
-    "$signoff" sim crossings/lna.toml sparam noise startup calibration \
+    echo "signoff sim crossings/lna.toml sparam noise startup calibration model --corner $corner --samples 0 -j 2"
+    "$signoff" sim crossings/lna.toml sparam noise startup calibration model \
         --corner "$corner" --samples 0 -j 2 --out "$out" > "build/crossings/$corner.log" 2>&1 || status=1
     tail -n 20 "build/crossings/$corner.log"
 done

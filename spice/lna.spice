@@ -22,8 +22,8 @@ xlatch pre_p pre_n latch_clk cmp vdd vss lna_latch
 xpor rst_n en vbp vdd vss lna_por
 
 * coils, q 10 at 2.44 ghz
-ls src ls_r 0.975n $ with the extra cgs sets the 50 ohm real part
-rls ls_r vss 1.495
+ls src ls_r 0.75n $ with the extra cgs sets the 50 ohm real part
+rls ls_r vss 1.15
 l1 tank l1_r 3n $ resonates with the tank mim and stage-1 parasitics
 rl1 l1_r vdd1 4.6
 l2 out l2_r 8n

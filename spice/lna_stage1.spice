@@ -2,29 +2,31 @@
 
 * input
 xcblock rf_in gate1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network
-xrbias bias1 gate1 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k, m1 settles in 0.25 us against the dc block
-xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.14 pF, sets the real part with a 1 nH ls
-xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=10 ad=8.7 as=10.44 pd=62.9 ps=75.48 $ 3.5 mA at gm/id 6
+xrbias bias1 gate1 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k, 15k left s11 above 1 near 0.3 GHz
+xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, sets the real part with a 0.75 nH ls
+xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 3.5 mA at gm/id 7.8, more gm for the same gate capacitance
 xm2 tank vdd drain1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=25 ad=45.24 as=45.24 pd=319.54 ps=319.54 $ lvt, 12 uA/um, drain1 stays above 0.75 V at ss_cold
 
 * dc degeneration
-* m1 and mb1 sit near gm/id 9 at ff_cold, where their threshold mismatch alone gave about 4 % sigma.
-* five units under m1 and one under mb1 divide it by 1 + gm r, 2.3 at tt and 2.9 at ff_cold,
+* m1 and mb1 sit near gm/id 11 at ff_cold, where their threshold mismatch alone gave about 4 % sigma.
+* five units under m1 and one under mb1 divide it by 1 + gm r, 2.6 at tt and 3.2 at ff_cold,
 * and the mim shorts them at 2.4 GHz. at w 4 um the units' own mismatch gave 0.6 % of the pair, so they are w 8 um.
 xrdeg0 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05 $ 300 ohm a unit, 60 ohm for the five, 0.21 V at 3.5 mA
 xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
-xcdeg source1 src sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
+xcdeg source1 src sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, 40 pF left s11 above 1 near 0.4 GHz
 
 * load and coupling
 xctank tank vdd1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, centres the l1 tank at 2.44 GHz
-xrdeq tank vdd1 vss sky130_fd_pr__res_high_po w=20 l=4.3 $ about 91 ohm, loaded q 1.7
+* r1 is n diffusion, which spreads 7 % between res corners against 14.5 % for res_high_po, and whose
+* tc1 of 1.4e-3 raises the gain where it is lowest, at 85 C
+xrdeq tank vdd1 vss sky130_fd_pr__res_generic_nd w=10 l=6.0 $ about 72 ohm, loaded q 1.4
 xccouple tank g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, large against cgs of m3
 
 * bias device and cascode copy
-xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1:5 of m1
+xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 1:5 of m1
 xrdegb source_mb1 src vss sky130_fd_pr__res_high_po w=8 l=6.05 $ one degeneration unit, returned to src to copy the drop across ls
 xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ 1:5 of m2, copies drain1
 

@@ -91,3 +91,31 @@ Latch clock gate left untimed in the flow
 Low-gain IIP3 of the first model above the two-tone figure
    The first model took each transistor's term of the low-gain IIP3 from a1 and a3 of a DC sweep at fixed drain and body voltage, referred to the port through the gain to its vgs. At tt it gave -8.60 dBm (model bench, extracted core), and the low-gain two-tone transient of the whole circuit (``make two-tone``, tones at 2.43 and 2.45 GHz, extracted core) gave -9.96 dBm, a difference of 1.36 dB. With the vgs of M1 and M3 saved in a run at -35 dBm, the product split into a stage-1 part of -4.40 dBm and a part from M3 alone of -8.54 dBm, nearly in phase, against model terms of -4.08 and -6.71 dBm. A 1 uF ideal capacitor across the DC degeneration of M1 (a diagnostic copy, not the design) raised the stage-1 part by 1.56 dB, and one across the degeneration of M3 raised the M3 part by 0.40 dB. One cause is therefore the second-order current at the 20 MHz tone spacing, which develops a voltage across the degeneration and mixes back through a2. The rest of the M3 part comes from its drain: M3 sits at vds 0.37 V, near the edge of saturation, and its drain swings by 0.46 of its vgs, so the cross terms in vgs and vds that a sweep at fixed drain leaves out make its effective a3 about 25 % larger. The first model also left out the feedback through Ls and the input match at the product frequency, which divides the product of M1 by about 1.45, and in the M1 term the errors nearly cancelled.
    The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.
+
+Noise figure without margin at the hot corners
+   The high-gain noise figure met its row with no margin: 3.02 dB at tt, 4.07 dB at ff_hot and 4.55 dB at the crossing ss_hot_low_rc, over the specification's 4.5 dB (noise bench, extracted core). At ss_hot_low_rc the noise run of the model bench put 0.78 of the F - 1 of 1.85 on M3, 0.26 on M1, 0.23 on the de-Q resistor R1, 0.14 on the loss of Lg and 0.08 on the gate bias resistor of M1. The share of M3 falls only with the gain into its gate, and that gain spread over 3.9 dB, from 12.76 dB at ff_hot_low_vdd to 16.62 dB at ff_cold_high_rc (sparam bench). Raising stage 1's gain everywhere would have put the cold corners over the 15.5 dB of the budget (the architecture, section Budgets) and spent the low-gain IIP3.
+
+   R1 is now an n diffusion resistor (res_generic_nd). Its sheet resistance moves by 7 % between res corners (111.6 to 128.4 ohm a square in the kit) against 14.5 % for res_high_po, and its tc1 is 1.42e-3 against 0.51e-3, so the tank loses less where the devices are slow and hot. At equal value, with the first M1, the swap alone raised the gain into M3 at ss_hot_low_rc from 12.85 to 13.59 dB and lowered it at ff_cold_high_rc from 16.62 to 15.90 dB, and the noise figure at ss_hot_low_rc fell to 4.27 dB. M1 is then 90 um wide in 15 fingers instead of 60 um, at the same 3.5 mA, which raises its gm at tt from 21.2 to 27.1 mS (gm/Id 6.1 to 7.8). The extra gate-source MIM falls from 0.14 to 0.12 pF so that the gate capacitance stays as it was, Ls falls from 0.975 to 0.75 nH (still Q 10) for the 50 ohm real part, and MB1 grows from 12 to 18 um to keep the ratio of 1:5. The added gm raised the gain into M3 by about 1.9 dB at tt, and R1 was lowered from 91 to 72 ohm to take most of it back. M1 at 80 um (ten fingers of 8 um, with R1 at 80 ohm) spread the gain more, 15.54 dB at ff_cold against 13.96 dB at ss_hot_low_rc, so 90 um was kept.
+
+   With the wider M1, abs(S11) rose just above 1 between 0.25 and 0.42 GHz at ss_cold and ff_cold_high_rc (mu -1.13). Below the resonance of Ls with the 40 pF bypass of the DC degeneration, the source of M1 is capacitive, and the gate sees a negative real part that only the gate bias resistor damps. The bypass is now 60 pF, and mu at those corners is 1.124 and 1.125, with its least value at 0.1 GHz. The gate bias resistor stays at 10 kohm for the same reason. At 15 kohm abs(S11) again passed 1 near 0.3 GHz at ss_cold, ss_hot, ff_cold and both high-rc crossings (mu -1.17 at ff_cold), although the noise figure at ss_hot_low_rc would have fallen from 3.97 to 3.87 dB. At 20 and 40 kohm the first M1 did the same.
+
+   Noise, sparam and model benches at the five corners and the five crossings, extracted core, no mismatch, before the change and after it. NF is the worst of the band, S21 the worst of the band in high gain, g3 the gain from the incident wave to the gate of M3 at 2.44 GHz, S11 the worst of the band over every gain step, mu the least from 0.1 to 20 GHz over every gain step, and IIP3 the low-gain IIP3 of the model.
+
+   ===============  =============  =============  =============  ===============  =============  ===============
+   Corner           NF (dB)        S21 (dB)       g3 (dB)        S11 (dB)         mu             IIP3 (dBm)
+   ===============  =============  =============  =============  ===============  =============  ===============
+   tt               3.02 / 2.86    18.04 / 18.11  14.58 / 14.67  -11.27 / -11.39  1.130 / 1.130  -9.59 / -10.45
+   ss_cold          2.31 / 2.26    17.80 / 17.30  15.31 / 14.81  -12.72 / -11.15  1.125 / 1.125  -10.03 / -10.52
+   ss_hot           3.98 / 3.64    14.90 / 15.35  14.40 / 14.87  -10.64 / -9.62   1.119 / 1.119  -8.98 / -10.10
+   ff_cold          2.07 / 1.94    18.38 / 18.50  14.94 / 14.97  -10.29 / -12.46  1.104 / 1.104  -11.44 / -12.47
+   ff_hot           4.07 / 3.57    14.03 / 15.04  13.21 / 14.14  -9.05 / -10.12   1.116 / 1.116  -9.46 / -10.82
+   ff_hot_low_vdd   4.32 / 3.82    13.60 / 14.57  12.76 / 13.65  -8.79 / -9.70    1.116 / 1.116  -9.24 / -10.53
+   ss_cold_low_rc   2.59 / 2.44    16.33 / 16.47  13.69 / 13.74  -9.68 / -11.30   1.105 / 1.105  -9.41 / -10.39
+   ss_hot_low_rc    4.55 / 3.97    13.11 / 14.24  12.85 / 13.88  -8.89 / -10.14   1.117 / 1.117  -9.17 / -10.69
+   ff_cold_high_rc  1.86 / 1.80    20.86 / 20.35  16.62 / 16.12  -15.58 / -13.18  1.124 / 1.124  -12.41 / -12.81
+   ff_hot_high_rc   3.61 / 3.33    16.54 / 16.86  14.82 / 15.16  -10.93 / -9.53   1.118 / 1.118  -9.40 / -10.35
+   ===============  =============  =============  =============  ===============  =============  ===============
+
+   Every other row holds at the five corners. The gain step is 11.84 to 12.48 dB and the model agrees with the transistors within 0.055 dB. The worst loop phase margin is 72.8 degrees (loops bench, ff_hot), and the MB1 loop has 85.9 degrees or more. The supply power at tt is 14.70 mW (main bench). Without mismatch the bias rows give at most 1.60 % at tt and 1.07 % at ff_hot. With 10 mismatch samples the worst bias error is 2.65 % at tt, 2.63 % at ss_cold and 2.45 % at ff_cold (calibration bench, extracted core), against 3.95 % before. At ss_cold samples 4, 7 and 9 give no value, because lna_por stays in reset. The n diffusion resistor carries no mismatch parameter, so every device after it in the netlist takes other draws of the fixed seeds, and samples 7 and 9 are other dies than before. In the same run with R1 drawn as a 72 ohm res_high_po, only sample 4 stopped in reset, and the worst of the other nine was 3.28 %.
+
+   The stretch of 3.5 dB is still missed at ss_hot (3.64 dB) and ff_hot (3.57 dB), and at the crossings ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc (3.97 dB). At ss_hot the F - 1 of 1.31 holds 0.45 from M3, 0.26 from M1, 0.16 from R1, 0.14 from Lg, 0.06 from M2 and 0.06 from the gate bias resistor. More gain would shrink the part of M3, but R1 is held by the low-gain IIP3 at ff_cold_high_rc, -12.81 dBm against the -13 dBm of the budget, and at 74 ohm it was -12.93 dBm there. The wider M1 spends part of that margin, because its own term at ff_cold fell from -6.22 to -8.85 dBm at gm/Id 10.6. The gain into M3 at ff_cold_high_rc is 16.12 dB, still over the budget's 15.5 dB at that crossing, while at the five corners it lies between 14.14 and 14.97 dB. The peak of the gain into M3 at tt moved from 2.41 to 2.37 GHz, and the tank was not retuned, since the noise figure at tt varies only from 2.76 to 2.86 dB over the band.

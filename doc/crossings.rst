@@ -1,7 +1,7 @@
 Crossings
 =========
 
-The five corners of the specification pair slow devices with high resistance and capacitance and fast devices with low, and put the low supply with the slow devices alone. The crossings that the specification's ranges also allow are run once, outside CI, on the shortest bench of each block: the sparam and noise benches for the RF path, the startup bench for the reference and the calibration bench for the bias loop. The logic needs no crossing, because Icarus judges it whatever the analog corner.
+The five corners of the specification pair slow devices with high resistance and capacitance and fast devices with low, and put the low supply with the slow devices alone. The crossings that the specification's ranges also allow are run once, outside CI, on the shortest bench of each block: the sparam and noise benches for the RF path, the model bench for the low-gain IIP3 that the gain of stage 1 spends, the startup bench for the reference and the calibration bench for the bias loop. The logic needs no crossing, because Icarus judges it whatever the analog corner.
 
 Corners
 -------
@@ -49,14 +49,14 @@ Each crossing is a corner of its own in ``crossings/lna.toml``, which includes t
 
 ``make crossings`` runs ``crossings/run.sh``, which calls, for each corner above::
 
-   signoff sim crossings/lna.toml sparam noise startup calibration --corner CORNER --samples 0 -j 2
+   signoff sim crossings/lna.toml sparam noise startup calibration model --corner CORNER --samples 0 -j 2
 
 and prints the table below with ``crossings/table.py`` from the runs under ``build/crossings``. The target exits with an error while any crossing misses a row, after every corner has run and the table is printed. Every row of the specification and of the project that these benches feed is judged at each crossing. The bias row with mismatch is left out (``--samples 0``), and the calibration bench runs its project rows without mismatch (0.1 us ramp, en tied to vdd, and the two clock phases).
 
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``crossings/run.sh`` at every corner above (the six corners split over three parallel invocations with ``CROSSING_CORNERS``), with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after the third attempt at the bias row. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after stage 1 was rebalanced for the noise figure (see the design failures). Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,44 +71,44 @@ The table was printed by ``crossings/table.py`` from one run of ``crossings/run.
      - ff_hot_high_rc
    * - s21_hg
      - at least 12 dB
-     - 17.801 dB
-     - 13.597 dB
-     - 16.33 dB
-     - 13.109 dB
-     - 20.859 dB
-     - 16.541 dB
+     - 17.303 dB
+     - 14.571 dB
+     - 16.471 dB
+     - 14.235 dB
+     - 20.348 dB
+     - 16.863 dB
    * - gain_step
      - at least 9, at most 15 dB
-     - 12.448 dB
-     - 11.885 dB
-     - 12.341 dB
-     - 12.205 dB
-     - 12.414 dB
-     - 12.404 dB
+     - 12.451 dB
+     - 11.884 dB
+     - 12.34 dB
+     - 12.204 dB
+     - 12.418 dB
+     - 12.406 dB
    * - nf_hg
      - at most 4.5 dB
-     - 2.3143 dB
-     - 4.32 dB
-     - 2.5936 dB
-     - 4.5527 dB, missed on the schematic
-     - 1.8612 dB
-     - 3.6066 dB
+     - 2.264 dB
+     - 3.8219 dB
+     - 2.4431 dB
+     - 3.9693 dB
+     - 1.7976 dB
+     - 3.3265 dB
    * - nf_hg_stretch
      - at most 3.5 dB
-     - 2.3143 dB
-     - 4.32 dB, missed on the schematic (stretch)
-     - 2.5936 dB
-     - 4.5527 dB, missed on the schematic (stretch)
-     - 1.8612 dB
-     - 3.6066 dB, missed on the schematic (stretch)
+     - 2.264 dB
+     - 3.8219 dB, missed on the schematic (stretch)
+     - 2.4431 dB
+     - 3.9693 dB, missed on the schematic (stretch)
+     - 1.7976 dB
+     - 3.3265 dB
    * - s11
      - at most -7 dB
-     - -12.724 dB
-     - -8.7883 dB
-     - -9.681 dB
-     - -8.8873 dB
-     - -15.576 dB
-     - -10.93 dB
+     - -11.154 dB
+     - -9.6979 dB
+     - -11.296 dB
+     - -10.138 dB
+     - -13.181 dB
+     - -9.5317 dB
    * - stability
      - at least 1
      - 1.1254
@@ -119,46 +119,62 @@ The table was printed by ``crossings/table.py`` from one run of ``crossings/run.
      - 1.1178
    * - startup
      - at most 1 us
-     - 0.2735 us
-     - 0.3029 us
-     - 0.2905 us
-     - 0.3924 us
-     - 0.2246 us
-     - 0.4061 us
+     - 0.2733 us
+     - 0.3027 us
+     - 0.2904 us
+     - 0.3919 us
+     - 0.2248 us
+     - 0.4066 us
+   * - iip3_lg
+     - at least -15 dBm
+     - -10.515 dBm
+     - -10.531 dBm
+     - -10.387 dBm
+     - -10.689 dBm
+     - -12.813 dBm
+     - -10.347 dBm
+   * - model_agreement
+     - at most 1 dB
+     - 0.017817 dB
+     - 0.051012 dB
+     - 0.054275 dB
+     - 0.049616 dB
+     - 0.013434 dB
+     - 0.017436 dB
    * - bias_fast_ramp
      - at most 6 %
-     - 1.1621 %
-     - 2.1386 %
-     - 1.6685 %
-     - 0.8183 %
-     - 0.4663 %
-     - 1.8544 %
+     - 1.162 %
+     - 1.8488 %
+     - 1.803 %
+     - 0.8758 %
+     - 0.4661 %
+     - 1.6733 %
    * - bias_en_tied
      - at most 6 %
      - 1.1622 %
-     - 2.135 %
-     - 1.6696 %
-     - 0.752 %
-     - 0.4661 %
-     - 1.8453 %
+     - 1.8466 %
+     - 1.8042 %
+     - 0.8095 %
+     - 0.466 %
+     - 1.6667 %
    * - bias_clock_phase
      - at most 6 %
      - 1.1622 %
-     - 2.1364 %
-     - 1.6694 %
-     - 0.7522 %
-     - 0.4678 %
-     - 1.849 %
+     - 1.8474 %
+     - 1.804 %
+     - 0.8099 %
+     - 0.4684 %
+     - 1.6692 %
    * - bias_clock_phase_release
      - at most 6 %
-     - 1.1622 %
-     - 2.1349 %
-     - 1.6695 %
-     - 0.752 %
-     - 0.4667 %
-     - 1.8454 %
+     - 1.1621 %
+     - 1.8465 %
+     - 1.8041 %
+     - 0.8094 %
+     - 0.4671 %
+     - 1.6668 %
 
-Only one row of the specification is missed. At ss_hot_low_rc the high-gain noise figure is 4.50 to 4.55 dB across the band, against 4.5 dB. Low resistance lowers the de-Q resistor of the L1 tank, low capacitance moves the tank up by about 5.5%, and the slow devices at 85 C give M1 its lowest gm, so the gain from the input port to the gate of M3 falls to 12.85 dB (13 to 15.5 dB in the budget) and stage 2 adds more of its noise. The high-gain S21 there is 13.11 dB, 1.1 dB above its limit. This case is not mended, because it needs a new balance of the stage-1 gain, the de-Q resistor and the tank (see Open misses). The stretch noise figure is missed at ff_hot_low_vdd, ss_hot_low_rc and ff_hot_high_rc. The bias error without mismatch reaches 2.14% at ff_hot_low_vdd, against at most 1.61% at the corners of the specification.
+Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.97 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.12 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.81 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.85% at ff_hot_low_vdd, against 1.07 to 1.60% at tt, ss_cold, ff_cold and ff_hot (calibration bench, ss_hot not run).
 
 En tied to vdd on every ramp
 ----------------------------
@@ -313,10 +329,10 @@ The runs of this document are outside CI, so their misses are recorded here and 
      - Value
      - Limit or budget
      - Reason, and what is not built
-   * - High-gain noise figure at ss_hot_low_rc
-     - 4.553 dB (S21 13.11 dB)
-     - 4.5 dB, the specification's
-     - The de-Q resistor and the tank capacitance are both low, so the gain to the gate of M3 falls to 12.85 dB. A new balance of the stage-1 gain, the de-Q resistor and the tank is not built.
+   * - Gain from the input port to the gate of M3 at ff_cold_high_rc
+     - 16.12 dB at 2.44 GHz (sparam bench), low-gain IIP3 -12.81 dBm (model)
+     - 15.5 dB in the document LNA architecture (section Budgets), with the IIP3 at -13 dBm or more
+     - Fast devices at -40 C give M1 its highest gm while high resistance raises the de-Q resistor. A lower de-Q resistor would bring the gain under 15.5 dB there but raise the noise figure at ss_hot_low_rc (3.97 dB against the 4.2 dB of the budget), and the IIP3 still holds -13 dBm.
    * - Bias error after the supply rises, en tied to vdd, 100 us ramp, ff_hot_high_rc
      - 3.97 % (1.85 % on the 0.1 us ramp), no mismatch
      - 0.3 % of the bias budget for the supply rise, inside the 6 % of the row

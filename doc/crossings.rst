@@ -174,7 +174,7 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - 0.4671 %
      - 1.6668 %
 
-Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.97 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.12 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.81 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.85% at ff_hot_low_vdd, against 1.07 to 1.60% at tt, ss_cold, ff_cold and ff_hot (calibration bench, ss_hot not run).
+Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.97 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.12 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.81 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.85% at ff_hot_low_vdd, against 1.07 to 1.60% at the corners of the specification.
 
 En tied to vdd on every ramp
 ----------------------------

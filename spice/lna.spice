@@ -19,7 +19,7 @@ xref vbp vbpc vdd vss lna_ref
 xdac idac code4 code3 code2 code1 code0 half en vbp vbpc vdd vss lna_dac
 xpre rep iref pre_p pre_n pre_en vdd vss lna_preamp
 xlatch pre_p pre_n latch_clk cmp vdd vss lna_latch
-xpor rst_n en vbp vdd vss lna_por
+xpor rst_n vbp vdd vss lna_por
 
 * coils, q 10 at 2.44 ghz
 ls src ls_r 0.975n $ with the extra cgs sets the 50 ohm real part

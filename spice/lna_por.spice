@@ -1,40 +1,87 @@
-.subckt lna_por rst_n en vbp vdd vss
+.subckt lna_por rst_n vbp vdd vss
 
-* supply divider, its bottom tap shorted until vdd is good
-xdiv_top vdd div vss sky130_fd_pr__res_high_po w=0.5 l=93 $ divider sets the trip point against the bandgap voltage
-xdiv_bottom div div_low vss sky130_fd_pr__res_high_po w=0.5 l=372
-xdiv_hyst div_low vss vss sky130_fd_pr__res_high_po w=0.5 l=126 $ shorted below the trip, about 80 mV of hysteresis
-xhyst_switch div_low vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm against 82 kohm
+* supply divider, its bottom segment shorted until vdd is good
+xdiv_top vdd div vss sky130_fd_pr__res_high_po w=1 l=93 $ sets the trip point against the bandgap comparison
+xdiv_bottom div div_low vss sky130_fd_pr__res_high_po w=1 l=370
+xdiv_hyst div_low vss vss sky130_fd_pr__res_high_po w=1 l=140 $ shorted below the trip, about 75 mV of hysteresis
+xhyst_switch div_low vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm against 30 kohm
 
-* bandgap comparison, 1:8 pnp pair
-xfeed_one div node_one vss sky130_fd_pr__res_high_po w=0.5 l=238 $ equal feeds, so the branch currents are equal at the trip
-xfeed_eight div node_eight vss sky130_fd_pr__res_high_po w=0.5 l=238
-xptat node_eight emitter_eight vss sky130_fd_pr__res_high_po w=0.5 l=41.5 $ carries ut ln 8, about 2 uA at the trip
-xq_one vss vss node_one sky130_fd_pr__pnp_05v5_W3p40L3p40 $ large device, whose ikf stays far above 2 uA
-xq_eight0 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight1 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight2 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight3 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight4 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight5 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight6 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
-xq_eight7 vss vss emitter_eight sky130_fd_pr__pnp_05v5_W3p40L3p40
+* bandgap comparison, 1:24 pnp pair at a 4:1 current ratio, so the pair sees ut ln 96
+xfeed_one div node_one vss sky130_fd_pr__res_high_po w=0.5 l=57 $ one feed unit, four in the other branch
+xfeed_array0 div feed1 vss sky130_fd_pr__res_high_po w=0.5 l=57
+xfeed_array1 feed1 feed2 vss sky130_fd_pr__res_high_po w=0.5 l=57
+xfeed_array2 feed2 feed3 vss sky130_fd_pr__res_high_po w=0.5 l=57
+xfeed_array3 feed3 node_array vss sky130_fd_pr__res_high_po w=0.5 l=57
+xptat node_array emitter_array vss sky130_fd_pr__res_high_po w=1 l=242 $ about 1.5 uA at the trip, low enough in impedance to follow a 0.1 us ramp
+xq_one0 vss vss node_one sky130_fd_pr__pnp_05v5_W0p68L0p68 $ small devices, so the emitters charge fast on a 0.1 us ramp
+xq_one1 vss vss node_one sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array0 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array1 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array2 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array3 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array4 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array5 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array6 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array7 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array8 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array9 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array10 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array11 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array12 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array13 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array14 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array15 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array16 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array17 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array18 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array19 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array20 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array21 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array22 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array23 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array24 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array25 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array26 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array27 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array28 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array29 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array30 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array31 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array32 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array33 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array34 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array35 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array36 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array37 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array38 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array39 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array40 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array41 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array42 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array43 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array44 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array45 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array46 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_array47 vss vss emitter_array sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * comparator bias
-xbias_diode bias bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, so the bias holds at 1.4 V and -40 C
-xbias_res bias vss vss sky130_fd_pr__res_high_po w=0.5 l=150 $ about 8 uA at the trip, for a fast decision near the trip
+xbias_res vdd bias vss sky130_fd_pr__res_high_po w=0.5 l=577 $ about 2 uA at the trip
+xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
 
-* comparator, lvt pmos pair for headroom under the 0.75 V emitters at -40 C
-xtail tail bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the bias diode
-xpair_eight load node_eight tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, offset near 1 mV
-xpair_one out_one node_one tail vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_diode load load vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, for gain and a small load offset
-xload_mirror out_one load vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_one_hold out_one vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts low on a fast ramp
+* comparator, nmos pair whose output stays low while the pmos loads lack headroom
+xtail0 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four bias units, for a fast release on a 0.1 us ramp
+xtail1 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail2 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail3 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair_array load node_array tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, pair offset near 0.4 mV
+xpair_one out node_one tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xload_diode load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss and -40 C, a small gm against the pair at 4 uA
+xload_mirror out load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xout_hold out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts low on a fast ramp
 
 * gain stage
-xgain_load vdd_ok_b bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 with the bias diode, so the gain stage trips at the load current
-xgain vdd_ok_b out_one vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off while out_one sits under its threshold, so vdd_ok_b defaults high
+xgain vdd_ok_b out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the load's w/l for a one-unit sink, and small so the comparator output slews fast
+xgain_sink vdd_ok_b bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
 xgain_hold vdd_ok_b vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts high on a fast ramp
 xok_p vdd_ok vdd_ok_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.5 keeps the crowbar current small on slow ramps
 xok_n vdd_ok vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -53,13 +100,11 @@ xgood_p ref_low ref_sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as
 xgood_n ref_low ref_sense vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xgood_hold ref_low vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ starts high on a fast ramp
 
-* release when vdd, the reference and en are all good
-xand_n0 rst_b vdd_ok and_mid0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain nand3 and inverter, near minimum size
-xand_n1 and_mid0 en and_mid1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xand_n2 and_mid1 ref_good vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* release when vdd and the reference are both good
+xand_n0 rst_b vdd_ok and_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain nand2 and inverter, near minimum size
+xand_n1 and_mid ref_good vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xand_p0 rst_b vdd_ok vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xand_p1 rst_b en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xand_p2 rst_b ref_good vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xand_p1 rst_b ref_good vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref_p ref_good ref_low vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xref_n ref_good ref_low vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xout_p rst_n rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,7 +112,7 @@ xout_n rst_n rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 
 * wiring
 cw_node_one node_one vss 3f
-cw_node_eight node_eight vss 3f
-cw_out_one out_one vss 2f
+cw_node_array node_array vss 3f
+cw_out out vss 2f
 cw_rst_n rst_n vss 5f
 .ends lna_por

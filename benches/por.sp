@@ -9,6 +9,7 @@ lna power-on reset thresholds, and the reset held on supplies that stop below th
 .param v_start={hold > 0 ? hold : low} v_top={hold > 0 ? hold : top} v_end={hold > 0 ? hold : low}
 .param t_top={1u + (top - low)/25e3} t_end={2*t_top}
 vsup vdd 0 pwl(0 0 1u {v_start} {t_top} {v_top} {t_top + 1u} {v_top} {t_end} {v_end})
+* meter for the reset's own supply current
 vmeter vdd vdd_por 0
 xref vbp vbpc vdd 0 lna_ref
 xpor rst_n vbp vdd_por 0 lna_por
@@ -18,7 +19,7 @@ xpor rst_n vbp vdd_por 0 lna_por
 .control
 tran 20n $&t_stop
 let margin = v(rst_n) - v(vdd)/2
-* from 0.9 V on, so a release at any level that logic can read is caught
+* from about 1 V on, so a release at any level that logic can read is caught
 meas tran rise_v find v(vdd) when margin=0 rise=1 td=0.7u
 meas tran fall_v find v(vdd) when margin=0 fall=1 td=$&t_plateau
 let hysteresis_v = rise_v - fall_v
@@ -28,6 +29,7 @@ let supply_ua = supply_a*1e6
 print hysteresis_v supply_ua
 
 * supplies that stop at 1.0 V and at 1.3 V after a 1 us ramp
+* held while rst_n stays under a quarter of the supply
 alterparam hold=1.0
 reset
 tran 20n 11u

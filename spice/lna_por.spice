@@ -4,7 +4,7 @@
 xdiv_top vdd div vss sky130_fd_pr__res_high_po w=1 l=93 $ sets the trip point against the bandgap comparison
 xdiv_bottom div div_low vss sky130_fd_pr__res_high_po w=1 l=370
 xdiv_hyst div_low vss vss sky130_fd_pr__res_high_po w=1 l=140 $ shorted below the trip, about 75 mV of hysteresis
-xhyst_switch div_low vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm against 30 kohm
+xhyst_switch div_low vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm against 45 kohm
 
 * bandgap comparison, 1:24 pnp pair at a 4:1 current ratio, so the pair sees ut ln 96
 xfeed_one div node_one vss sky130_fd_pr__res_high_po w=0.5 l=57 $ one feed unit, four in the other branch
@@ -73,14 +73,14 @@ xtail0 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 xtail1 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail2 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtail3 tail bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpair_array load node_array tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ weak inversion, pair offset near 0.4 mV
+xpair_array load node_array tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ nfet for its low threshold mismatch, weak inversion, pair offset near 0.7 mV
 xpair_one out node_one tail vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xload_diode load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at ss and -40 C, a small gm against the pair at 4 uA
-xload_mirror out load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_diode load load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt for headroom at ss and -40 C, w/l 0.5 for a gm a quarter of the pair's
+xload_mirror out load vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xout_hold out vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts low on a fast ramp
 
 * gain stage
-xgain vdd_ok_b out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the load's w/l for a one-unit sink, and small so the comparator output slews fast
+xgain vdd_ok_b out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the load's w/l for a one-unit sink, and small so the comparator output slews fast
 xgain_sink vdd_ok_b bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one bias unit
 xgain_hold vdd_ok_b vdd sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ starts high on a fast ramp
 xok_p vdd_ok vdd_ok_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l 0.5 keeps the crowbar current small on slow ramps

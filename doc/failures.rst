@@ -83,9 +83,9 @@ Power-on reset held by mismatch at the slow corners
    With mismatch, two of the 50 samples of the bias row (sample 4 at ss_cold and at ss_hot) never calibrated, because ``lna_por`` did not release at 1.62 V. The comparator's inputs move by only about 70 mV a volt of supply near the trip, so each millivolt of offset in the PMOS pair or its NMOS load moves the trip point by about 14 mV. Runs of the por bench at ss_cold with 24 mismatch seeds (outside CI) gave trip points from 1.476 to 1.598 V, a sigma near 40 mV, and two seeds with no release below 1.62 V. Larger comparator devices were tried (a pair of W 20 L 4 or W 40 L 2, loads of W 2 L 4 or W 4 L 4). Each of them moved the state of the comparator at low supply, so at ss_cold the reset released near 1.30 to 1.36 V in most seeds, below the headroom of the reference. The first design is kept and the bias row is listed as open. A comparator input with a larger slope against the supply, or a defined state of its output below its working range, is needed.
 
 Power-on reset redesigned against mismatch
-   Runs of the por bench at ss_cold (10 samples, schematic) with the mismatch of every device but one group switched off (the kit's ``mult`` made 1e6) put the 51 mV sigma of the first release on its comparator. The NMOS mirror loads (W 1 L 2) gave 42 mV and the LVT PMOS pair (W 10 L 2) 37 mV, because the kit's threshold mismatch of pfet_01v8_lvt is 10.9 mV um against 3.4 mV um for nfet_01v8. The feeds and PTAT resistor gave 2.2 mV, the divider 1.1 mV, the PNPs 0.9 mV and the gain stage 0.9 mV. The first por bench gave a release of 1.476 to 1.598 V (sigma 45 mV) and a fall point of 1.076 to 1.504 V (sigma 149 mV) at ss_cold, because in some samples the comparator held its output until the supply fell near 1.08 V.
+   On the present por bench at ss_cold (10 samples, schematic) the first design had a release sigma of 51 mV, and runs with the mismatch of every device but one group switched off (the kit's ``mult`` made 1e6) put it on the comparator. The NMOS mirror loads (W 1 L 2) gave 42 mV and the LVT PMOS pair (W 10 L 2) 37 mV, because the kit's threshold mismatch of pfet_01v8_lvt is 10.9 mV um against 3.4 mV um for nfet_01v8. The feeds and PTAT resistor gave 2.2 mV, the divider 1.1 mV, the PNPs 0.9 mV and the gain stage 0.9 mV. The first por bench gave a release of 1.476 to 1.598 V (sigma 45 mV) and a fall point of 1.076 to 1.504 V (sigma 149 mV) at ss_cold, because in some samples the comparator held its output until the supply fell near 1.08 V.
 
-   The comparison now puts two PNPs against 48 at a 4:1 current ratio, so the PTAT drop is ut ln 96 instead of ut ln 8, and it is fed from a stiffer divider (25 kohm Thevenin resistance instead of 51 kohm). The comparator inputs then move by about 120 mV a volt of supply near the trip (DC sweep of the comparison, schematic, every corner). The comparator is a weak-inversion NMOS pair (nfet_01v8, W 24 L 2) with LVT PMOS mirror loads (W 3 L 6) whose gm is a quarter of the pair's, and an 8 uA tail. Its output can only rise once the loads have headroom and the array side of the pair conducts, so below its working range it stays low and the reset is asserted. A supply that stops at 1.0 V or at 1.3 V after a 1 us ramp keeps rst_n under 0.13 V in every sample at every corner. rst_n no longer takes en, which reaches ``lna_ctrl`` by its own pin.
+   The comparison now puts two PNPs against 48 at a 4:1 current ratio, so the PTAT drop is ut ln 96 instead of ut ln 8, and it is fed from a stiffer divider (25 kohm Thevenin resistance instead of 51 kohm). The comparator inputs then move by about 120 mV a volt of supply near the trip (DC sweep of the comparison alone, schematic, every corner, outside CI). The comparator is a weak-inversion NMOS pair (nfet_01v8, W 24 L 2) with LVT PMOS mirror loads (W 3 L 6) whose gm is a quarter of the pair's, and an 8 uA tail. Its output can only rise once the loads have headroom and the array side of the pair conducts, so below its working range it stays low and the reset is asserted. A supply that stops at 1.0 V or at 1.3 V after a 1 us ramp keeps rst_n under 0.13 V in every sample at every corner, and after a 0.1 us ramp under 0.08 V (por bench with the faster ramp, three samples a corner, outside CI). rst_n no longer takes en, which reaches ``lna_ctrl`` by its own pin.
 
    After the change the release has a sigma of 4.5 mV from the pair, 3.1 mV from the loads, 1.6 mV each from the feeds and PTAT resistor and from the PNPs, 1.0 mV from the divider and 0.4 mV or less from the rest (same method, ss_cold). The por bench with 10 samples gives, on the schematic:
 
@@ -103,7 +103,7 @@ Power-on reset redesigned against mismatch
    ff_hot_low_vdd  1.534         6.6    1.459       6.5    0.074
    ==============  ============  =====  ==========  =====  ==============
 
-   The worst release at mean + 5 sigma is 1.567 V (ff_hot), the lowest at mean - 5 sigma 1.486 V (ss_hot), and the worst fall point at mean + 5 sigma 1.491 V (ff_hot). On the calibration bench (extracted core, no mismatch) the release comes 12 ns after t_valid at ss_cold and 35 ns at ff_hot on the 1 us ramp, whether en is tied to vdd or not, and 103 ns and 78 ns on the 0.1 us ramp, against 65 ns at ss_cold before. At ss_hot with low res and cap on the 0.1 us ramp with en tied, it comes 168 ns after t_valid and done still rises at 1.84 us, as before. Row bias_clock_phase_release now puts the clock edge 10 ns after en, 2 ns before the new release. The reset draws 36.9 uA at tt from 1.8 V (por bench, no mismatch), against 36.7 uA before.
+   The worst release at mean + 5 sigma is 1.567 V (ff_hot), the lowest at mean - 5 sigma 1.486 V (ss_hot), and the worst fall point at mean + 5 sigma 1.491 V (ff_hot). On the calibration bench (extracted core, no mismatch) the release comes 12 ns after t_valid at ss_cold and 35 ns at ff_hot on the 1 us ramp, whether en is tied to vdd or not, and 103 ns and 78 ns on the 0.1 us ramp, against 65 ns at ss_cold before. At ss_hot with low res and cap on the 0.1 us ramp with en tied, it comes 168 ns after t_valid and done still rises at 1.84 us, as before. Row bias_clock_phase_release now puts the clock edge 10 ns after en, 2 ns before the new release. The reset draws 36.9 uA at tt from 1.8 V (por bench, schematic, no mismatch), against 36.7 uA before. With mismatch, every sample of the bias row at ss_cold and ss_hot now calibrates (calibration bench, 10 samples a corner, extracted core), worst 3.54 % at ss_hot sample 1. The devices added to ``lna_por`` change the order of the mismatch draws, so these samples are not the dies of the earlier runs.
 
 Power-on reset slow on a fast supply ramp
    The first cut of the new comparison had 24 PNPs of W 3.4 um in the array, a W 40 L 4 pair and 4 uA in the tail. Before the PNPs conduct, the array node charges through 150 to 260 kohm into about 1 pF of gate and emitter junction, so on the 0.1 us ramp at ss_cold the reset released 0.33 us after t_valid (lna_ref and lna_por alone, no mismatch, schematic). The PNPs are now W 0.68 um (0.6 fF of emitter junction each against 10 fF) and the pair W 24 L 2. The mirror node then came down from the supply in about 100 ns after a fast ramp, so the tail now carries 8 uA and the gain device that loads the comparator output is W 1 L 4 instead of W 4 L 8. The same run now releases 86 ns after t_valid.

@@ -103,7 +103,7 @@ Power-on reset redesigned against mismatch
    ff_hot_low_vdd  1.534         6.6    1.459       6.5    0.074
    ==============  ============  =====  ==========  =====  ==============
 
-   The worst release at mean + 5 sigma is 1.567 V (ff_hot), the lowest at mean - 5 sigma 1.486 V (ss_hot), and the worst fall point at mean + 5 sigma 1.491 V (ff_hot). On the calibration bench (extracted core, no mismatch) the release comes 12 ns after t_valid at ss_cold and 35 ns at ff_hot on the 1 us ramp, whether en is tied to vdd or not, and 103 ns and 78 ns on the 0.1 us ramp, against 65 ns at ss_cold before. At ss_hot with low res and cap on the 0.1 us ramp with en tied, it comes 168 ns after t_valid and done still rises at 1.84 us, as before. Row bias_clock_phase_release now puts the clock edge 10 ns after en, 2 ns before the new release. The reset draws 36.9 uA at tt from 1.8 V (por bench, schematic, no mismatch), against 36.7 uA before. With mismatch, every sample of the bias row at ss_cold and ss_hot now calibrates (calibration bench, 10 samples a corner, extracted core), worst 3.54 % at ss_hot sample 1. The devices added to ``lna_por`` change the order of the mismatch draws, so these samples are not the dies of the earlier runs.
+   The worst release at mean + 5 sigma is 1.567 V (ff_hot), the lowest at mean - 5 sigma 1.486 V (ss_hot), and the worst fall point at mean + 5 sigma 1.491 V (ff_hot). On the calibration bench (extracted core, no mismatch) the release comes 12 ns after t_valid at ss_cold and 35 ns at ff_hot on the 1 us ramp, whether en is tied to vdd or not, and 103 ns and 78 ns on the 0.1 us ramp, against 65 ns at ss_cold before. At ss_hot with low res and cap on the 0.1 us ramp with en tied, it comes 168 ns after t_valid and done still rises at 1.84 us, as before. Row bias_clock_phase_release now puts the clock edge 10 ns after en, 2 ns before the new release. The reset draws 36.9 uA at tt from 1.8 V (por bench, schematic, no mismatch), against 36.7 uA before. With mismatch, all 50 samples of the bias row now calibrate (calibration bench, 10 samples at each of the five corners, extracted core). Sample 4, which never released before, gives 3.42 % at ss_cold and 1.97 % at ss_hot, and the worst is still 3.95 % at ff_cold sample 4.
 
 Power-on reset slow on a fast supply ramp
    The first cut of the new comparison had 24 PNPs of W 3.4 um in the array, a W 40 L 4 pair and 4 uA in the tail. Before the PNPs conduct, the array node charges through 150 to 260 kohm into about 1 pF of gate and emitter junction, so on the 0.1 us ramp at ss_cold the reset released 0.33 us after t_valid (lna_ref and lna_por alone, no mismatch, schematic). The PNPs are now W 0.68 um (0.6 fF of emitter junction each against 10 fF) and the pair W 24 L 2. The mirror node then came down from the supply in about 100 ns after a fast ramp, so the tail now carries 8 uA and the gain device that loads the comparator output is W 1 L 4 instead of W 4 L 8. The same run now releases 86 ns after t_valid.

@@ -36,8 +36,9 @@ crossings: rtl layout
 	@mkdir -p build/crossings
 	bash crossings/run.sh
 
+JOBS ?= 2
 tied-ramps: rtl layout
-	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
+	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j $(JOBS) --out build/tied_ramps
 
 # behavioural model against the transistors, one corner
 MODEL_CORNER ?= tt

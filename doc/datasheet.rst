@@ -21,7 +21,7 @@ Block diagram
                            |                                                             v
    clk, en, gain[1:0] --> lna_ctrl (SystemVerilog) <-- lna_latch (StrongARM) <-- lna_preamp <-- iref (20 uA)
                               ^ rst_n
-                           lna_por (supply threshold with hysteresis, reference good, en)
+                           lna_por (supply threshold with hysteresis, reference good)
 
 .. list-table:: Blocks
    :header-rows: 1
@@ -48,7 +48,7 @@ Block diagram
      - StrongARM latch with an SR output latch
      - schematic
    * - ``lna_por``
-     - power-on reset: a divided supply against a 1:8 PNP pair, with hysteresis, a reference-good flag and en
+     - power-on reset: a divided supply against a 2:48 PNP comparison at a 4:1 current ratio, with hysteresis and a reference-good flag
      - schematic
    * - ``lna_ctrl``
      - enable synchroniser, start wait, 5-bit SAR, latch clock gate, gain decoder
@@ -172,7 +172,7 @@ The timing below comes from the main bench (1 us supply ramp, en raised at t_val
 
 The bias row is measured 2 us after t_valid and held to the end of the run. The plot shows one calibration at tt with mismatch (sample 1 of the bias row): the code against time, and the error of the four bias branches (the two mirror outputs MB1 and MB3, and the drain currents of M1 and M3) against their targets of 35, 50, 175 and 125 times iref.
 
-The power-on reset releases ``rst_n`` once the supply is above its rising threshold, the reference drives at least about half of its current into a sense resistor, and en is high. It asserts again below its falling threshold.
+The power-on reset releases ``rst_n`` once the supply is above its rising threshold and the reference drives at least about half of its current into a sense resistor. It asserts again below its falling threshold. It does not look at en, which reaches the logic by its own pin, so rst_n depends on the supply and the reference alone. Below its working range the comparator output cannot rise, so a supply that stops at 1.0 or 1.3 V holds the logic in reset.
 
 .. list-table:: Power-on reset, por bench, supply ramped at about 0.1 V/us
    :header-rows: 1

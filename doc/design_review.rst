@@ -135,8 +135,8 @@ The first cut as built was reviewed by reading its circuits and the results of i
    * - R13
      - A power-on reset that waits for the reference could not meet 2 us, and one made from the reference collapses with it on a slow ramp.
      - serious
-     - ``lna_por`` compares a divided supply with the voltage of a vertical PNP pair, with hysteresis, and needs no reference to hold the logic in reset. It releases at 1.50 to 1.55 V and combines a reference-good flag and en. Release to done is still 17 clock edges, because the five wait cycles are kept (listed in ``signoff/pending`` as ``release_to_done``). With mismatch its trip point has a sigma near 40 mV at ss_cold, and in two of the 50 samples of the bias row it never releases, so the bias row stays open.
-     - Project rows ``por_rise``, ``por_fall`` and ``por_hysteresis`` (por bench) and ``bias_en_tied`` at every corner. The 0.1 us and 100 us ramps with en tied were run once outside CI (``make tied-ramps``).
+     - ``lna_por`` compares a divided supply with a vertical PNP comparison, with hysteresis, and needs no reference to hold the logic in reset. It combines only a reference-good flag, and en reaches the logic by its own pin. Release to done is still 17 clock edges, because the five wait cycles are kept (R19).
+     - Project rows ``por_rise_high``, ``por_rise_low``, ``por_fall_high``, ``por_hysteresis``, ``por_held_1v0`` and ``por_held_1v3`` (por bench, 10 samples at every corner) and ``bias_en_tied`` at every corner. The 0.1 us and 100 us ramps with en tied are run outside CI (``make tied-ramps``).
    * - R14
      - The benches never put en just after a rising clock edge, which delays done by up to about 80 ns.
      - minor
@@ -151,3 +151,73 @@ The first cut as built was reviewed by reading its circuits and the results of i
 The review also checked the phase margin of the MB1 gate loop by hand (about 85 degrees). The loops bench measures it, and the reference's follower loop, at every corner (row ``loop_stability``). The follower loop had 43 degrees at first, and its compensation was raised (see the design failures).
 
 The third attempt at the bias row and the drawn core changed the plan in these places, which have not been reviewed yet: M1, MB1, M3 and MB3 sit on res_high_po degeneration bypassed by 40 pF MIMs, MB3 runs at 1:2.5 from a 50-unit output of the mirror (the bias row holds it at 50 x iref), the replica has eight units sensed by eight copies of the reference resistor, the PMOS diode of the mirror has twelve units, vcas sits at 1.24 V at tt, and the supply power at tt is 14.7 mW.
+
+Review of the model, flow and datasheet landing
+-----------------------------------------------
+
+The landing of the model, the flow and the datasheet was reviewed by reading its netlists, the calibration waveform at tt, the plots, the pending list, the design failures, the crossings and a whole CI run. The plan was then read again for failures between its parts (R22 to R26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The reset's comparator inputs moved only 70 mV a volt of supply, so its release had a mismatch sigma of 45 mV at ss_cold (1.476 to 1.598 V in 10 samples), and in sample 4 at ss_cold and at ss_hot the bias row never calibrated.
+     - serious
+     - ``lna_por`` now compares 2 against 48 PNPs at a 4:1 current ratio (ut ln 96) from a stiffer divider, so its inputs move about 120 mV a volt, with a weak-inversion NMOS pair and LVT PMOS loads. Switching the mismatch of one device at a time showed that the old LVT PMOS pair and NMOS loads gave 37 and 42 mV. The release sigma is now 5.7 to 7.0 mV, its mean less 5 sigma 1.487 V or more against the 1.48 V at which the trim is still correct at ss_cold and ss_hot, its mean plus 5 sigma 1.567 V or less, and the fall point's mean plus 5 sigma 1.491 V or less. Below its working range the comparator output cannot rise, so ramps that stop at 1.0 or 1.3 V hold the logic in reset.
+     - Project rows ``por_rise_high``, ``por_rise_low``, ``por_rise_sigma``, ``por_fall_high``, ``por_fall_sigma``, ``por_hysteresis``, ``por_held_1v0`` and ``por_held_1v3`` (10 samples at every corner), and row ``bias`` (50 samples).
+   * - R17
+     - With en tied on a slow ramp the trim is made near the release voltage, and the trimmed bias then followed the supply (3.97 % at ff_hot with high res and cap on the 100 us ramp).
+     - serious
+     - The MB1 gate loop was pulled up by 40 kohm from vdd, so ib1 sat 0.38 V under vdd at ff_hot with high res and cap and its output followed the supply. The pull-up is now a PMOS copy of the DAC unit current. The rest of the shift comes from the drawn core (the bias3 and vcas outputs leave their cascodes no headroom below about 1.65 V, and pcasc follows vdd) and from the reference's output sink, whose changes slowed its start-up and were withdrawn. Not closed (see the design failures).
+     - Project row ``supply_rise`` (trim at 1.49 V, bias at 1.98 V with the code held, every corner), listed in ``signoff/pending``. ``make tied-ramps`` with 10 samples at ss_cold and ff_hot on the 100 us ramp.
+   * - R18
+     - The noise figure had no margin: 4.07 dB at ff_hot and 4.55 dB at the crossing ss_hot with low res and cap, where stage 2 gave most of F - 1.
+     - serious
+     - M1 is 90 um wide at the same current (gm/Id 7.8 at tt), the de-Q resistor is n diffusion (72 ohm), whose smaller corner spread and larger temperature coefficient raise the stage-1 gain where it was lowest, Ls is 0.75 nH and the bypass of M1's degeneration is 60 pF. The noise figure is 4.2 dB or less at every corner and crossing.
+     - Rows ``nf_hg`` and ``nf_hg_stretch``; ``make crossings``.
+   * - R19
+     - The five wait cycles left 0.16 us of settling inside the 2 us at ss_hot with low res and cap.
+     - minor
+     - Not removed. The overshoot comes from the one-unit vcas output charging about 5 pF and from the MB1 loop's slow pull-up, which leave the bias3 and ib1 outputs in triode after en. Diagnostic runs showed that start-up paths inside the drawn core and a faster MB1 loop are both needed (see the design failures).
+     - ``release_to_done`` in ``signoff/pending``; rows ``bias_fast_ramp`` and ``bias_en_tied``.
+   * - R20
+     - Three measured misses of runs outside CI were kept in the document Crossings, and a later product was listed as pending.
+     - serious
+     - Every measured miss, in CI or outside it, stands in ``signoff/pending``, under a key with no colon where no configuration judges it. The 5 GHz band is named in the README as a later product.
+     - ``.ci/run`` prints ``signoff/pending``.
+   * - R21
+     - ``make`` on a fresh clone stopped because the main target did not build the layout.
+     - serious
+     - Every simulating target builds the layout and the logic, and ``.ci/run`` runs ``make`` before ``make test``.
+     - ``.ci/run`` on a fresh clone.
+   * - R22
+     - The drift of R17 was never seen at 1.98 V, and with it the budget gave 3.6 % systematic and 3.4 % random at 3 sigma, over 6 %.
+     - serious
+     - The rise is judged at 1.98 V with the code held. The budget with measured terms is in the datasheet (section Calibration) and does not close at 3 sigma (see the design failures).
+     - Project row ``supply_rise``; ``make pairs``.
+   * - R23
+     - Raising the stage-1 gain everywhere for the noise figure spends the low-gain IIP3 at the cold and high-capacitance corners.
+     - serious
+     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 is 14.1 to 15.0 dB at the corners, and 16.1 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.81 dBm or more at every corner and crossing.
+     - Rows ``iip3_lg`` and ``nf_hg``; ``make crossings``, which runs the model bench too.
+   * - R24
+     - A fixed 11 nH Lg cannot match 300 fF of pad capacitance.
+     - serious
+     - Not built yet. The Lg that centres the match for 100 to 300 fF comes with the drawn input stage.
+     - Pad-range run outside CI, with the drawn input stage.
+   * - R25
+     - The slowest release to done is with en tied, where en is never low, and the clock-phase release row took its offset from the old reset.
+     - serious
+     - Release to done is timed from the later of rst_n and en. The new reset releases about 12 ns after a valid supply at ss_cold on the 1 us ramp, so the row puts the rising clock edge 2 ns before it (en_phase -10 ns).
+     - Rows ``bias_en_tied`` and ``bias_clock_phase_release``; ``make tied-ramps``.
+   * - R26
+     - A standby that keeps the trim is impossible while ``lna_por`` folds en into rst_n.
+     - serious
+     - ``lna_por`` no longer takes en, and en reaches ``lna_ctrl`` by its own pin. The standby mode itself, which keeps the code while en is low, is built with the drawn blocks.
+     - Logic testbench and reset test (rows ``logic_bench``, ``logic_reset``).

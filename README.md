@@ -14,7 +14,7 @@ A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g
                          |                                                             v
  clk, en, gain[1:0] --> lna_ctrl (SystemVerilog) <-- lna_latch (StrongARM) <-- lna_preamp <-- iref (20 uA, bench)
                             ^ rst_n
-                         lna_por (supply threshold with hysteresis, reference good, en)
+                         lna_por (supply threshold with hysteresis, reference good)
 ```
 
 The second stage and its bias mirror (`lna_core`) are drawn by `layout/lna_core.py` and extracted, and every bench simulates that extraction. The other blocks are schematics with junction areas and estimated wire loads.

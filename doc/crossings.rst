@@ -183,7 +183,7 @@ The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us 
 
    signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
-at the corners of the specification and at the crossings. One run on the 100 us ramp takes several CPU minutes. The figures below come from one such run (with ``-j 8``) with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after the third attempt at the bias row. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+at the corners of the specification and at the crossings, and the row ``bias_en_tied_slow_samples`` with 10 mismatch samples on the 100 us ramp at ss_cold and ff_hot. One run on the 100 us ramp takes several CPU minutes, so ``JOBS`` sets how many run at once. The figures below come from one such run (``make tied-ramps JOBS=7``) with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design with the redesigned power-on reset, the MB1 gate loop pulled up by a DAC unit copy and the rebalanced stage 1. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
 
 .. list-table::
    :header-rows: 1
@@ -196,148 +196,147 @@ at the corners of the specification and at the crossings. One run on the 100 us 
      - Bias error
    * - tt
      - 0.1 us
-     - 0.087 us
+     - 0.097 us
      - 1.751 us
      - 13
      - 1.61 %
    * - tt
      - 100 us
-     - -6.11 us
-     - -4.46 us
+     - -5.184 us
+     - -3.559 us
      - 14
-     - 1.16 %
+     - 1.31 %
    * - ss_cold
      - 0.1 us
-     - 0.103 us
+     - 0.122 us
      - 1.741 us
      - 18
      - 1.16 %
    * - ss_cold
      - 100 us
-     - -4.99 us
-     - -3.36 us
+     - -6.217 us
+     - -4.559 us
      - 19
-     - 1.94 %
+     - 2.22 %
    * - ss_hot
      - 0.1 us
-     - 0.135 us
-     - 1.741 us
+     - 0.151 us
+     - 1.841 us
      - 17
-     - 1.23 %
+     - 1.26 %
    * - ss_hot
      - 100 us
-     - -7.47 us
-     - -5.86 us
+     - -6.357 us
+     - -4.659 us
      - 17
      - 1.24 %
    * - ff_cold
      - 0.1 us
-     - 0.057 us
-     - 1.659 us
+     - 0.062 us
+     - 1.759 us
      - 9
-     - 1.38 %
+     - 1.45 %
    * - ff_cold
      - 100 us
-     - -5.07 us
-     - -3.38 us
+     - -4.799 us
+     - -3.177 us
      - 10
      - 1.66 %
    * - ff_hot
      - 0.1 us
-     - 0.078 us
+     - 0.086 us
      - 1.759 us
      - 8
-     - 1.11 %
+     - 1.52 %
    * - ff_hot
      - 100 us
-     - -6.15 us
-     - -4.48 us
+     - -4.510 us
+     - -2.877 us
      - 8
-     - 1.89 %
+     - 1.64 %
    * - ff_hot_low_vdd
-     - 0.1 us
-     - 0.120 us
-     - 1.741 us
-     - 8
-     - 2.14 %
-   * - ff_hot_low_vdd
-     - 100 us
-     - -7.53 us
-     - -5.86 us
-     - 8
-     - 2.13 %
-   * - ss_cold_low_rc
      - 0.1 us
      - 0.136 us
      - 1.741 us
+     - 8
+     - 1.70 %
+   * - ff_hot_low_vdd
+     - 100 us
+     - -5.554 us
+     - -3.859 us
+     - 8
+     - 1.69 %
+   * - ss_cold_low_rc
+     - 0.1 us
+     - 0.146 us
+     - 1.841 us
      - 7
-     - 1.67 %
+     - 2.33 %
    * - ss_cold_low_rc
      - 100 us
-     - -4.94 us
-     - -3.26 us
+     - -6.220 us
+     - -4.559 us
      - 7
-     - 1.67 %
+     - 2.37 %
    * - ss_hot_low_rc
      - 0.1 us
-     - 0.168 us
+     - 0.189 us
      - 1.841 us
      - 6
-     - 0.82 %
+     - 1.50 %
    * - ss_hot_low_rc
      - 100 us
-     - -7.45 us
-     - -5.76 us
+     - -6.122 us
+     - -4.459 us
      - 6
-     - 0.75 %
+     - 1.43 %
    * - ff_cold_high_rc
      - 0.1 us
-     - 0.049 us
-     - 1.659 us
+     - 0.068 us
+     - 1.759 us
      - 22
      - 0.47 %
    * - ff_cold_high_rc
      - 100 us
-     - -5.09 us
-     - -3.48 us
+     - -4.826 us
+     - -3.177 us
      - 22
-     - 0.59 %
+     - 0.60 %
    * - ff_hot_high_rc
      - 0.1 us
-     - 0.065 us
+     - 0.088 us
      - 1.759 us
      - 20
-     - 1.85 %
+     - 3.23 %
    * - ff_hot_high_rc
      - 100 us
-     - -6.24 us
-     - -4.58 us
+     - -4.742 us
+     - -3.077 us
      - 20
-     - 3.97 %
+     - 2.95 %
 
-Every case holds 6%. On the 100 us ramp the trim is made near 1.50 V, and the bias then moves as vdd rises to the corner's supply. At ff_hot_high_rc the error grows from 1.85% (0.1 us ramp) to 3.97%, and at ss_cold from 1.16% to 1.94%, against the 0.3% that the budget allows for the supply rise (see Open misses). On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
+.. list-table:: 100 us ramp, en tied to vdd, mismatch samples
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Release
+     - SAR code
+     - Bias error
+   * - ss_cold
+     - 10
+     - -7.17 to -5.48 us
+     - 16 to 22
+     - 0.91 to 3.03 %
+   * - ff_hot
+     - 10
+     - -5.39 to -3.90 us
+     - 7 to 10
+     - 0.71 to 3.08 %
+
+Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage of the power-on reset, near 1.51 to 1.53 V, and the bias then moves as vdd rises to the corner's supply. The 100 us ramp reads the bias 2 us after t_valid, when vdd on the 1.98 V corners is only about 1.66 V, so the full rise to 1.98 V is judged by the row ``supply_rise`` of the design's configuration instead, with the code held. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
 
 Open misses
 -----------
 
-The runs of this document are outside CI, so their misses are recorded here and in the datasheet rather than in the pending list of the sign-off, which holds what CI judges.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Value
-     - Limit or budget
-     - Reason, and what is not built
-   * - Gain from the input port to the gate of M3 at ff_cold_high_rc
-     - 16.12 dB at 2.44 GHz (sparam bench), low-gain IIP3 -12.81 dBm (model)
-     - 15.5 dB in the document LNA architecture (section Budgets), with the IIP3 at -13 dBm or more
-     - Fast devices at -40 C give M1 its highest gm while high resistance raises the de-Q resistor. A lower de-Q resistor would bring the gain under 15.5 dB there but raise the noise figure at ss_hot_low_rc (3.97 dB against the 4.2 dB of the budget), and the IIP3 still holds -13 dBm.
-   * - Bias error after the supply rises, en tied to vdd, 100 us ramp, ff_hot_high_rc
-     - 3.97 % (1.85 % on the 0.1 us ramp), no mismatch
-     - 0.3 % of the bias budget for the supply rise, inside the 6 % of the row
-     - The trim is made near 1.50 V and vdd then rises to 1.98 V. The row holds without mismatch, but with mismatch it is not shown.
-   * - Release to done, en tied to vdd, 0.1 us ramp, ss_hot_low_rc
-     - 1.84 us after t_valid (17 clock edges from the release)
-     - 1.6 to 1.7 us in the document LNA architecture (section Operation), inside the 2 us of the bias row
-     - The five wait cycles that cover the overshoot of the mirror and of MB1 after en are kept, which leaves 0.16 us of settling. Holding bias1 and the gate of M1 near their operating point while en is low, then cutting the wait, is not built.
+The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.12 dB into the gate of M3, against the 15.5 dB cap) and ``nf_hg_stretch``.

@@ -30,7 +30,7 @@ Block diagram
      - Function
      - View
    * - ``lna_stage1``
-     - M1 common source (W 60 um, L 0.15 um) and M2 cascode, source coil Ls, extra gate-source MIM, DC block and gate bias resistor, bias device MB1 with its gate loop, L1 tank MIM, de-Q resistor R1, coupling MIM to stage 2
+     - M1 common source (W 90 um, L 0.15 um) and M2 cascode, source coil Ls, extra gate-source MIM, DC block and gate bias resistor, bias device MB1 with its gate loop, L1 tank MIM, de-Q resistor R1 (n diffusion), coupling MIM to stage 2
      - schematic
    * - ``lna_core``
      - M3 common source at a fixed current, common-gate segments A, B and C (1, 1 and 2 units) that route their current to the output tank or the dump node, steering drivers, and the cascode bias mirror with its replica
@@ -115,7 +115,7 @@ Operating conditions
    * - Gate coil Lg (off-chip)
      - 11 nH, Q 30
    * - Source coil Ls, tank coils L1 and L2 (off the drawn core)
-     - 0.975 nH, 3 nH and 8 nH, Q 10 at 2.44 GHz
+     - 0.75 nH, 3 nH and 8 nH, Q 10 at 2.44 GHz
    * - Board
      - 150 fF on each RF pad, 1 nH bond on each supply pad
 
@@ -142,72 +142,124 @@ The timing below comes from the main bench (1 us supply ramp, en raised at t_val
    * - tt
      - 13
      - 1.64 us
-     - 87 ns
+     - 97 ns
      - 1.75 us
      - 1.61 %
    * - ss_cold
      - 18
      - 1.64 us
-     - 103 ns
+     - 122 ns
      - 1.74 us
      - 1.16 %
    * - ss_hot
      - 17
      - 1.64 us
-     - 135 ns
-     - 1.74 us
-     - 1.23 %
+     - 151 ns
+     - 1.84 us
+     - 1.26 %
    * - ff_cold
      - 9
      - 1.62 us
-     - 57 ns
-     - 1.66 us
-     - 1.38 %
+     - 62 ns
+     - 1.76 us
+     - 1.45 %
    * - ff_hot
      - 8
-     - 1.62 us
-     - 78 ns
+     - 1.72 us
+     - 86 ns
      - 1.76 us
-     - 1.11 %
+     - 1.52 %
+
+The bias budget of the document LNA architecture (section Budgets) is set against measured terms below, for the worst branch. The terms come from the CI run named under Performance (calibration bench, 10 mismatch samples a corner, and the supply-rise bench, extracted core). A sigma from 10 samples is itself uncertain by about a quarter.
+
+.. list-table:: Bias error at 2 us, worst branch, against the budget
+   :header-rows: 1
+
+   * - Term
+     - Kind
+     - Allowance
+     - Measured
+   * - Half an LSB at the lowest code found (code 7, ff_hot)
+     - systematic
+     - 2.1 %
+     - 1.61 %
+   * - Error with no mismatch (mirrors, settling and the rounding residual of the corner's code)
+     - systematic
+     - 1.0 %
+     - 0.46 to 1.62 %
+   * - Supply rising from 1.49 V to 1.98 V after the trim, code held
+     - systematic
+     - 0.5 %
+     - 1.57 to 5.28 %
+   * - Random, 3 sigma of the M3 branch (the M3 pair, the common error of the loop and the scatter of the rounding)
+     - random
+     - 3.4 %
+     - 3.9 to 7.3 %
+   * - Total at 3 sigma (rounding, supply rise and random, worst corner)
+     -
+     - 7.0 %
+     - 14 %
+
+The budget does not close at 3 sigma, mostly through the supply rise and the M3 branch (see the design failures). The row itself holds in every sample, because it trims at the corner's own supply, where the supply-rise term is absent, and its worst sample is 4.21 % (tt, sample 8).
 
 The bias row is measured 2 us after t_valid and held to the end of the run. The plot shows one calibration at tt with mismatch (sample 1 of the bias row): the code against time, and the error of the four bias branches (the two mirror outputs MB1 and MB3, and the drain currents of M1 and M3) against their targets of 35, 50, 175 and 125 times iref.
 
 The power-on reset releases ``rst_n`` once the supply is above its rising threshold and the reference drives at least about half of its current into a sense resistor. It asserts again below its falling threshold. It does not look at en, which reaches the logic by its own pin, so rst_n depends on the supply and the reference alone. Below its working range the comparator output cannot rise, so a supply that stops at 1.0 or 1.3 V holds the logic in reset.
 
-.. list-table:: Power-on reset, por bench, supply ramped at about 0.1 V/us
+.. list-table:: Power-on reset, por bench, supply ramped at 25 mV/us, 10 mismatch samples a corner, schematic
    :header-rows: 1
 
    * - Corner
-     - Rising threshold
-     - Falling threshold
-     - Hysteresis
+     - Release, mean
+     - Release, sigma
+     - Release, mean - 5 sigma to mean + 5 sigma
+     - Fall point, mean
+     - Fall point, mean + 5 sigma
+     - Least hysteresis
    * - tt
-     - 1.517 V
-     - 1.437 V
-     - 80 mV
+     - 1.530 V
+     - 6.3 mV
+     - 1.498 to 1.561 V
+     - 1.452 V
+     - 1.483 V
+     - 77 mV
    * - ss_cold
-     - 1.553 V
+     - 1.522 V
+     - 6.1 mV
+     - 1.492 to 1.553 V
      - 1.441 V
-     - 113 mV
+     - 1.472 V
+     - 80 mV
    * - ss_hot
-     - 1.506 V
-     - 1.430 V
-     - 76 mV
+     - 1.522 V
+     - 7.0 mV
+     - 1.487 to 1.557 V
+     - 1.444 V
+     - 1.478 V
+     - 77 mV
    * - ff_cold
      - 1.527 V
-     - 1.441 V
-     - 85 mV
+     - 5.7 mV
+     - 1.498 to 1.555 V
+     - 1.448 V
+     - 1.477 V
+     - 78 mV
    * - ff_hot
-     - 1.502 V
-     - 1.436 V
-     - 66 mV
+     - 1.534 V
+     - 6.6 mV
+     - 1.501 to 1.567 V
+     - 1.459 V
+     - 1.491 V
+     - 74 mV
+
+The release must lie between the lowest supply at which the trim is still correct (1.48 V at ss_cold and ss_hot, from the supply-rise bench swept in 20 mV steps, extracted core) and 1.60 V, and the fall point must stay under 1.52 V, so a 100 mV dip from 1.62 V keeps the trim. The reset draws 37 uA at tt.
 
 .. image:: calibration_tt.png
 
 Performance
 -----------
 
-The table below holds every row of the specification and of the project, with its limit and its least, typical and worst value over the five corners. It was generated by ``make datasheet-table`` from the values of ``.ci/run`` on a fresh clone of commit c74bf7f, the run that also gave every other figure of this document except the two-tone check and drew its plots (``make plots``). In every transistor row ``lna_core`` is extracted from its layout with its wiring capacitance and the other blocks are schematics with junction areas and estimated wire loads. The RF benches use the code of a trim search held through the kit buffers, and the calibration and main benches use the code that the logic finds.
+The table below holds every row of the specification and of the project, with its limit and its least, typical and worst value over the five corners. It was generated by ``make datasheet-table`` from the values of ``.ci/run`` on a fresh clone of commit 6db4bd4, the run that also gave every other figure of this document except the two-tone check, the crossings and the layout of the logic, and drew its plots (``make plots``). In every transistor row ``lna_core`` is extracted from its layout with its wiring capacitance and the other blocks are schematics with junction areas and estimated wire loads. The RF benches use the code of a trim search held through the kit buffers, and the calibration and main benches use the code that the logic finds.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -243,7 +295,7 @@ The table below holds every row of the specification and of the project, with it
      - 85 C
      - low
 
-In the bias row two of the 50 runs gave no value, because the power-on reset did not release in mismatch sample 4 at ss_cold and at ss_hot (see Limitations). The noise stretch of 3.5 dB is missed at ss_hot and ff_hot. Every other row is met.
+Every one of the 50 samples of the bias row calibrates and holds 6 %. The row supply_rise is missed at every corner, and the noise stretch of 3.5 dB at ss_hot and ff_hot (see Limitations). Every other row is met.
 
 .. list-table:: Gain steps, sparam bench, worst in band
    :header-rows: 1
@@ -254,16 +306,16 @@ In the bias row two of the 50 runs gave no value, because the power-on reset did
      - S21, lowest corner
    * - 00
      - A, B, C
-     - 18.04 dB
-     - 14.03 dB (ff_hot)
+     - 18.10 dB
+     - 15.02 dB (ff_hot)
    * - 01
      - A, B
-     - 11.51 dB
-     - 7.91 dB (ff_hot)
+     - 11.55 dB
+     - 8.90 dB (ff_hot)
    * - 10, 11
      - A
-     - 5.59 dB
-     - 2.19 dB (ff_hot)
+     - 5.63 dB
+     - 3.01 dB (ss_hot)
 
 .. include:: datasheet_table.rst
 
@@ -294,11 +346,11 @@ The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its ope
      - ff_cold
      - ff_hot
    * - G1 at 2.44 GHz
-     - 14.59 dB
-     - 15.30 dB
-     - 14.40 dB
-     - 14.95 dB
-     - 13.22 dB
+     - 14.67 dB
+     - 14.81 dB
+     - 14.87 dB
+     - 14.96 dB
+     - 14.13 dB
    * - G2 at 2.44 GHz, high, medium, low gain
      - 3.62, -2.94, -8.81 dB
      - 3.25, -3.26, -9.21 dB
@@ -306,49 +358,49 @@ The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its ope
      - 4.22, -2.11, -7.77 dB
      - 1.62, -4.60, -10.34 dB
    * - High-gain S21, lowest in band, model and transistors
-     - 18.03, 18.04 dB
-     - 17.80, 17.80 dB
-     - 14.90, 14.90 dB
-     - 18.32, 18.38 dB
-     - 13.97, 14.03 dB
+     - 18.12, 18.10 dB
+     - 17.31, 17.31 dB
+     - 15.35, 15.36 dB
+     - 18.43, 18.49 dB
+     - 14.97, 15.02 dB
    * - Largest S21 difference over the band (row model_agreement)
-     - 0.024 dB
-     - 0.025 dB
-     - 0.029 dB
-     - 0.058 dB
-     - 0.056 dB
+     - 0.018 dB
+     - 0.018 dB
+     - 0.023 dB
+     - 0.055 dB
+     - 0.052 dB
    * - Noise figure, worst in band, and its stage-1 and stage-2 terms of F
-     - 3.02 dB, 0.48, 0.40
-     - 2.31 dB, 0.37, 0.24
-     - 3.98 dB, 0.72, 0.65
-     - 2.07 dB, 0.30, 0.22
-     - 4.07 dB, 0.62, 0.79
+     - 2.86 dB, 0.42, 0.40
+     - 2.26 dB, 0.32, 0.27
+     - 3.64 dB, 0.59, 0.58
+     - 1.94 dB, 0.26, 0.22
+     - 3.58 dB, 0.51, 0.63
    * - sqrt(4/3 abs(a1/a3)) of M1 and M3 at a fixed drain, peak at vgs
-     - 0.77, 0.78 V
-     - 0.76, 0.79 V
-     - 0.88, 0.84 V
-     - 0.49, 0.66 V
-     - 0.80, 0.75 V
+     - 0.66, 0.78 V
+     - 0.60, 0.79 V
+     - 0.68, 0.84 V
+     - 0.43, 0.66 V
+     - 0.71, 0.75 V
    * - vgs of M1 and M3 per ampere across its own channel at 20 MHz
-     - 22.7, 23.7 ohm
-     - 22.7, 24.4 ohm
-     - 25.9, 27.1 ohm
-     - 17.4, 19.2 ohm
-     - 21.8, 21.9 ohm
+     - 19.4, 23.7 ohm
+     - 19.0, 24.4 ohm
+     - 21.7, 27.1 ohm
+     - 14.9, 19.2 ohm
+     - 18.9, 21.9 ohm
    * - IIP3 terms at the port, M1 and M3
-     - -3.76, -8.27 dBm
-     - -3.50, -8.94 dBm
-     - -2.82, -7.77 dBm
-     - -6.22, -9.89 dBm
-     - -3.88, -8.05 dBm
+     - -6.18, -8.41 dBm
+     - -6.17, -8.52 dBm
+     - -5.47, -8.27 dBm
+     - -8.89, -9.98 dBm
+     - -6.24, -8.98 dBm
    * - Low-gain IIP3, both terms, worse product (row iip3_lg)
-     - -9.59 dBm
-     - -10.03 dBm
-     - -8.98 dBm
-     - -11.44 dBm
-     - -9.46 dBm
+     - -10.45 dBm
+     - -10.51 dBm
+     - -10.10 dBm
+     - -12.48 dBm
+     - -10.83 dBm
 
-At tt the IIP3 is 1.9 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because both devices tolerate about 0.77 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take about 1 dB of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest. At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
+At tt the IIP3 is 1.0 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because M1 and M3 tolerate about 0.66 and 0.78 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take part of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest, and the 90 um M1 of the rebalanced stage 1 lowered its own term there from -6.22 to -8.89 dBm. At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
 
 The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves a numerical floor 30 dB under the smallest product.
 
@@ -379,7 +431,7 @@ Layout
 
 ``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 332 x 399 um and holds 299 extracted transistors. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
 
-In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 14.03 dB at its worst corner (ff_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
+In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 15.02 dB at its worst corner (ff_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
 
 .. image:: lna_core_layout.png
 
@@ -411,11 +463,12 @@ The least setup slack is on the 10 ns bound from en and rst_n to the asynchronou
 Limitations
 -----------
 
-Every row of the specification is built. The bias row stands open in ``signoff/pending``, which CI prints, with its measured value and reason. The other three cases below come from runs outside CI and are recorded in the document Crossings (section Open misses).
+Every row of the specification is built and met. ``signoff/pending``, which CI prints, lists every figure that is not met yet, in CI and in the runs outside it, with its value and reason.
 
-- Bias row. 48 of the 50 mismatch samples are within 6% (worst 3.95%, ff_cold sample 4). In sample 4 at ss_cold and at ss_hot the power-on reset never releases at 1.62 V, because the mismatch of its comparator moves the rising threshold with a sigma near 40 mV at ss_cold, and the calibration never starts.
-- Release to done. The calibration takes 17 clock edges from the release. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing outside the five corners), done comes 1.84 us after t_valid, which leaves 0.16 us of the 2 us for settling.
-- Supply rise after the trim. On a 100 us ramp with en tied to vdd the trim is made near 1.50 V, and the bias error then grows to 3.97% at ff_hot with high resistors and capacitors (no mismatch) as vdd rises, against the 0.3% that the bias budget allows.
-- At ss, 85 C and 1.62 V with low resistors and capacitors (a crossing outside the five corners) the high-gain noise figure is 4.55 dB.
+- Supply rise after the trim (row supply_rise). Trimmed at 1.49 V and taken to 1.98 V with the code held, the bias moves by 1.57 % (ff_cold) to 5.28 % (ss_hot), against the 0.5 % of the bias budget. The drawn core's bias3 and vcas outputs and the reference's output sink have too little headroom near 1.5 V. With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row still holds, at 3.08 % or less in 10 mismatch samples at ss_cold and at ff_hot (``make tied-ramps``).
+- Release to done. The calibration takes 17 clock edges from the release. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing outside the five corners), done comes 1.84 us after t_valid, against the 1.4 us aimed at, which leaves 0.16 us of the 2 us for settling.
+- The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.81 dBm.
+- The noise stretch of 3.5 dB is missed at ss_hot and ff_hot, and at two hot crossings.
+- The bias budget with measured terms does not close at 3 sigma (section Calibration), although every sample of the bias row holds 6 %.
 
 The noise of the clocked comparator is not simulated, because ngspice has no periodic noise analysis and its devices are silent in transient. The coils are lumped with a fixed Q, and the extraction of the core holds capacitance only.

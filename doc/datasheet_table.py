@@ -15,6 +15,7 @@ SOURCES = {
     "model": "model, block runs with lna_core extracted",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
+    "por": "transistors, lna_ref and lna_por alone",
 }
 TRANSISTORS = "transistors, lna_core extracted"
 LAYOUT = "transistors, lna_core alone, extracted"
@@ -22,6 +23,11 @@ LAYOUT = "transistors, lna_core alone, extracted"
 
 class TableError(Exception):
     pass
+
+
+def corner_of(where):
+    """The corner that a value's place names first ("tt sample 4", "tt, 3sigma of 10 samples")."""
+    return re.split(r"[ ,]", where, maxsplit=1)[0]
 
 
 def rows_of(config):
@@ -115,7 +121,7 @@ def table(configs):
             if not found:
                 raise TableError(f"row {name} has no values in {spec}")
             finite = [value for _, value in found if not math.isnan(value)]
-            typical = [(where, value) for where, value in found if where.split()[0] == "tt"]
+            typical = [(where, value) for where, value in found if corner_of(where) == "tt"]
             where, worst = worst_of(row, found)
             failed = len(found) - len(finite)
             if failed:

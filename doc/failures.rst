@@ -170,3 +170,6 @@ Noise figure without margin at the hot corners
    Every other row that was rerun holds. The gain step is 11.84 to 12.48 dB and the model agrees with the transistors within 0.055 dB. The worst loop phase margin is 72.8 degrees (loops bench, ff_hot), and the MB1 loop has 85.9 degrees or more. The supply power at tt is 14.70 mW (main bench). Without mismatch the bias rows give at most 1.60 % (tt), and 1.07 to 1.38 % at the other four corners. With 10 mismatch samples the worst bias error is 2.65 % at tt, 2.63 % at ss_cold, 3.00 % at ss_hot and 2.45 % at ff_cold (calibration bench, extracted core), against 3.95 % before. At ss_cold samples 4, 7 and 9 give no value, because lna_por stays in reset. The n diffusion resistor carries no mismatch parameter, so every device after it in the netlist takes other draws of the fixed seeds, and samples 7 and 9 are other dies than before. At ss_hot every sample now calibrates, sample 4 included. In the same run with R1 drawn as a 72 ohm res_high_po, only sample 4 stopped in reset, and the worst of the other nine was 3.28 %.
 
    The stretch of 3.5 dB is still missed at ss_hot (3.64 dB) and ff_hot (3.57 dB), and at the crossings ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc (3.97 dB). At ss_hot the F - 1 of 1.31 holds 0.45 from M3, 0.26 from M1, 0.16 from R1, 0.14 from Lg, 0.06 from M2 and 0.06 from the gate bias resistor. More gain would shrink the part of M3, but R1 is held by the low-gain IIP3 at ff_cold_high_rc, -12.81 dBm against the -13 dBm of the budget, and at 74 ohm it was -12.93 dBm there. A gain raised at 85 C alone would not reach the stretch either, because the gain into M3 at ss_hot is already 14.87 dB, and the 0.63 dB left under the 15.5 dB of the budget would take about 0.075 off F - 1 (from the 0.56 of M3 and the stage-2 cascodes), no more than the 0.073 that 3.5 dB needs, so the stretch at ss_hot has no margin to win by gain. The wider M1 spends part of that margin, because its own term at ff_cold fell from -6.22 to -8.85 dBm at gm/Id 10.6. The gain into M3 at ff_cold_high_rc is 16.12 dB, still over the budget's 15.5 dB at that crossing, while at the five corners it lies between 14.14 and 14.97 dB. The peak of the gain into M3 at tt moved from 2.41 to 2.37 GHz, and the tank was not retuned, since the noise figure at tt varies only from 2.76 to 2.86 dB over the band.
+
+Bias budget at 3 sigma
+   The plan's budget of the bias error gave 3.6 % systematic and 3.4 % random at 3 sigma, over the specification's 6 %, and it was to be closed with the cheapest lever. With measured terms it is further off. Half an LSB at the lowest code found (code 7 at ff_hot) is 1.61 %, the rise of the supply from 1.49 V to 1.98 V with the code held moves the bias by up to 5.28 % (row supply_rise), and the M3 branch has a sigma of 1.30 to 2.43 % over the 10 samples of each corner (calibration bench, extracted core), about 7.3 % at 3 sigma, which holds the M3 pair, the common error of the loop and the scatter of the rounding. A sixth DAC bit would halve the rounding, but it costs two clock cycles, which only a shorter wait could pay for within the 2 us, and the wait stays at five cycles (see overshoot after en not removed). The random part of the M3 branch needs more DC degeneration under M3 and MB3, which the bias3 headroom at ss limits (see bias row, third attempt). Neither is built, so the budget stays open in ``signoff/pending``. Every one of the 50 samples of the bias row holds 6 %, at 4.21 % or less (tt, sample 8), because the row trims at the corner's own supply.

@@ -46,3 +46,12 @@ def test_garbled_values_fail(tmp_path):
     table.write_text("name;value\ns21_hg;18\n")
     with pytest.raises(datasheet_table.TableError):
         datasheet_table.read_values(table)
+
+
+@pytest.mark.parametrize("where", ["tt", "tt sample 4", "tt, 3sigma of 10 samples", "tt ramp=1e-07"])
+def test_corner_of_a_typical_place(where):
+    assert datasheet_table.corner_of(where) == "tt"
+
+
+def test_corner_of_another_place():
+    assert datasheet_table.corner_of("ff_hot, sigma of 10 samples") == "ff_hot"

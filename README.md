@@ -21,22 +21,24 @@ The second stage and its bias mirror (`lna_core`) are drawn by `layout/lna_core.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit c74bf7f, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
+The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing and its bias budget, the power-on reset, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit 6db4bd4, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| High-gain S21, 2.40 to 2.48 GHz, transistors | 18.04 to 18.20 dB | 14.03 dB (ff_hot) | 12 dB or more | sparam |
-| Step from high to low gain, transistors | 12.31 to 12.48 dB | 11.84 dB (ff_hot) | 9 to 15 dB | sparam |
-| S11, every gain step, transistors | -11.27 dB | -9.05 dB (ff_hot) | -7 dB or less | sparam |
-| High-gain noise figure, transistors | 3.02 dB | 4.07 dB (ff_hot) | 4.5 dB or less (3.5 stretch) | noise |
-| Bias error, 10 mismatch samples a corner, transistors | 3.14 % | 3.95 % (ff_cold), 2 samples not calibrated | 6 % or less | calibration |
-| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.07 dB | 15.06 dB (ss_hot) | 12 dB or more | main |
+| High-gain S21, 2.40 to 2.48 GHz, transistors | 18.10 to 18.30 dB | 15.02 dB (ff_hot) | 12 dB or more | sparam |
+| Step from high to low gain, transistors | 12.31 to 12.48 dB | 11.84 dB | 9 to 15 dB | sparam |
+| S11, every gain step, transistors | -11.38 dB | -9.62 dB (ss_hot) | -7 dB or less | sparam |
+| High-gain noise figure, transistors | 2.86 dB | 3.64 dB (ss_hot) | 4.5 dB or less (3.5 stretch) | noise |
+| Bias error, 10 mismatch samples a corner, transistors | 4.21 % | 4.21 % (tt, sample 8), all 50 samples calibrated | 6 % or less | calibration |
+| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.13 dB | 15.52 dB (ss_hot) | 12 dB or more | main |
 | Supply power, transistors | 14.69 mW | | 16 mW or less (tt) | main |
-| Low-gain IIP3, model | -9.59 dBm | -11.44 dBm (ff_cold) | -15 dBm or more | model |
-| High-gain S21, model against transistors | 0.024 dB | 0.058 dB (ff_cold) | 1 dB or less | model |
+| Low-gain IIP3, model | -10.45 dBm | -12.48 dBm (ff_cold) | -15 dBm or more | model |
+| High-gain S21, model against transistors | 0.018 dB | 0.055 dB (ff_cold) | 1 dB or less | model |
+| Power-on reset release, mean - 5 sigma to mean + 5 sigma, 10 samples, schematic | 1.498 to 1.561 V | 1.487 V (ss_hot) to 1.567 V (ff_hot) | 1.48 to 1.60 V (project rows) | por |
+| Bias shift from a trim at 1.49 V to 1.98 V, code held, transistors | 2.73 % | 5.28 % (ss_hot) | 0.5 % or less (project row, pending) | supply_rise |
 | Routed logic, violations and worst slack | 0 and 0.16 ns | | 0 and 0 ns or more | flow |
 
-Every other row is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot and ff_hot. In the bias row, sample 4 at ss_cold and at ss_hot never calibrates, because `lna_por` does not release at 1.62 V in that mismatch sample, so the row stands in `signoff/pending` (see the design failures). The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row s21_hg_extracted at 14.03 dB at its worst corner. The crossings of the specification's ranges, run once outside CI with the extracted core, are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
+Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot and ff_hot. The project row supply_rise is missed at every corner and stands in `signoff/pending` (see the design failures). The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row s21_hg_extracted at 15.02 dB at its worst corner. The crossings of the specification's ranges, run once outside CI with the extracted core, are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
 | Bench | CPU time of one run at tt, extraction of the core included |
 |---|---|
@@ -45,6 +47,8 @@ Every other row is met at every corner, and the 3.5 dB noise stretch is missed a
 | startup, 0.1 us and 100 us ramps together | 49 s |
 | main | 121 s |
 | model | 26 s (103 s at ff_cold) |
+| por, one sample | 1.7 s |
+| supply_rise | 8 s |
 | flow, once | 70 s |
 
 ## Repository
@@ -67,7 +71,7 @@ Every other row is met at every corner, and the 3.5 dB noise stretch is missed a
 The project needs ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and `signoff`, the sign-off tool of the workplace, which runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ```
-make          # builds the logic and runs the whole-circuit bench at tt, printing its figures
+make          # builds the logic and the core layout, and runs the whole-circuit bench at tt, printing its figures
 make flow     # routes the logic through the OpenROAD flow and prints its violations and slack
 make model    # runs the behavioural model against the transistors at one corner (MODEL_CORNER, tt by default)
 make two-tone # low-gain two-tone transient of the whole circuit at tt, beside the model's IIP3 (outside CI, about 8 CPU minutes)
@@ -78,8 +82,8 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-Every row of the specification is built. `signoff/pending`, which CI prints at its end, holds the bias row with its measured value and reason, and the 5 GHz band that the specification leaves for later. The bias row is open because two of its 50 samples are held in reset by `lna_por`, and the analysis of its three attempts is in `doc/failures.rst`. Three misses of runs outside CI are recorded in the document Crossings (section Open misses): the noise figure at ss, 85 C with low resistors and capacitors (4.55 dB), the bias shift when the trim is made on a slow supply ramp, and the release-to-done time that was not shortened. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`).
+Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project row supply_rise (the trimmed bias follows the supply by up to 5.28 %, against 0.5 %), release to done (1.84 us at ss, 85 C with low resistors and capacitors, against 1.4 us), the gain into M3 at one crossing (16.12 dB against its 15.5 dB cap), the noise stretch, and the bias budget, which does not close at 3 sigma with measured terms. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit c74bf7f used 79 CPU minutes (user and system) and 13 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. `.ci/run` prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 23 of its 24 items, with the bias row open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS.
+The whole of `bash .ci/run` on a fresh clone of commit 6db4bd4, with an empty HOME, used 78 CPU minutes (user and system) and 14 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. It ran `make` (the main bench at tt) before `make test`, and it prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 29 of its 30 items, with the row supply_rise open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS.

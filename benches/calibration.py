@@ -9,11 +9,8 @@ import rfmeas
 
 def main():
     try:
-        header, cells, folder = netlist.signoff_inputs()
-        deck = netlist.compose(netlist.BENCHES / "calibration.sp", header, cells, folder)
-        deck = netlist.with_device_currents(deck, cells.read_text())
-        (folder / "run.sp").write_text(deck)
-        print(netlist.run_ngspice(folder / "run.sp", folder / "run.log"))
+        folder, log = netlist.run_with_device_currents("calibration.sp")
+        print(log)
         rfmeas.post_calibration(folder)
     except (netlist.NetlistError, rfmeas.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -212,3 +212,13 @@ def signoff_inputs():
     if not header or not netlist:
         raise NetlistError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
     return Path(header), Path(netlist), Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def run_with_device_currents(deck_name):
+    """Runs a plain deck of benches/ on the sign-off netlist of the corner, with the drain currents of
+    M3 and MB3 summed over their extracted fingers; returns the run's folder and its log."""
+    header, cells, folder = signoff_inputs()
+    deck = compose(BENCHES / deck_name, header, cells, folder)
+    deck = with_device_currents(deck, cells.read_text())
+    (folder / "run.sp").write_text(deck)
+    return folder, run_ngspice(folder / "run.sp", folder / "run.log")

@@ -8,11 +8,8 @@ import netlist
 
 def main():
     try:
-        header, cells, folder = netlist.signoff_inputs()
-        deck = netlist.compose(netlist.BENCHES / "supply_rise.sp", header, cells, folder)
-        deck = netlist.with_device_currents(deck, cells.read_text())
-        (folder / "run.sp").write_text(deck)
-        print(netlist.run_ngspice(folder / "run.sp", folder / "run.log"))
+        _, log = netlist.run_with_device_currents("supply_rise.sp")
+        print(log)
     except netlist.NetlistError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

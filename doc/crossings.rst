@@ -56,7 +56,7 @@ and prints the table below with ``crossings/table.py`` from the runs under ``bui
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design after stage 1 was rebalanced for the noise figure (see the design failures). Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design of the CI run of commit 6db4bd4, with the redesigned power-on reset, the MB1 gate loop pulled up by a DAC unit copy and stage 1 rebalanced for the noise figure (see the design failures). The corners were run three at a time with ``CROSSING_CORNERS``, and the table was printed once over all of them. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,12 +71,12 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - ff_hot_high_rc
    * - s21_hg
      - at least 12 dB
-     - 17.303 dB
-     - 14.571 dB
-     - 16.471 dB
-     - 14.235 dB
-     - 20.348 dB
-     - 16.863 dB
+     - 17.309 dB
+     - 14.576 dB
+     - 16.483 dB
+     - 14.249 dB
+     - 20.345 dB
+     - 16.821 dB
    * - gain_step
      - at least 9, at most 15 dB
      - 12.451 dB
@@ -87,28 +87,28 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - 12.406 dB
    * - nf_hg
      - at most 4.5 dB
-     - 2.264 dB
-     - 3.8219 dB
-     - 2.4431 dB
-     - 3.9693 dB
-     - 1.7976 dB
-     - 3.3265 dB
+     - 2.2621 dB
+     - 3.8198 dB
+     - 2.4389 dB
+     - 3.9624 dB
+     - 1.7982 dB
+     - 3.3431 dB
    * - nf_hg_stretch
      - at most 3.5 dB
-     - 2.264 dB
-     - 3.8219 dB, missed on the schematic (stretch)
-     - 2.4431 dB
-     - 3.9693 dB, missed on the schematic (stretch)
-     - 1.7976 dB
-     - 3.3265 dB
+     - 2.2621 dB
+     - 3.8198 dB, missed on the schematic (stretch)
+     - 2.4389 dB
+     - 3.9624 dB, missed on the schematic (stretch)
+     - 1.7982 dB
+     - 3.3431 dB
    * - s11
      - at most -7 dB
-     - -11.154 dB
-     - -9.6979 dB
-     - -11.296 dB
-     - -10.138 dB
-     - -13.181 dB
-     - -9.5317 dB
+     - -11.165 dB
+     - -9.7014 dB
+     - -11.31 dB
+     - -10.152 dB
+     - -13.175 dB
+     - -9.4915 dB
    * - stability
      - at least 1
      - 1.1254
@@ -119,62 +119,62 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - 1.1178
    * - startup
      - at most 1 us
-     - 0.2733 us
-     - 0.3027 us
-     - 0.2904 us
-     - 0.3919 us
-     - 0.2248 us
-     - 0.4066 us
+     - 0.2762 us
+     - 0.2976 us
+     - 0.2935 us
+     - 0.3928 us
+     - 0.2218 us
+     - 0.4054 us
    * - iip3_lg
      - at least -15 dBm
-     - -10.515 dBm
-     - -10.531 dBm
-     - -10.387 dBm
-     - -10.689 dBm
-     - -12.813 dBm
-     - -10.347 dBm
+     - -10.511 dBm
+     - -10.53 dBm
+     - -10.377 dBm
+     - -10.683 dBm
+     - -12.817 dBm
+     - -10.362 dBm
    * - model_agreement
      - at most 1 dB
-     - 0.017817 dB
-     - 0.051012 dB
-     - 0.054275 dB
-     - 0.049616 dB
-     - 0.013434 dB
-     - 0.017436 dB
+     - 0.017814 dB
+     - 0.051013 dB
+     - 0.054288 dB
+     - 0.049633 dB
+     - 0.013432 dB
+     - 0.017471 dB
    * - bias_fast_ramp
      - at most 6 %
-     - 1.162 %
-     - 1.8488 %
-     - 1.803 %
-     - 0.8758 %
-     - 0.4661 %
-     - 1.6733 %
+     - 1.1617 %
+     - 1.6961 %
+     - 2.3284 %
+     - 1.5025 %
+     - 0.4674 %
+     - 3.2273 %
    * - bias_en_tied
      - at most 6 %
      - 1.1622 %
-     - 1.8466 %
-     - 1.8042 %
-     - 0.8095 %
-     - 0.466 %
-     - 1.6667 %
+     - 1.6946 %
+     - 2.3694 %
+     - 1.4298 %
+     - 0.4679 %
+     - 3.2238 %
    * - bias_clock_phase
      - at most 6 %
-     - 1.1622 %
-     - 1.8474 %
-     - 1.804 %
-     - 0.8099 %
-     - 0.4684 %
-     - 1.6692 %
+     - 1.162 %
+     - 1.6952 %
+     - 2.3691 %
+     - 1.4307 %
+     - 0.468 %
+     - 3.2204 %
    * - bias_clock_phase_release
      - at most 6 %
-     - 1.1621 %
-     - 1.8465 %
-     - 1.8041 %
-     - 0.8094 %
-     - 0.4671 %
-     - 1.6668 %
+     - 1.162 %
+     - 1.6954 %
+     - 2.3694 %
+     - 1.4312 %
+     - 0.4681 %
+     - 3.2221 %
 
-Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.97 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.12 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.81 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.85% at ff_hot_low_vdd, against 1.07 to 1.60% at the corners of the specification.
+Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.96 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.11 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.82 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 3.22 % at ff_hot_high_rc, against 1.16 to 1.62 % at the corners of the specification, because the trim is made at the corner's 1.98 V there and the MB1 output sits nearest its headroom.
 
 En tied to vdd on every ramp
 ----------------------------
@@ -339,4 +339,4 @@ Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage
 Open misses
 -----------
 
-The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.12 dB into the gate of M3, against the 15.5 dB cap) and ``nf_hg_stretch``.
+The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap) and ``nf_hg_stretch``.

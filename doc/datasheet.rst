@@ -402,7 +402,7 @@ The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its ope
 
 At tt the IIP3 is 1.0 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because M1 and M3 tolerate about 0.66 and 0.78 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take part of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest, and the 90 um M1 of the rebalanced stage 1 lowered its own term there from -6.22 to -8.89 dBm. At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
 
-The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves a numerical floor 30 dB under the smallest product.
+The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves the numerical floor.
 
 .. list-table:: Two-tone transient, low gain, tt (make two-tone)
    :header-rows: 1
@@ -412,19 +412,19 @@ The model is checked outside CI against a two-tone transient of the whole circui
      - Products at 2.41 and 2.47 GHz
      - IIP3 from this level
    * - -35 dBm
-     - -29.30 dBm
-     - -79.38 and -79.38 dBm
-     - -9.96 dBm
+     - -29.23 dBm
+     - -77.51 and -77.50 dBm
+     - -10.86 dBm
    * - -30 dBm
-     - -24.48 dBm
-     - -64.34 and -64.26 dBm
-     - -10.11 dBm
+     - -24.45 dBm
+     - -62.57 and -62.55 dBm
+     - -10.95 dBm
    * - -25 dBm
-     - -20.05 dBm
-     - -49.52 and -49.45 dBm
-     - -10.30 dBm
+     - -20.14 dBm
+     - -48.03 and -48.02 dBm
+     - -11.06 dBm
 
-The products rise by 2.99 dB a dB and the fundamental by 0.93 dB a dB, so the lowest level gives the intercept, -9.96 dBm. The model gives -9.59 dBm at tt for the same tones, 0.38 dB above it. The first form of the model, with a1 and a3 of each device at a fixed drain alone, gave -8.60 dBm, 1.36 dB above the transistors, and it was mended after this check (see the design failures). Nothing in the model is fitted to the two-tone figures.
+The products rise by 2.95 dB a dB and the fundamental by 0.91 dB a dB, so the lowest level gives the intercept, -10.86 dBm, and the numerical floor sits 37 dB under the smallest product. The model gives -10.45 dBm at tt for the same tones, 0.42 dB above it. These figures come from one run of ``make two-tone`` outside CI on the design of the CI run named under Performance (rebalanced stage 1, extracted core). The first form of the model, with a1 and a3 of each device at a fixed drain alone, gave 1.36 dB above the transistors on the earlier stage 1, and it was mended after this check (see the design failures). Nothing in the model is fitted to the two-tone figures.
 
 Layout
 ------
@@ -467,7 +467,7 @@ Every row of the specification is built and met. ``signoff/pending``, which CI p
 
 - Supply rise after the trim (row supply_rise). Trimmed at 1.49 V and taken to 1.98 V with the code held, the bias moves by 1.57 % (ff_cold) to 5.28 % (ss_hot), against the 0.5 % of the bias budget. The drawn core's bias3 and vcas outputs and the reference's output sink have too little headroom near 1.5 V. With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row still holds, at 3.08 % or less in 10 mismatch samples at ss_cold and at ff_hot (``make tied-ramps``).
 - Release to done. The calibration takes 17 clock edges from the release. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing outside the five corners), done comes 1.84 us after t_valid, against the 1.4 us aimed at, which leaves 0.16 us of the 2 us for settling.
-- The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.81 dBm.
+- The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.82 dBm.
 - The noise stretch of 3.5 dB is missed at ss_hot and ff_hot, and at two hot crossings.
 - The bias budget with measured terms does not close at 3 sigma (section Calibration), although every sample of the bias row holds 6 %.
 

@@ -204,7 +204,7 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
    * - R23
      - Raising the stage-1 gain everywhere for the noise figure spends the low-gain IIP3 at the cold and high-capacitance corners.
      - serious
-     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 is 14.1 to 15.0 dB at the corners, and 16.1 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.81 dBm or more at every corner and crossing.
+     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 is 14.1 to 15.0 dB at the corners, and 16.1 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.82 dBm or more at every corner and crossing.
      - Rows ``iip3_lg`` and ``nf_hg``; ``make crossings``, which runs the model bench too.
    * - R24
      - A fixed 11 nH Lg cannot match 300 fF of pad capacitance.

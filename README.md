@@ -82,7 +82,7 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project row supply_rise (the trimmed bias follows the supply by up to 5.28 %, against 0.5 %), release to done (1.84 us at ss, 85 C with low resistors and capacitors, against 1.4 us), the gain into M3 at one crossing (16.12 dB against its 15.5 dB cap), the noise stretch, and the bias budget, which does not close at 3 sigma with measured terms. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
+Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project row supply_rise (the trimmed bias follows the supply by up to 5.28 %, against 0.5 %), release to done (1.84 us at ss, 85 C with low resistors and capacitors, against 1.4 us), the gain into M3 at one crossing (16.11 dB against its 15.5 dB cap), the noise stretch, and the bias budget, which does not close at 3 sigma with measured terms. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
 
 ## CI time
 

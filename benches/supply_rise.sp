@@ -1,5 +1,5 @@
 lna bias trimmed at a low supply and held while the supply rises to 1.98 v
-.param vdd=1.8 iref_ua=20 trim_vdd=1.45 top_vdd=1.98
+.param vdd=1.8 iref_ua=20 trim_vdd=1.49 top_vdd=1.98
 .include ../spice/lna.spice
 .include board.inc
 .include controls.inc

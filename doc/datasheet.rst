@@ -206,7 +206,7 @@ The bias row is measured 2 us after t_valid and held to the end of the run. The 
 
 The power-on reset releases ``rst_n`` once the supply is above its rising threshold and the reference drives at least about half of its current into a sense resistor. It asserts again below its falling threshold. It does not look at en, which reaches the logic by its own pin, so rst_n depends on the supply and the reference alone. Below its working range the comparator output cannot rise, so a supply that stops at 1.0 or 1.3 V holds the logic in reset.
 
-.. list-table:: Power-on reset, por bench, supply ramped at 25 mV/us, 10 mismatch samples a corner, schematic
+.. list-table:: Power-on reset, por bench of the run named under Performance, supply ramped at 25 mV/us, 10 mismatch samples a corner, schematic
    :header-rows: 1
 
    * - Corner

@@ -119,7 +119,7 @@ Low-gain IIP3 of the first model above the two-tone figure
    The model now fits a fifth-order series in vgs, vds and vbs to a DC sweep of each device over +-50 mV, and takes the mixing from ac runs of the low-gain circuit with a current placed across each channel at the difference and sum frequencies and at the products. It assumes the 20 MHz spacing of the two-tone bench. The model was changed after the two-tone check showed the difference, and nothing in it is fitted to the two-tone result. The same calculation predicted the change of both diagnostic runs within 0.12 dB. The model bench now gives -9.59 dBm at tt, 0.38 dB above the two-tone figure. About 0.6 dB of optimism remains in the stage-1 term and is not modelled.
 
 Overshoot after en not removed
-   The five wait cycles after the synchroniser could not be cut to two, which would bring done within 1.4 us of the later of rst_n and en. Transients of the whole circuit on the 0.1 us ramp with the extracted core and no mismatch, with the search still waiting at mid-scale, show where the replica's overshoot comes from. At tt rep reaches 0.43 V 0.12 us after en against its settled 0.316 V, and it stays within 1 mV of it only from 0.6 us. Two branches start slowly while en is low holds them off. The vcas output of the mirror is one unit (20 uA), and it charges the 2 pF vcas MIM and the 1.06 pF MIMs of the three gate buses that high gain connects to it, so vcas reaches 1.0 V 0.45 us after en at tt and 0.6 us at ss_hot. Until then the cascode of MB3 is off and the 50-unit bias3 output sits at 1.6 to 1.8 V in triode. The MB1 loop raises bias1 through its 40 kohm pull-up into the 1.25 pF Miller MIM and, through 10 kohm, the 4 pF input DC block, so the 35-unit ib1 output also sits near vdd for 0.3 us at tt and 0.55 us at ss_hot. Both outputs leave triode late and move the shared gate line of the mirror, and rep with it. Diagnostic copies of the netlist (not the design) showed each part. A 10 kohm pull-up brought ib1 down within 0.3 us at tt, but rep still moved by 20 mV at 0.5 us through the bias3 output. An NMOS diode from bias3 to vcas, which conducts only while bias3 is far above vcas, brought vcas to 1.1 V within 0.3 us at tt, but at ss_hot and ss_cold it stops near 0.7 V, and rep still moves by 15 to 35 mV at 0.55 us there. An NMOS diode from ib1 to bias1 stops near 1.0 V and left the MB1 loop as slow as before. LVT PMOS diodes with their wells at their sources (bias3 into vcas and ib1 into bias1), together with the 10 kohm pull-up, bring vcas to 1.05 V within 0.2 us at tt, but at ss_cold rep is still 5 % above its settled value 0.45 us after en, the earliest first decision that two wait cycles allow, because MB3 overshoots by 14 % while the bias3 output leaves triode. The cure needs a larger vcas output or a start-up path inside the drawn core, with a faster MB1 loop whose phase margin the loops bench shows again. It is not built, so the wait stays at five cycles and done rises up to 1.84 us after t_valid (``release_to_done`` in ``signoff/pending``).
+   The five wait cycles after the synchroniser were not cut to two, which would bring done within 1.4 us of the later of rst_n and en. Transients of the whole circuit on the 0.1 us ramp with the extracted core and no mismatch, with the search still waiting at mid-scale, show where the replica's overshoot comes from. At tt rep reaches 0.43 V 0.12 us after en against its settled 0.316 V, and it stays within 1 mV of it only from 0.6 us. Two branches start slowly while en is low holds them off. The vcas output of the mirror is one unit (20 uA), and it charges the 2 pF vcas MIM and the 1.06 pF MIMs of the three gate buses that high gain connects to it, so vcas reaches 1.0 V 0.45 us after en at tt and 0.6 us at ss_hot. Until then the cascode of MB3 is off and the 50-unit bias3 output sits at 1.6 to 1.8 V in triode. The MB1 loop raises bias1 through its 40 kohm pull-up into the 1.25 pF Miller MIM and, through 10 kohm, the 4 pF input DC block, so the 35-unit ib1 output also sits near vdd for 0.3 us at tt and 0.55 us at ss_hot. Both outputs leave triode late and move the shared gate line of the mirror, and rep with it. Diagnostic copies of the netlist (not the design) showed each part. A 10 kohm pull-up brought ib1 down within 0.3 us at tt, but rep still moved by 20 mV at 0.5 us through the bias3 output. An NMOS diode from bias3 to vcas, which conducts only while bias3 is far above vcas, brought vcas to 1.1 V within 0.3 us at tt, but at ss_hot and ss_cold it stops near 0.7 V, and rep still moves by 15 to 35 mV at 0.55 us there. An NMOS diode from ib1 to bias1 stops near 1.0 V and left the MB1 loop as slow as before. LVT PMOS diodes with their wells at their sources (bias3 into vcas and ib1 into bias1), together with the 10 kohm pull-up, bring vcas to 1.05 V within 0.2 us at tt, but at ss_cold rep is still 5 % above its settled value 0.45 us after en, the earliest first decision that two wait cycles allow, because MB3 overshoots by 14 % while the bias3 output leaves triode. The cure needs a larger vcas output or a start-up path inside the drawn core, with a faster MB1 loop whose phase margin the loops bench shows again. It is not built, so the wait stays at five cycles and done rises up to 1.84 us after t_valid (``release_to_done`` in ``signoff/pending``).
 
 Trimmed bias following the supply
    With the trim made at 1.45 V and the code held, the bias at 1.98 V was 2.10 % (ff_cold) to 8.51 % (ff_hot with high res and cap) above its trimmed value, and still 0.86 to 3.16 % with the trim at 1.62 V (supply_rise bench, extracted core, no mismatch). The bench prints the shift of each stage of the chain, and operating points at both supplies split it. The reference output rose by 0.24 to 0.42 % from 1.62 to 1.98 V (0.39 to 0.80 % from 1.45 V) and the DAC by 0.02 to 0.18 % more. The PTAT part came from its 1:8 pair, whose drain moved by 5.1 mV at ss_cold from 1.45 V, 3.2 mV of it with ncascode, a bias made from an uncascoded copy of the core current. The CTAT part came from its uncascoded bias (2.7 % at ss_cold), and the output sink under vbp ran at 0.11 V of drain, because vbp is only 0.19 V at ss_cold and 1.45 V. The mirror in ``lna_core`` added 0.14 to 0.28 % between idac and the replica from 1.62 V, because its NMOS output cascode holds nsource1 only to 6 mV while its drain pcasc follows vdd, and 3.5 % at ss_cold from 1.45 V, where that cascode has no headroom left. Its outputs then rose against the replica wherever their cascodes had lost headroom at the trim supply. The bias3 output sits 0.47 V under vdd at ss_hot and 1.62 V (0.40 V at ff_hot and 1.45 V), and the vcas output 0.31 V under vdd, so vcas rose by 50 mV up to 1.98 V and the drains of M3 and MB3 by 42 to 47 mV. The ib1 output was held by the MB1 gate loop, whose pull-up was a 40 kohm resistor from vdd, so the sense current followed vdd and ib1 sat only 0.38 V under vdd at ff_hot with high res and cap at 1.62 V, 0.50 V at 1.98 V.

@@ -2,7 +2,7 @@
 
 * supply divider, its bottom segment shorted until vdd is good
 xdiv_top vdd div vss sky130_fd_pr__res_high_po w=1 l=93 $ sets the trip point against the bandgap comparison
-xdiv_bottom div div_low vss sky130_fd_pr__res_high_po w=1 l=370
+xdiv_bottom div div_low vss sky130_fd_pr__res_high_po w=1 l=370 $ with the top, puts the release near 1.53 V
 xdiv_hyst div_low vss vss sky130_fd_pr__res_high_po w=1 l=140 $ shorted below the trip, about 75 mV of hysteresis
 xhyst_switch div_low vdd_ok_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1 kohm against 45 kohm
 

@@ -86,4 +86,4 @@ Every row of the specification is built and met. `signoff/pending`, which CI pri
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit 6db4bd4, with an empty HOME, used 78 CPU minutes (user and system) and 14 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. It ran `make` (the main bench at tt) before `make test`, and it prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 29 of its 30 items, with the row supply_rise open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS. A second run on a fresh clone of commit 683a136, which changed the documents and the shared code of the two command benches, used 87 CPU minutes and 15 minutes of wall time with the same verdicts, so the CPU time of one run varies by about a tenth on this machine.
+The whole of `bash .ci/run` on a fresh clone of commit 6db4bd4, with an empty HOME, used 78 CPU minutes (user and system) and 14 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. It ran `make` (the main bench at tt) before `make test`, and it prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 29 of its 30 items, with the row supply_rise open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS. Two later runs on fresh clones, of commit 683a136 (documents and the shared code of the two command benches changed) and of commit 5c5d302 (a comment, a deck default and documents), used 87 and 94 CPU minutes and 15 and 16 minutes of wall time with the same verdicts. The CPU time of one run varies by up to a fifth on this machine, so the margin under 100 CPU minutes is small.

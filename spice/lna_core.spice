@@ -8,7 +8,7 @@ xmoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xmoff3 bias3 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias3 would float to vdd
 
 * nmos input, self-biased cascode
-xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=48.01 $ 16k, input drain about 0.28 V
+xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=38.8 $ 13k, unit drains about 0.17 V, so xmnoutc keeps 0.2 V at ss_cold and 1.49 V
 xmninc ngate idac nsource0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, idac about 0.8 V
 xmnin nsource0 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input unit, lvt at l 1 for matching
 xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ same width a unit as the input cascode
@@ -29,7 +29,7 @@ xmnout11 nsource1 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32
 * the diode runs at twelve units so that the gate line of all 106 units settles within the 150 ns
 * trial. with four units on 70 its 45 ns time constant left rep 5 mV short of a 65 mV step at ff_hot,
 * and twelve on 106 keep the eight-unit ratio that cured it.
-xrpc0 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59 $ 1.75k, three in parallel at 240 uA, unit drains about 0.35 V under vdd
+xrpc0 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59 $ 3.5k, three in parallel at 240 uA, unit drains about 0.35 V under vdd
 xrpc1 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59
 xrpc2 pgate pcasc vss sky130_fd_pr__res_high_po w=1 l=9.59
 xmpin0 psource0 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, 20 uA at gm/id 7, one finger so that the layout extracts one device a unit
@@ -84,7 +84,7 @@ xmpib133 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=
 xmpib134 psource_ib1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpib1c ib1 pcasc psource_ib1 vdd sky130_fd_pr__pfet_01v8_lvt w=1400 l=1 nf=28 ad=203 as=217.5 pd=1408.12 ps=1508.7 $ 40 um a unit in 50 um fingers, as the diode cascode
 
-* bias3 output, 50 units
+* bias3 output, 49 units and the shift unit
 xmpbias30 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias31 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias32 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -134,12 +134,15 @@ xmpbias345 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1
 xmpbias346 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias347 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpbias348 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpbias349 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xmpbias3c bias3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=1 nf=40 ad=290 as=304.5 pd=2011.6 ps=2112.18 $ 40 um a unit in 50 um fingers, as the diode cascode
+xmpbias3c cascode3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1960 l=1 nf=40 ad=284.2 as=298.41 pd=1971.6 ps=2070.06 $ 40 um a unit in 49 um fingers
+* the 50th unit, uncascoded, carries the level shift from bias3 down to cascode3 and then joins
+* the others in mb3, so mb3 still takes 50 units while its gate sits 0.4 V above the cascode drain.
+xmpshift3 bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=45.8 ps=58.0
 
 * vcas output, 1 unit
-xmpvcas0 psource_vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ one unit, 20 uA into the vcas replica
-xmpvcasc vcas pcasc psource_vcas vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 40 um, as every output cascode
+* uncascoded, because vcas sits within 0.3 V of vdd at ss. its current only sets the replica voltage,
+* and m3 and mb3 see the same vcas, so the drift of this unit with vdd moves neither branch.
+xmpvcas0 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * rep output, 8 units
 * one unit gave 1.1 % sigma against the outputs, the largest term of the calibration. eight units
@@ -156,26 +159,39 @@ xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=
 
 * stage 2 bias
 xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair
-xmb3c bias3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:2.5 of the four cg units, 10 um fingers near their 12.5 um
-xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26 $ two degeneration units, 1:2.5 of those under m3
-xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
+xmb3c cascode3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.3 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 1:2.5 of the four cg units, 10 um fingers near their 12.5 um
+xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57 $ two degeneration units, 1:2.5 of those under m3
+xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
+
+* level shift
+* one unit through 18.5k holds cascode3 about 0.4 V under bias3, so the 49-unit output keeps 0.6 V
+* under vdd at 1.49 V. the mim makes the pair a plain diode above a few mhz.
+xrshift3 bias3 cascode3 vss sky130_fd_pr__res_high_po w=1 l=55.7
+xcshift3 bias3 cascode3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+
+* start-up
+* conducts only while vcas is far below cascode3, so after en the 49-unit output charges the
+* vcas and bus mims to about 0.8 V before mb3 takes its current
+xmstart3 cascode3 cascode3 vcas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
 * cascode gate
-xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.3 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ cg replica
-xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=89.9 $ 29.6k, the 5.6k above the first cut copies the 0.11 V degeneration drop, so m3 keeps about 0.38 V
+xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cg replica at the current density of the cg units
+xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=80.3 $ 34k, the 10k above the first cut copies the 0.2 V degeneration drop, so m3 keeps about 0.38 V
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while the buses switch
 
 * stage 2
 xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
-* dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 1.8 at ff_cold.
-* 60 ohm left the bias3 output 0.42 V of headroom at ss and 1.6 % low, so it stops at 45 ohm. the units are w 8 um, as under m1.
-xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26 $ 225 ohm a unit, 45 ohm for the five
-xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
-xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
-xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
-xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=8 l=4.26
-xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=140 l=140 $ 40 pF, about 1.6 ohm at 2.44 GHz
+* dc degeneration, as under m1: it divides the threshold mismatch of the pair by 1 + gm r, about 2.2 at tt.
+* the units are w 8 um, as under m1.
+xrdeg30 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57 $ 400 ohm a unit, 80 ohm for the five
+xrdeg31 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
+xrdeg32 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
+xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
+xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
+* the bypass holds the source impedance at the 20 mhz tone spacing to the 44 ohm that 45 ohm and
+* 40 pF gave, since the second-order current there mixes back into the low-gain iip3
+xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=62 $ 152 pF in 62 mims
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3.
 * 12.5 um fingers, two and a half times the first cut, cut the devices that extraction gives.
 xmaout out bus_a_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ 1 unit

@@ -11,6 +11,7 @@ import rfmeas
 LOOPS = {
     "mb1": ("lna_stage1", "xmsense"),
     "ctat": ("lna_ref", "xctat_follower"),
+    "mb3": ("lna_core", "xmb3"),
 }
 
 

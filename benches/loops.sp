@@ -1,5 +1,5 @@
 lna loop gains of the bias and reference, each loop cut at a gate by the loops bench script
-.param vdd=1.8 iref_ua=20 vinj_mb1=1 iinj_mb1=0 vinj_ctat=0 iinj_ctat=0
+.param vdd=1.8 iref_ua=20 vinj_mb1=1 iinj_mb1=0 vinj_ctat=0 iinj_ctat=0 vinj_mb3=0 iinj_mb3=0
 .include ../spice/lna.spice
 .include board.inc
 .include controls.inc
@@ -51,5 +51,16 @@ alterparam iinj_ctat=1
 reset
 ac dec 20 1e3 1e10
 wrdata current_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
+
+alterparam iinj_ctat=0
+alterparam vinj_mb3=1
+reset
+ac dec 20 1e3 1e10
+wrdata voltage_mb3.txt v(xlna.xcore.bias3) v(xlna.xcore.loop_mb3) i(v.xlna.xcore.vloop_mb3)
+alterparam vinj_mb3=0
+alterparam iinj_mb3=1
+reset
+ac dec 20 1e3 1e10
+wrdata current_mb3.txt v(xlna.xcore.bias3) v(xlna.xcore.loop_mb3) i(v.xlna.xcore.vloop_mb3)
 .endc
 .end

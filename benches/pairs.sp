@@ -36,7 +36,7 @@ let vds_m3 = v(xlna.xcore.drain3) - v(xlna.xcore.source3)
 let drain1_track_mv = 1000 * (v(xlna.xs1.drain1) - v(xlna.xs1.mirror1))
 let drain3_track_mv = 1000 * (v(xlna.xcore.drain3) - v(xlna.xcore.mirror3))
 let ib1_headroom_v = v(vdd) - v(xlna.ib1)
-let bias3_headroom_v = v(vdd) - v(xlna.xcore.bias3)
+let cascode3_headroom_v = v(vdd) - v(xlna.xcore.cascode3)
 
 * each pair and each mirror output against the replica, in percent
 let pair_m1_pct = 100 * (id_m1 / (m1_ratio * id_mb1) - 1)
@@ -53,7 +53,7 @@ let sense_pct = 100 * (r_ref / (rep_units * r_rep) - 1)
 let vin0 = v(xlna.rep) - v(iref)
 let out0 = v(xlna.pre_p) - v(xlna.pre_n)
 let vref0 = v(iref)
-print gmid_m1 gmid_mb1 gmid_m3 gmid_mb3 drain1_v vds_m1 vds_m3 drain1_track_mv drain3_track_mv ib1_headroom_v bias3_headroom_v
+print gmid_m1 gmid_mb1 gmid_m3 gmid_mb3 drain1_v vds_m1 vds_m3 drain1_track_mv drain3_track_mv ib1_headroom_v cascode3_headroom_v
 print pair_m1_pct pair_m3_pct mirror_ib1_pct mirror_bias3_pct sense_pct
 
 * vectors stay in their own plot, so the values that the second point needs go through variables

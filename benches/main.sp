@@ -29,5 +29,6 @@ print t_valid t_tone f_tone v_incident vdd_level
 wrdata out.txt v(rf_out)
 wrdata done.txt v(l_done)
 wrdata supply.txt v(sup) i(vsup) v(sup1) i(vsup1) v(sup2) i(vsup2)
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

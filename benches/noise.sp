@@ -21,5 +21,6 @@ rload rf_out 0 50 noisy=0
 noise v(rf_out) vsrc lin 9 2.40e9 2.48e9
 setplot previous
 wrdata noise.txt inoise_spectrum
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

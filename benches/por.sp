@@ -42,5 +42,6 @@ tran 20n 11u
 meas tran high_1v3 max v(rst_n) from=0 to=11u
 let held_1v3 = high_1v3 lt 0.325
 print held_1v3
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -39,5 +39,6 @@ sp lin 9 2.40e9 2.48e9
 wrdata band_lg.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp dec 40 0.1e9 20e9
 wrdata wide_lg.txt s_1_1 s_2_1 s_1_2 s_2_2
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -26,5 +26,6 @@ run
 let t_valid = tv
 print t_valid
 wrdata ref.txt @m.xlna.xref.xout_cascode.msky130_fd_pr__nfet_01v8[id]
+shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

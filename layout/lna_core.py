@@ -407,14 +407,14 @@ def cascode_plan(limit):
 
 # the bottom plate reaches below the capm, where via3 takes it up to its own metal 4 lead; leads
 # leave on the right, or on the left for a mim placed right of the straps
-def mim(x0, y0, w, l, net, left=False):
+def mim(x0, y0, w, l, net, left=False, bottom="vss"):
     box("capm", x0, y0, x0 + w, y0 + l)
     box("m3", x0 - 0.2, y0 - 1.5, x0 + w + 0.2, y0 + l + 0.2)
     cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
     box("m4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
     cuts("via3", x0 + 0.2, y0 - 1.25, x0 + w + 0.1, y0 - 1.05, 0.2, 0.2)
     box("m4", x0, y0 - 1.4, x0 + w + 0.2, y0 - 0.9)
-    leads.append(("vss", y0 - 1.15, x0 if left else x0 + w, 0.5))
+    leads.append((bottom, y0 - 1.15, x0 if left else x0 + w, 0.5))
     leads.append((net, y0 + l / 2, x0 + 0.2 if left else x0 + w - 0.2, 2.0))
 
 

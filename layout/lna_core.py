@@ -5,16 +5,17 @@ import klayout.db as db
 
 # mirror outputs in units of one W 20 L 2 finger, each unit with 40 um of cascode at L 1, drawn
 # as fingers of 40 to 50 um
-MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 50, "psource_vcas": 1, "psource_rep": 8}
-MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "bias3", "psource_vcas": "vcas", "psource_rep": "rep"}
-CASCODE_FINGERS = {"psource0": (10, 48.0), "psource_ib1": (28, 50.0), "psource_bias3": (40, 50.0),
-                   "psource_vcas": (1, 40.0), "psource_rep": (8, 40.0)}
+MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 49, "vcas": 1, "psource_rep": 8}
+MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "cascode3", "psource_rep": "rep"}
+CASCODE_FINGERS = {"psource0": (10, 48.0), "psource_ib1": (28, 50.0), "psource_bias3": (40, 49.0),
+                   "psource_rep": (8, 40.0)}
 UNIT_WIDTH = 20.0
 NMOS_OUTPUTS = 12
 
 # stage 2 in fingers; mb3 sits between the halves of m3 in its own diffusion, both at M3_FINGER
 M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 4
 MB3C_FINGER, MB3C_FINGERS = 10.0, 8
+START_WIDTH, REPLICA_WIDTH = 4.0, 1.6
 CG_FINGER, CG_FINGERS = 12.5, 4
 
 # units in pairs that share a source, so the columns must be even
@@ -28,17 +29,19 @@ GAP_SPACE = 0.25
 CASCODE_ISLAND = 18
 
 # gate-bus and vcas mims, side in um
-MIMS = [("vcas", 32.0)] + [(f"bus_{name}_{kind}", 23.0) for name in "abc" for kind in ("out", "dump")]
+MIMS = [("vcas", 32.0, "vss")] + [(f"bus_{name}_{kind}", 23.0, "vss") for name in "abc" for kind in ("out", "dump")]
+MIMS += [("bias3", 22.0, "cascode3")]
 
 # res_high_po, a row each: (length, (first end, second end), width)
 RESISTORS = [
-    [(48.01, ("idac", "ngate"), 1.0)],
+    [(38.8, ("idac", "ngate"), 1.0)],
     [(9.59, ("pgate", "pcasc"), 1.0)] * 3,
-    [(89.9, ("vrep", "vss"), 1.0)],
-    [(29.57, ("bias3", "g3"), 1.0)],
-    [(4.26, (net, "vss"), 8.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
+    [(80.3, ("vrep", "vss"), 1.0)],
+    [(29.57, ("bias3", "g3"), 1.0), (55.7, ("bias3", "cascode3"), 1.0)],
+    [(8.57, (net, "vss"), 8.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
 ]
-DEGENERATION_MIM = ("source3", 140.0)
+# the degeneration bypass, four mims in two columns right of the straps
+DEGENERATION_MIM = ("source3", 138.0, 4)
 PORTS = ["g3", "out", "dump", "idac", "ib1", "rep", "steer_a", "steer_b", "steer_c", "en", "vdd", "vss"]
 STRAPS_FIRST = ["out", "dump", "drain3", "g3"]
 
@@ -451,8 +454,8 @@ def build(path):
 
     # mims over the pmos arrays
     y = 3.0
-    for net, size in MIMS:
-        mim(2.0, y, size, size, net)
+    for net, size, bottom in MIMS:
+        mim(2.0, y, size, size, net, bottom=bottom)
         y += size + 4.0
 
     # nmos mirror: the input unit between the output units, half each side
@@ -487,11 +490,13 @@ def build(path):
             x += length + 4.16 + 1.3
         tap_row(x0 - 0.5, x - 0.8, rows.tap_y, "p", "vss")
 
-    # stage-2 bias cascode and the vcas replica
-    rows.place(max(MB3C_FINGER, 10.0), above=["mirror3", "bias3", "vrep", "vcas"])
-    right_end = device(rows, x0, "n", MB3C_FINGER, 0.3, alternate("mirror3", "bias3", MB3C_FINGERS),
+    # stage-2 bias cascode, its start-up diode and the vcas replica
+    rows.place(MB3C_FINGER, above=["mirror3", "cascode3", "vrep", "vcas"], below=["cascode3"])
+    right_end = device(rows, x0, "n", MB3C_FINGER, 0.3, alternate("mirror3", "cascode3", MB3C_FINGERS),
                        ["vcas"] * MB3C_FINGERS, lvt=True, bar_net="vcas")
-    right_end = device(rows, right_end + 1.0, "n", 10.0, 0.3, ["vrep", "vcas"], ["vcas"], lvt=True, bar_net="vcas")
+    right_end = device(rows, right_end + 1.0, "n", START_WIDTH, 0.3, ["vcas", "cascode3"], ["cascode3"], lvt=True)
+    right_end = device(rows, right_end + 1.5, "n", REPLICA_WIDTH, 0.3, ["vrep", "vcas"], ["vcas"], lvt=True,
+                       bar_net="vcas")
     tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
 
     # m3 halves with mb3 between them, each source on its own degeneration, then the common-gate
@@ -540,15 +545,20 @@ def build(path):
         small_p += [("vdd", inverted, steer, 1.0)]
         pull_ups += [("vcas", f"bus_{name}_out", inverted), ("vcas", f"bus_{name}_dump", steer)]
 
+    # the level-shift unit of bias3, a long device beside the array
+    shift = [("vdd", "bias3", "pgate", 10.0, 4)]
+
     for parts, kind, well, l, lvt in ((small_n, "n", None, 0.15, False), (small_p, "p", "vdd", 0.15, False),
-                                       ([(s, d, g, 2.0) for s, d, g in pull_ups], "p", "vcas", 0.35, True)):
-        above = list(dict.fromkeys(net for s, d, _, _ in parts for net in (s, d)))
-        below = list(dict.fromkeys(g for _, _, g, _ in parts))
-        height = max(w for *_, w in parts)
+                                       ([(s, d, g, 2.0) for s, d, g in pull_ups], "p", "vcas", 0.35, True),
+                                       (shift, "p", "vdd", 4.0, True)):
+        above = list(dict.fromkeys(net for s, d, *_ in parts for net in (s, d)))
+        below = list(dict.fromkeys(g for _, _, g, *_ in parts))
+        height = max(w for _, _, _, w, *_ in parts)
         rows.place(height, above=above, below=below)
         x = x0
-        for source, drain, gate, w in parts:
-            x = device(rows, x, kind, w, l, [source, drain], [gate], lvt) + 1.5
+        for source, drain, gate, w, *count in parts:
+            fingers = count[0] if count else 1
+            x = device(rows, x, kind, w, l, alternate(source, drain, fingers), [gate] * fingers, lvt) + 1.5
         tap_row(x0 - 0.5, x - 1.0, rows.tap_y, "p" if kind == "n" else "n", well or "vss")
         if well:
             box("nwell", x0 - 1.0, rows.tap_y - 0.3, x, rows.y0 + height + 0.5)
@@ -558,13 +568,15 @@ def build(path):
     layout.write(path)
 
 
-# the degeneration mim sits right of the straps, clear of the leads of the other mims
+# the degeneration mims sit right of the straps, clear of the leads of the other mims
 def finish(right):
     nets = {net for net, _ in tracks} | {net for net, *_ in taps} | {net for net, *_ in leads}
     order = [net for net in STRAPS_FIRST if net in nets] + sorted(nets - set(STRAPS_FIRST) | {DEGENERATION_MIM[0]})
     place = {net: right + 3.0 + i * STRAP_PITCH for i, net in enumerate(order)}
-    net, size = DEGENERATION_MIM
-    mim(max(place.values()) + 3.0, 14.0, size, size, net, left=True)
+    net, size, count = DEGENERATION_MIM
+    for i in range(count):
+        column, row = divmod(i, 2)
+        mim(max(place.values()) + 3.0 + column * (size + 6.0), 14.0 + row * (size + 6.0), size, size, net, left=True)
     ends = {net: [] for net in order}
     for (net, y), x in tracks.items():
         sx = place[net]

@@ -191,7 +191,10 @@ xrdeg33 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
 xrdeg34 source3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
 * the bypass holds the source impedance at the 20 mhz tone spacing to the 44 ohm that 45 ohm and
 * 40 pF gave, since the second-order current there mixes back into the low-gain iip3
-xcdeg3 source3 vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=62 $ 152 pF in 62 mims
+xcdeg3a source3 vss sky130_fd_pr__cap_mim_m3_1 w=138 l=138 $ 38 pF each, 152 pF for the four
+xcdeg3b source3 vss sky130_fd_pr__cap_mim_m3_1 w=138 l=138
+xcdeg3c source3 vss sky130_fd_pr__cap_mim_m3_1 w=138 l=138
+xcdeg3d source3 vss sky130_fd_pr__cap_mim_m3_1 w=138 l=138
 * common-gate units, 625 uA each at 12.5 uA/um, l 0.3 so that xmb3c copies drain3.
 * 12.5 um fingers, two and a half times the first cut, cut the devices that extraction gives.
 xmaout out bus_a_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.3 nf=4 ad=7.25 as=10.875 pd=51.16 ps=76.74 $ 1 unit

@@ -173,3 +173,31 @@ Noise figure without margin at the hot corners
 
 Bias budget at 3 sigma
    The plan's budget of the bias error gave 3.6 % systematic and 3.4 % random at 3 sigma, over the specification's 6 %, and it was to be closed with the cheapest lever. With measured terms it is further off. Half an LSB at the lowest code found (code 7 at ff_hot) is 1.61 %, the rise of the supply from 1.49 V to 1.98 V with the code held moves the bias by up to 5.28 % (row supply_rise), and the M3 branch has a sigma of 1.30 to 2.43 % over the 10 samples of each corner (calibration bench, extracted core), about 7.3 % at 3 sigma, which holds the M3 pair, the common error of the loop and the scatter of the rounding. A sixth DAC bit would halve the rounding, but it costs two clock cycles, which only a shorter wait could pay for within the 2 us, and the wait stays at five cycles (see overshoot after en not removed). The random part of the M3 branch needs more DC degeneration under M3 and MB3, which the bias3 headroom at ss limits (see bias row, third attempt). Neither is built, so the budget stays open in ``signoff/pending``. Every one of the 50 samples of the bias row holds 6 %, at 4.21 % or less (tt, sample 8), because the row trims at the corner's own supply.
+
+Stage-2 mirror outputs without headroom at the trim supply
+   The bias3 output fed the gate of MB3 through its cascode, so its node sat at VGS of MB3 plus the degeneration drop, and the vcas output fed a replica at about 1.3 V. At 1.49 V, the lowest release voltage of the reset, the PMOS unit and cascode of these outputs kept 0.32 to 0.44 V (bias3) and 0.20 to 0.40 V (vcas) against the 0.5 V they need, and the same node held the degeneration of the M3 pair at 45 ohm (supply_rise bench, schematic, no mismatch, every corner).
+
+   The gate of MB3 is now set by a level shift. 49 cascoded units feed the drain of the MB3 cascode (node cascode3), and the 50th unit, uncascoded, feeds bias3 and reaches cascode3 through 18.5 kohm, so MB3 still carries 50 units while cascode3 sits about 0.4 V under its gate. A 1 pF MIM across the resistor keeps the loop a plain diode above a few MHz. The shift unit is drawn at the unit's W/L with L 4 um, because its drain follows vdd. vcas comes from one uncascoded unit into a replica of the common-gate units at their current density (W 1.6 um) and 26.5 kohm, since vcas sits within 0.3 V of vdd at ss. An NMOS diode from cascode3 to vcas charges the vcas and bus MIMs after en and is off once MB3 conducts. With the headroom freed, the degeneration units of M3 and MB3 are 400 ohm instead of 225 ohm (80 and 200 ohm, 0.2 V), and the bypass is 152 pF (62 MIMs of 35 um), which keeps the source impedance at the 20 MHz tone spacing at 43 ohm against 44 ohm before. The mirror then uses 105 of the 108 unit places. The MB3 loop gives 97.5 to 101.8 degrees of phase margin (loops bench, schematic, every corner).
+
+   Drop under vdd at 1.49 V of each node fed by a mirror output, and the supply power at tt (supply_rise and main benches, schematic, no mismatch). bias3 and vcas are now fed by uncascoded units and need only the unit's 0.21 to 0.31 V.
+
+   ========  ==============  ==============  ==============  ========  ========
+   Corner    bias3, before   cascode3, now   bias3, now      vcas      vcas
+                                                             before    now
+   ========  ==============  ==============  ==============  ========  ========
+   tt        0.381 V         0.610 V         0.268 V         0.283 V   0.230 V
+   ss_cold   0.324 V         0.577 V         0.195 V         0.200 V   0.166 V
+   ss_hot    0.345 V         0.552 V         0.201 V         0.245 V   0.197 V
+   ff_cold   0.443 V         0.659 V         0.355 V         0.342 V   0.286 V
+   ff_hot    0.433 V         0.636 V         0.340 V         0.395 V   0.315 V
+   ========  ==============  ==============  ==============  ========  ========
+
+   The pairs bench (schematic, 20 samples) gives a sigma of the M3 pair of 0.75, 0.74 and 0.79 % at tt, ss_cold and ff_cold (1.25, 1.29 and 1.31 % before), of the bias3 output against the replica 0.35, 0.45 and 0.38 % (0.40, 0.50 and 0.43 %) and of the common error 0.55, 0.62 and 0.58 % (0.64, 0.75 and 0.70 %). The RF rows hold at every corner (schematic, before and after): the worst noise figure is 3.60 dB (3.56 dB) at ss_hot, the worst in-band S21 14.56 dB (14.42 dB) at ff_hot, the gain step 11.56 to 12.22 dB (11.58 to 12.22 dB), S11 -9.62 dB and mu 1.105 or more as before, and the low-gain IIP3 of the model bench -12.74 dBm (-12.66 dBm) at ff_cold. The lower M3 drain voltage at ss costs 0.2 to 0.4 dB of S21 there. The supply power at tt is 14.697 mW (14.685 mW).
+
+Supply-flat row after the headroom rebuild
+   The M3 branch still moves by 0.64 to 0.85 % from 1.62 to 1.98 V with the code held (supply_rise bench, schematic, no mismatch), against 0.5 %, and by 0.86 to 1.30 % before. The bench splits the chain. The DAC output moves by 0.25 to 0.46 % (the reference by 0.24 to 0.42 %), the replica by 0.46 to 0.69 %, MB3 by 0.55 to 0.75 % and M3 by 0.64 to 0.85 %. The worst corner of MB3 is ss_cold, where the DAC and reference alone leave 0.04 % to the core. The core adds about 0.1 % at each of four steps. The NMOS output cascode has its drain on pcasc, which follows vdd, so the NMOS output moves 0.1 to 0.2 % against idac. The rep cascode sees 0.36 V more across it at 1.98 V while the diode cascode does not, which adds 0.06 to 0.14 %. The uncascoded shift unit adds about 0.06 % to MB3, and the common-gate units, whose drains follow vdd2, move drain3 9 mV further than mirror3, which adds 0.08 to 0.18 % to M3.
+
+   At ss_cold and 1.49 V pcasc is only 0.05 V above the sources of the NMOS output cascode, so the NMOS output is 1.1 % low at the trim against 1.62 V, and the early error of every branch carries it. Four changes were tried and withdrawn. With the pcasc resistors cut from 3.5 to 2.4 kohm the PMOS units at ff_hot sat at 0.29 V under vdd against a vdsat of 0.31 V, and the replica moved by 0.71 %. NMOS cascodes at L 2 um lowered the unit drains to 0.19 V, and the NMOS output moved by 0.45 % at tt against 0.42 %. An input resistor of 11 kohm instead of 13 kohm left the early error at ss_cold at 1.61 % and raised the shift at every other corner. PMOS cascodes at L 0.5 um gave the units 0.08 V more, but the replica then moved by 0.58 to 0.72 %. A separately biased pcasc, which would put the NMOS output on pgate with 0.3 V more, was not built, because the cascode gates are about 36 pF and a bias branch within the 14.7 mW power would give that line a time constant near 1 us. A drain of xmnoutc that does not follow vdd needs a second NMOS cascode, and it does not fit under pgate at ss_cold and 1.49 V.
+
+Start-up after en with the rebuilt bias
+   On the 0.1 us ramp with the code held (diagnostic transients of the calibration bench's supply and enable, schematic, no mismatch), the replica current stays near zero for the first 0.15 us after en, because the reference and DAC have not started. The vcas node then settles with the 26.5 kohm replica against about 5 pF of vcas and bus MIMs. At ss_cold vcas is within 1 % of its final value 0.82 us after en (1.15 us before), rep and MB3 after 0.70 us (0.76 us). At ss_hot the figures are 0.74 and 0.68 us (1.16 and 0.78 us). 0.4 us after en vcas is still 22 to 24 % low and rep 11 to 16 % high, while MB3 is within 2.3 %. The target of 1 % at 0.4 us is not met. A faster vcas needs more current in its replica or a buffer, and the supply power at tt is already at 14.70 mW.

@@ -8,7 +8,7 @@ xmoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 xmoff3 bias3 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias3 would float to vdd
 
 * nmos input, self-biased cascode
-xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=38.8 $ 13k, unit drains about 0.17 V, so xmnoutc keeps 0.2 V at ss_cold and 1.49 V
+xrnc idac ngate vss sky130_fd_pr__res_high_po w=1 l=38.8 $ 13k, unit drains about 0.2 V, to leave xmnoutc more of the low supply
 xmninc ngate idac nsource0 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, idac about 0.8 V
 xmnin nsource0 ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input unit, lvt at l 1 for matching
 xmnoutc pcasc idac nsource1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ same width a unit as the input cascode
@@ -137,6 +137,7 @@ xmpbias348 psource_bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1
 xmpbias3c cascode3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1960 l=1 nf=40 ad=284.2 as=298.41 pd=1971.6 ps=2070.06 $ 40 um a unit in 49 um fingers
 * the 50th unit, uncascoded, carries the level shift from bias3 down to cascode3 and then joins
 * the others in mb3, so mb3 still takes 50 units while its gate sits 0.4 V above the cascode drain.
+* it is drawn at the unit's w/l with l 4 um, which halves the drift of its current with vdd.
 xmpshift3 bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=45.8 ps=58.0
 
 * vcas output, 1 unit
@@ -177,7 +178,7 @@ xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
 * cascode gate
 xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cg replica at the current density of the cg units
-xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=80.3 $ 34k, the 10k above the first cut copies the 0.2 V degeneration drop, so m3 keeps about 0.38 V
+xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=80.3 $ 26.5k, drain3 sits at the degeneration drop plus 0.3 to 0.35 V
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while the buses switch
 
 * stage 2

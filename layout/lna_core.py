@@ -14,7 +14,7 @@ NMOS_OUTPUTS = 12
 
 # stage 2 in fingers; mb3 sits between the halves of m3 in its own diffusion, both at M3_FINGER
 M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 4
-MB3C_FINGER, MB3C_FINGERS = 10.0, 8
+MB3C_FINGER, MB3C_FINGERS = 12.0, 8
 START_WIDTH, REPLICA_WIDTH = 4.0, 1.6
 CG_FINGER, CG_FINGERS = 12.5, 4
 

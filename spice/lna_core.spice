@@ -160,7 +160,7 @@ xmprepc rep pcasc psource_rep vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=8 ad=
 
 * stage 2 bias
 xmb3 mirror3 bias3 source_mb3 vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 nf=4 ad=2.436 as=3.654 pd=17.96 ps=26.94 $ 1:2.5 of m3 at its finger width, since 1:5 left 2.0 to 2.6 % sigma on the pair
-xmb3c cascode3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 1:2.5 of the four cg units, 10 um fingers near their 12.5 um
+xmb3c cascode3 vcas mirror3 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.3 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9 $ 1:2.5 of the four cg units in 12 um fingers
 xrdegb30 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57 $ two degeneration units, 1:2.5 of those under m3
 xrdegb31 source_mb3 vss vss sky130_fd_pr__res_high_po w=8 l=8.57
 

@@ -177,7 +177,7 @@ Bias budget at 3 sigma
 Stage-2 mirror outputs without headroom at the trim supply
    The bias3 output fed the gate of MB3 through its cascode, so its node sat at VGS of MB3 plus the degeneration drop, and the vcas output fed a replica at about 1.3 V. At 1.49 V, the lowest release voltage of the reset, the PMOS unit and cascode of these outputs kept 0.32 to 0.44 V (bias3) and 0.20 to 0.40 V (vcas) against the 0.5 V they need, and the same node held the degeneration of the M3 pair at 45 ohm (supply_rise bench, schematic, no mismatch, every corner).
 
-   The gate of MB3 is now set by a level shift. 49 cascoded units feed the drain of the MB3 cascode (node cascode3), and the 50th unit, uncascoded, feeds bias3 and reaches cascode3 through 18.5 kohm, so MB3 still carries 50 units while cascode3 sits about 0.4 V under its gate. A 1 pF MIM across the resistor keeps the loop a plain diode above a few MHz. The shift unit is drawn at the unit's W/L with L 4 um, because its drain follows vdd. vcas comes from one uncascoded unit into a replica of the common-gate units at their current density (W 1.6 um) and 26.5 kohm, since vcas sits within 0.3 V of vdd at ss. An NMOS diode from cascode3 to vcas charges the vcas and bus MIMs after en and is off once MB3 conducts. With the headroom freed, the degeneration units of M3 and MB3 are 400 ohm instead of 225 ohm (80 and 200 ohm, 0.2 V), and the bypass is 152 pF (62 MIMs of 35 um), which keeps the source impedance at the 20 MHz tone spacing at 43 ohm against 44 ohm before. The mirror then uses 105 of the 108 unit places. The MB3 loop gives 97.5 to 101.8 degrees of phase margin (loops bench, schematic, every corner).
+   The gate of MB3 is now set by a level shift. 49 cascoded units feed the drain of the MB3 cascode (node cascode3), and the 50th unit, uncascoded, feeds bias3 and reaches cascode3 through 18.5 kohm, so MB3 still carries 50 units while cascode3 sits about 0.4 V under its gate. A 1 pF MIM across the resistor keeps the loop a plain diode above a few MHz. The shift unit is drawn at the unit's W/L with L 4 um, because its drain follows vdd. vcas comes from one uncascoded unit into a replica of the common-gate units at their current density (W 1.6 um) and 26.5 kohm, since vcas sits within 0.3 V of vdd at ss. An NMOS diode from cascode3 to vcas charges the vcas and bus MIMs after en and is off once MB3 conducts. With the headroom freed, the degeneration units of M3 and MB3 are 400 ohm instead of 225 ohm (80 and 200 ohm, 0.2 V), and the bypass is 152 pF (62 MIMs of 35 um), which keeps the source impedance at the 20 MHz tone spacing at 43 ohm against 44 ohm before. The MB3 cascode is 96 um wide instead of 80 um, which brings mirror3 to drain3 and the M3 branch within 0.15 % of 2.5 times MB3 without mismatch. The mirror then uses 105 of the 108 unit places. The MB3 loop gives 97.3 to 101.8 degrees of phase margin (loops bench, schematic, every corner).
 
    Drop under vdd at 1.49 V of each node fed by a mirror output, and the supply power at tt (supply_rise and main benches, schematic, no mismatch). bias3 and vcas are now fed by uncascoded units and need only the unit's 0.21 to 0.31 V.
 
@@ -192,12 +192,26 @@ Stage-2 mirror outputs without headroom at the trim supply
    ff_hot    0.433 V         0.636 V         0.340 V         0.395 V   0.315 V
    ========  ==============  ==============  ==============  ========  ========
 
-   The pairs bench (schematic, 20 samples) gives a sigma of the M3 pair of 0.75, 0.74 and 0.79 % at tt, ss_cold and ff_cold (1.25, 1.29 and 1.31 % before), of the bias3 output against the replica 0.35, 0.45 and 0.38 % (0.40, 0.50 and 0.43 %) and of the common error 0.55, 0.62 and 0.58 % (0.64, 0.75 and 0.70 %). The RF rows hold at every corner (schematic, before and after): the worst noise figure is 3.60 dB (3.56 dB) at ss_hot, the worst in-band S21 14.56 dB (14.42 dB) at ff_hot, the gain step 11.56 to 12.22 dB (11.58 to 12.22 dB), S11 -9.62 dB and mu 1.105 or more as before, and the low-gain IIP3 of the model bench -12.74 dBm (-12.66 dBm) at ff_cold. The lower M3 drain voltage at ss costs 0.2 to 0.4 dB of S21 there. The supply power at tt is 14.697 mW (14.685 mW).
+   The pairs bench (schematic, 20 samples) gives a sigma of the M3 pair of 0.75, 0.74 and 0.79 % at tt, ss_cold and ff_cold (1.25, 1.29 and 1.31 % before), of the bias3 output against the replica 0.35, 0.45 and 0.38 % (0.40, 0.50 and 0.43 %) and of the common error 0.55, 0.62 and 0.58 % (0.64, 0.75 and 0.70 %). The RF rows hold at every corner (schematic, before and after): the worst noise figure is 3.60 dB (3.56 dB) at ss_hot, the worst in-band S21 14.56 dB (14.42 dB) at ff_hot, the gain step 11.56 to 12.22 dB (11.58 to 12.22 dB), S11 -9.62 dB and mu 1.105 or more as before, and the low-gain IIP3 of the model bench -12.75 dBm (-12.66 dBm) at ff_cold. The lower M3 drain voltage at ss costs 0.2 to 0.4 dB of S21 there. The supply power at tt is 14.680 mW (14.685 mW).
 
 Supply-flat row after the headroom rebuild
-   The M3 branch still moves by 0.64 to 0.85 % from 1.62 to 1.98 V with the code held (supply_rise bench, schematic, no mismatch), against 0.5 %, and by 0.86 to 1.30 % before. The bench splits the chain. The DAC output moves by 0.25 to 0.46 % (the reference by 0.24 to 0.42 %), the replica by 0.46 to 0.69 %, MB3 by 0.55 to 0.75 % and M3 by 0.64 to 0.85 %. The worst corner of MB3 is ss_cold, where the DAC and reference alone leave 0.04 % to the core. The core adds about 0.1 % at each of four steps. The NMOS output cascode has its drain on pcasc, which follows vdd, so the NMOS output moves 0.1 to 0.2 % against idac. The rep cascode sees 0.36 V more across it at 1.98 V while the diode cascode does not, which adds 0.06 to 0.14 %. The uncascoded shift unit adds about 0.06 % to MB3, and the common-gate units, whose drains follow vdd2, move drain3 9 mV further than mirror3, which adds 0.08 to 0.18 % to M3.
+   The M3 branch still moves by 0.71 to 0.87 % from 1.62 to 1.98 V with the code held (supply_rise bench, schematic, no mismatch), against 0.5 %, and by 0.86 to 1.30 % before. The bench splits the chain. The DAC output moves by 0.25 to 0.46 % (the reference by 0.24 to 0.42 %), the replica by 0.46 to 0.69 %, MB3 by 0.55 to 0.75 % and M3 by 0.71 to 0.87 %. The worst corner of MB3 is ss_cold, where the DAC and reference alone leave 0.04 % to the core. The core adds about 0.1 % at each of four steps. The NMOS output cascode has its drain on pcasc, which follows vdd, so the NMOS output moves 0.1 to 0.2 % against idac. The rep cascode sees 0.36 V more across it at 1.98 V while the diode cascode does not, which adds 0.06 to 0.14 %. MB3 adds 0.06 to 0.07 % over the replica, where the uncascoded shift unit is the one output whose drain voltage follows vdd. M3 adds 0.08 to 0.18 % over MB3, because the drains of the common-gate units sit on vdd2 and follow it, while the drain of the MB3 cascode does not.
 
-   At ss_cold and 1.49 V pcasc is only 0.05 V above the sources of the NMOS output cascode, so the NMOS output is 1.1 % low at the trim against 1.62 V, and the early error of every branch carries it. Four changes were tried and withdrawn. With the pcasc resistors cut from 3.5 to 2.4 kohm the PMOS units at ff_hot sat at 0.29 V under vdd against a vdsat of 0.31 V, and the replica moved by 0.71 %. NMOS cascodes at L 2 um lowered the unit drains to 0.19 V, and the NMOS output moved by 0.45 % at tt against 0.42 %. An input resistor of 11 kohm instead of 13 kohm left the early error at ss_cold at 1.61 % and raised the shift at every other corner. PMOS cascodes at L 0.5 um gave the units 0.08 V more, but the replica then moved by 0.58 to 0.72 %. A separately biased pcasc, which would put the NMOS output on pgate with 0.3 V more, was not built, because the cascode gates are about 36 pF and a bias branch within the 14.7 mW power would give that line a time constant near 1 us. A drain of xmnoutc that does not follow vdd needs a second NMOS cascode, and it does not fit under pgate at ss_cold and 1.49 V.
+   Signed error of each stage-2 branch after the trim at 1.49 V, mean and 3 sigma of 20 samples, at 1.62 V and at 1.98 V (supply_rise bench, schematic). The limit is 6 %.
+
+   ========  =========================  =========================  =========================  =========================
+   Corner    MB3, 1.62 V                MB3, 1.98 V                M3, 1.62 V                 M3, 1.98 V
+   ========  =========================  =========================  =========================  =========================
+   tt        -0.26 % +- 1.68 %          +0.30 % +- 1.68 %          -0.23 % +- 3.18 %          +0.48 % +- 3.20 %
+   ss_cold   +1.34 % +- 2.31 %          +2.10 % +- 2.33 %          +1.50 % +- 4.28 %          +2.38 % +- 4.34 %
+   ss_hot    +0.02 % +- 2.46 %          +0.57 % +- 2.48 %          +0.13 % +- 3.26 %          +0.88 % +- 3.36 %
+   ff_cold   -0.12 % +- 1.93 %          +0.55 % +- 1.91 %          -0.14 % +- 3.55 %          +0.73 % +- 3.54 %
+   ff_hot    -0.37 % +- 3.37 %          +0.28 % +- 3.37 %          -0.46 % +- 4.76 %          +0.39 % +- 4.79 %
+   ========  =========================  =========================  =========================  =========================
+
+   Before the rebuild M3 reached -5.31 % (ff_cold, 1.62 V) and +6.59 % (ss_cold, 1.98 V). Now only M3 at ss_cold and 1.98 V misses, at +6.72 %. Its sigma over these samples is 1.45 %, of which the M3 pair gives 0.89 % (1.07 % before), and its mean of +2.38 % holds the supply drift and the low NMOS output at the trim.
+
+   At ss_cold and 1.49 V pcasc is only 0.05 V above the sources of the NMOS output cascode, so the NMOS output is 1.1 % low at the trim against 1.62 V, and the early error of every branch carries it. Four changes were tried and withdrawn. With the pcasc resistors cut from 3.5 to 2.4 kohm the PMOS units at ff_hot sat at 0.29 V under vdd against a vdsat of 0.31 V, and the replica moved by 0.71 %. NMOS cascodes at L 2 um lowered the unit drains to 0.19 V, and the NMOS output moved by 0.45 % at tt against 0.42 %. An input resistor of 11 kohm instead of 13 kohm left the early error at ss_cold at 1.61 % and raised the shift at every other corner. PMOS cascodes at L 0.5 um (with the 11 kohm input resistor) gave the units 0.08 V more, but the replica then moved by 0.58 to 0.72 %. A separately biased pcasc, which would put the NMOS output on pgate with 0.3 V more, was not built, because the cascode gates are about 36 pF, and a bias branch of a few uA, all that the 14.7 mW power leaves, would give that line a time constant near 1 us by estimate. A drain of xmnoutc that does not follow vdd needs a second NMOS cascode, and it does not fit under pgate at ss_cold and 1.49 V.
 
 Start-up after en with the rebuilt bias
-   On the 0.1 us ramp with the code held (diagnostic transients of the calibration bench's supply and enable, schematic, no mismatch), the replica current stays near zero for the first 0.15 us after en, because the reference and DAC have not started. The vcas node then settles with the 26.5 kohm replica against about 5 pF of vcas and bus MIMs. At ss_cold vcas is within 1 % of its final value 0.82 us after en (1.15 us before), rep and MB3 after 0.70 us (0.76 us). At ss_hot the figures are 0.74 and 0.68 us (1.16 and 0.78 us). 0.4 us after en vcas is still 22 to 24 % low and rep 11 to 16 % high, while MB3 is within 2.3 %. The target of 1 % at 0.4 us is not met. A faster vcas needs more current in its replica or a buffer, and the supply power at tt is already at 14.70 mW.
+   On the 0.1 us ramp with the code held (diagnostic transients of the calibration bench's supply and enable, schematic, no mismatch), the replica current stays near zero for the first 0.15 us after en, because the reference and DAC have not started. The vcas node then settles with the 26.5 kohm replica against about 5 pF of vcas and bus MIMs. At ss_cold vcas is within 1 % of its final value 0.82 us after en (1.15 us before), rep and MB3 after 0.70 us (0.76 us). At ss_hot the figures are 0.75 and 0.68 us (1.16 and 0.78 us). 0.4 us after en vcas is still 22 to 24 % low and rep 11 to 16 % high, and MB3 only passes within 0.5 % of its final value on its way down from an 18 % overshoot. The target of 1 % at 0.4 us is not met. A faster vcas needs more current in its replica or a buffer, and the supply power at tt is already at 14.68 mW.

@@ -23,9 +23,33 @@ class LoopError(Exception):
     pass
 
 
-def insert_probes(text, loops):
-    """The netlist with each loop cut at the gate of its instance, and a series voltage source and a
-    shunt current source placed at the cut. The driven side keeps the node's name."""
+def stand_ins(text, loops, schematic):
+    """Instances of the netlist to cut for each loop: the named instance where the netlist holds it, or
+    else every device that stands in its place (the fingers of an extracted layout), found as the
+    schematic's device by its gate, its drain and source nets and its model."""
+    netlist_cells = netlist.subcircuits(text)
+    chosen = {}
+    for name, (cell, instance) in loops.items():
+        if netlist.mos_terminals(netlist_cells, cell, instance) is not None:
+            chosen[name] = {instance}
+            continue
+        terminals = netlist.mos_terminals(schematic, cell, instance)
+        if terminals is None:
+            raise LoopError(f"no instance found for loop {name}")
+        drain, gate, source, model = terminals
+        chosen[name] = {words[0] for words in netlist_cells.get(cell, [])
+                        if len(words) >= 6 and words[-1] == model and words[2] == gate
+                        and (words[1], words[3]) in ((drain, source), (source, drain))}
+        if not chosen[name]:
+            raise LoopError(f"no device of {cell} stands in the place of {instance} for loop {name}")
+    return chosen
+
+
+def insert_probes(text, loops, schematic=None):
+    """The netlist with each loop cut at the gate of its instance (or of every device in its place), and
+    a series voltage source and a shunt current source placed at the cut. The driven side keeps the
+    node's name."""
+    chosen = stand_ins(text, loops, schematic or {})
     lines = netlist.joined_lines(text)
     nodes = {}
     cell = None
@@ -43,12 +67,11 @@ def insert_probes(text, loops):
             cell = None
         else:
             for name, (loop_cell, instance) in loops.items():
-                if cell == loop_cell and words and words[0].lower() == instance:
-                    if name in nodes:
-                        raise LoopError(f"{instance} stands twice in {loop_cell}")
+                if cell == loop_cell and words and words[0].lower() in chosen[name]:
                     if len(words) < 5:
                         raise LoopError(f"{instance} in {loop_cell} is not a transistor")
-                    nodes[name] = words[2]
+                    if nodes.setdefault(name, words[2].lower()) != words[2].lower():
+                        raise LoopError(f"the devices in the place of {instance} in {loop_cell} differ in their gate")
                     words[2] = f"loop_{name}"
                     line = " ".join(words)
         out.append(line)
@@ -56,6 +79,14 @@ def insert_probes(text, loops):
     if missing:
         raise LoopError(f"no instance found for loop {', '.join(missing)}")
     return "\n".join(out) + "\n"
+
+
+def schematic_cells():
+    """Instance lines of the project's schematics, by cell."""
+    cells = {}
+    for path in sorted((netlist.ROOT / "spice").glob("lna_*.spice")):
+        cells.update(netlist.subcircuits(path.read_text()))
+    return cells
 
 
 def loop_gain(voltage_run, current_run):
@@ -105,7 +136,7 @@ def read_run(path):
 def run():
     header, cells, folder = netlist.signoff_inputs()
     probed = folder / "loops_cells.spice"
-    probed.write_text(insert_probes(cells.read_text(), LOOPS))
+    probed.write_text(insert_probes(cells.read_text(), LOOPS, schematic_cells()))
     (folder / "run.sp").write_text(netlist.compose(netlist.BENCHES / "loops.sp", header, probed, folder))
     log = netlist.run_ngspice(folder / "run.sp", folder / "run.log")
     for line in log.splitlines():

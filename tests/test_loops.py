@@ -127,3 +127,34 @@ def test_probe_refuses_a_missing_instance():
         loops.insert_probes(NETLIST, {"test": ("cell", "xother")})
     with pytest.raises(loops.LoopError):
         loops.insert_probes(NETLIST, {"test": ("nocell", "xsense")})
+
+
+EXTRACTED = """.subckt cell a b vdd vss
+X0 mid a src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X1 src a mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X2 mid b src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X3 mid a other vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends
+"""
+SCHEMATIC = loops.netlist.subcircuits(""".subckt cell a b vdd vss
+xbias mid a src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
+.ends
+""")
+
+
+def test_probe_cuts_every_finger_in_the_place_of_an_extracted_device():
+    text = loops.insert_probes(EXTRACTED, {"test": ("cell", "xbias")}, SCHEMATIC)
+    lines = text.splitlines()
+    assert "X0 mid loop_test src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15" in lines
+    assert "X1 src loop_test mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.15" in lines
+    assert "X2 mid b src vss sky130_fd_pr__nfet_01v8 w=2 l=0.15" in lines
+    assert "X3 mid a other vss sky130_fd_pr__nfet_01v8 w=2 l=0.15" in lines
+    assert "vloop_test a loop_test dc 0 ac {vinj_test}" in lines
+
+
+def test_probe_refuses_a_device_with_no_stand_in():
+    with pytest.raises(loops.LoopError):
+        loops.insert_probes(EXTRACTED, {"test": ("cell", "xother")}, SCHEMATIC)
+    schematic = loops.netlist.subcircuits(".subckt cell a b vdd vss\nxbias mid a nowhere vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\n.ends\n")
+    with pytest.raises(loops.LoopError):
+        loops.insert_probes(EXTRACTED, {"test": ("cell", "xbias")}, schematic)

@@ -33,23 +33,23 @@ reset
 .endc
 
 .control
-ac dec 20 1e3 1e10
+ac dec 20 10 1e10
 wrdata voltage_mb1.txt v(xlna.ib1) v(xlna.xs1.loop_mb1) i(v.xlna.xs1.vloop_mb1)
 alterparam vinj_mb1=0
 alterparam iinj_mb1=1
 reset
-ac dec 20 1e3 1e10
+ac dec 20 10 1e10
 wrdata current_mb1.txt v(xlna.ib1) v(xlna.xs1.loop_mb1) i(v.xlna.xs1.vloop_mb1)
 
 alterparam iinj_mb1=0
 alterparam vinj_ctat=1
 reset
-ac dec 20 1e3 1e10
+ac dec 20 10 1e10
 wrdata voltage_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
 alterparam vinj_ctat=0
 alterparam iinj_ctat=1
 reset
-ac dec 20 1e3 1e10
+ac dec 20 10 1e10
 wrdata current_ctat.txt v(xlna.xref.ctat_gate) v(xlna.xref.loop_ctat) i(v.xlna.xref.vloop_ctat)
 .endc
 .end

@@ -11,7 +11,7 @@
 + l_pre_en l_latch_clk l_steer_c l_steer_b l_steer_a l_cmp l_rst_n
 
 * signal path
-xs1 rf_in src tank g3 ib1 vbp vdd vdd1 vss lna_stage1
+xs1 rf_in src tank g3 ib1 vbp en vdd vdd1 vss lna_stage1
 xcore g3 out dump idac ib1 rep steer_a steer_b steer_c en vdd vss lna_core
 
 * bias and calibration

@@ -1,4 +1,4 @@
-.subckt lna_stage1 rf_in src tank g3 ib1 vbp vdd vdd1 vss
+.subckt lna_stage1 rf_in src tank g3 ib1 vbp en vdd vdd1 vss
 
 * input
 xcblock rf_in gate1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network
@@ -32,16 +32,43 @@ xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 a
 
 * gate loop
 * the cascode gate is at vdd, so mb1 cannot be diode-connected through it. this loop drives bias1
-* and holds ib1 0.42 to 0.81 V under vdd over the corners, inside the window of both cascodes, and
-* within 35 mV of that from 1.5 to 1.98 V. at ff_hot 0.43 V left the pmos output cascode short of
-* headroom and the ib1 output 2.2 % low.
-xmsense sense1 ib1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong inversion, sets the drop of ib1 under vdd
+* and holds ib1 0.54 to 0.69 V under vdd over the corners and crossings, above the 0.5 V that the
+* pmos output needs and below the drop that leaves the copy cascode in saturation.
+* the drop is the vsg of a standard pmos less the vgs of an lvt follower, so their thresholds
+* track over process and temperature, where one lvt pmos alone spread 0.42 to 0.89 V.
+* the follower's body is its source, in an isolated p-well (deep n-well), because body effect
+* took 70 mV off the drop from 1.49 to 1.98 V and left the copy cascode in triode at 1.49 V.
+xmsense vdd ib1 shift shift sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ weak inversion, 3 to 5 uA
+xmshift shift shift_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmshift_bias shift_bias shift_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfeed feed_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of the pull-up
+xmcompare sense1 shift vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ sets the drop, wide for its matching
 xmsensen sense1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 mirror inverts the sense
 xmdrive bias1 sense1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * the pull-up is a copy of the dac unit current, not a resistor from vdd, so the sense current and
 * the drop of ib1 under vdd stay put as vdd rises after the trim
-xpull bias1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2 $ 12 to 18 uA over the corners, within 3 % from 1.5 to 1.98 V
+xpull pull_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 nf=2 ad=5.8 as=11.6 pd=40.6 ps=81.2 $ 12 to 20 uA over the corners and crossings
 xccomp bias1 ib1 sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF, splits the poles of ib1 and bias1
+
+* start-up kick
+* the pull-up alone took 0.3 to 0.55 us to raise bias1 through the 4 pF input block, while the
+* ib1 output sat in triode and moved the gate line of the mirror. while ib1 is near vdd the
+* compare copy is off, the sink pulls kick low and the kick device charges bias1 at about 0.1 mA.
+* it lets go once ib1 leaves triode, and in regulation its gate sits at vdd.
+xmkick_sense kick shift vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ a quarter of the compare device, 3 to 5 times the sink
+xmkick_sink kick shift_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ an eighth of the feed
+xmkick bias1 kick vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enable
+* with en low the loop and its feeds carry no current, and bias1 is held at vss, so m1 and mb1 are off
+xmen_p en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmen_n en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the switches sit in the drains, where their drop does not move the copied currents with vdd
+xmpull_on bias1 en_n pull_drain vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfeed_on shift_bias en_n feed_drain vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmoff bias1 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmshift_off shift en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmkick_off kick en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wiring
 cw_gate1 gate1 vss 10f

@@ -184,7 +184,7 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
    * - R19
      - The five wait cycles left 0.16 us of settling inside the 2 us at ss_hot with low res and cap.
      - minor
-     - Not removed. The overshoot comes from the one-unit vcas output charging about 5 pF and from the MB1 loop's slow pull-up, which leave the bias3 and ib1 outputs in triode after en. Diagnostic runs showed that start-up paths inside the drawn core and a faster MB1 loop are both needed (see the design failures).
+     - Not removed. The overshoot came from the one-unit vcas output charging about 5 pF and from the MB1 loop's slow pull-up, which left the bias3 and ib1 outputs in triode after en. The MB1 loop now has a start-up kick and settles within 0.3 us of the later of en and rst_n, and the part that remains is the vcas output of the drawn core (see the design failures, first SAR decisions still taken during the replica overshoot).
      - ``release_to_done`` in ``signoff/pending``; rows ``bias_fast_ramp`` and ``bias_en_tied``.
    * - R20
      - Three measured misses of runs outside CI were kept in the document Crossings, and a later product was listed as pending.
@@ -221,3 +221,8 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
      - serious
      - ``lna_por`` no longer takes en, and en reaches ``lna_ctrl`` by its own pin. The standby mode itself, which keeps the code while en is low, is built with the drawn blocks.
      - Logic testbench and reset test (rows ``logic_bench``, ``logic_reset``).
+   * - R30
+     - Two wait cycles put the bit-4 decision 0.45 to 0.55 us after the release, while the replica may still overshoot, and the only MB1 speed-up shown followed vdd.
+     - serious
+     - The MB1 loop's pull-ups are copies of the DAC unit current with their switches in the drains, its drop is a standard PMOS less an LVT follower (0.54 to 0.69 V at every corner and crossing), a start-up kick charges bias1 after en, and en low turns stage 1 and its loop off. With two wait cycles the code at ss_hot still ends one low, so the five cycles stay.
+     - Row ``bias_code_margin`` (ss_cold and ss_hot, 0.1 and 1 us ramps); loops bench (``loop_stability``).

@@ -173,3 +173,62 @@ Noise figure without margin at the hot corners
 
 Bias budget at 3 sigma
    The plan's budget of the bias error gave 3.6 % systematic and 3.4 % random at 3 sigma, over the specification's 6 %, and it was to be closed with the cheapest lever. With measured terms it is further off. Half an LSB at the lowest code found (code 7 at ff_hot) is 1.61 %, the rise of the supply from 1.49 V to 1.98 V with the code held moves the bias by up to 5.28 % (row supply_rise), and the M3 branch has a sigma of 1.30 to 2.43 % over the 10 samples of each corner (calibration bench, extracted core), about 7.3 % at 3 sigma, which holds the M3 pair, the common error of the loop and the scatter of the rounding. A sixth DAC bit would halve the rounding, but it costs two clock cycles, which only a shorter wait could pay for within the 2 us, and the wait stays at five cycles (see overshoot after en not removed). The random part of the M3 branch needs more DC degeneration under M3 and MB3, which the bias3 headroom at ss limits (see bias row, third attempt). Neither is built, so the budget stays open in ``signoff/pending``. Every one of the 50 samples of the bias row holds 6 %, at 4.21 % or less (tt, sample 8), because the row trims at the corner's own supply.
+
+Drop of ib1 spread by the threshold of its sense device
+   The MB1 gate loop held ib1 under vdd by the VSG of one LVT PMOS at the pull-up current, which spread from 0.42 V (ff_hot with high res and cap) to 0.81 V (ss_cold) at the corner's supply, and to 0.89 V at ss_cold with low res and cap at 1.49 V (supply_rise bench, extracted core, no mismatch). At the low end the PMOS output of the mirror had less than the 0.5 V it needs. At the high end the copy cascode of MB1 sat in triode at ss_cold and ss_hot (VDS 0.08 V against a VDSAT of 0.13 V at ss_cold), so MB1 saw its drain 44 mV under that of M1. The window between the two is only 0.5 to about 0.63 V at ff_hot, because the copy cascode's VGS is 0.80 to 0.89 V over the corners.
+
+   The drop is now the VSG of a standard PMOS (W 28 um, L 0.7 um) at the pull-up current less the VGS of an LVT NMOS follower from ib1 in weak inversion, so the thresholds of the two kinds track over process. With the follower's body at vss, its body effect took 70 mV off the drop from 1.49 to 1.98 V at ff_hot and ss_cold and put the copy cascode in triode at 1.49 V, so the follower's body is tied to its source, which needs an isolated p-well (deep n-well) when stage 1 is drawn. The enable switches of the pull-up and the follower feed first sat in their sources, where their drop moved the copied currents by 6.5 % from 1.49 to 1.98 V, so they sit in the drains. The drop now lies between 0.54 V (ss_hot) and 0.69 V (ff_cold) at the corners and crossings, at 1.49 V and at the corner's supply alike, and moves by under 3 mV from 1.49 to 1.98 V (supply_rise bench and operating points, extracted core, no mismatch). The copy cascode keeps at least its VDSAT at every corner, with the least margin at ff_cold and 1.49 V (0.116 V against 0.111 V).
+
+   ===============  ===========  ===========
+   Corner           Drop before  Drop after
+                    (V)          (V)
+   ===============  ===========  ===========
+   tt               0.644        0.610
+   ss_cold          0.806        0.664
+   ss_hot           0.677        0.542
+   ff_cold          0.622        0.682
+   ff_hot           0.507        0.562
+   ff_hot_high_rc   0.418        0.550
+   ss_cold_low_rc   0.887        0.672
+   ss_hot_low_rc    0.782        0.555
+   ===============  ===========  ===========
+
+   The drops are at the corner's supply, those of ss_cold_low_rc and ss_hot_low_rc before the change at 1.49 V. The loop's DC gain rose with the copy cascode out of triode (7300 at 1 kHz at ss_cold), which put its dominant pole near 1 kHz, so the loops bench now sweeps from 10 Hz. With the kick sense device as large as the compare device, the extra gate load on the follower output took the MB1 loop's phase margin to 54.9 to 61.5 degrees. At a quarter of the size it is 65.2 (tt), 64.7 (ss_cold), 67.2 (ss_hot), 62.1 (ff_cold) and 64.3 degrees (ff_hot) (loops bench, extracted core), against 85 to 86 before. The RF figures at tt, ss_hot and ff_hot are those of before (sparam and noise benches, extracted core): worst high-gain S21 18.10, 15.35 and 15.03 dB, S11 -11.38, -9.61 and -10.11 dB, mu 1.130, 1.119 and 1.116, worst noise figure 2.86, 3.64 and 3.57 dB.
+
+Slow start of the MB1 loop after en
+   After en the pull-up alone raised bias1 through the 1.25 pF Miller MIM and, behind 10 kohm, the 4 pF input DC block, so the ib1 output sat near vdd in triode for 0.3 us at tt and 0.55 us at ss_hot and moved the gate line of the mirror. A start-up kick now charges bias1. A quarter-size copy of the compare device sources into the node kick against a sink of about 1 uA, so while ib1 is near vdd and the copy is off, kick falls and a PMOS (W 2 um, L 0.5 um) drives bias1 from vdd. Once ib1 leaves triode the copy carries 3 to 5 times the sink, and kick sits at vdd. On the calibration bench with the code held at the trial of bit 4 (extracted core, no mismatch, five wait cycles), the drop of ib1 is within 15 mV of its final value 0.3 us after the later of en and rst_n at ss_cold and ss_hot on the 0.1 and 1 us ramps. Before, it was still 0.26 to 0.39 V at 0.4 to 0.45 us at ss_hot on the 0.1 us ramp. The chain cannot start earlier than the reference, which at ss_hot on the 0.1 us ramp starts about 0.22 us after en.
+
+   With en low the loop held bias1 near 0.2 to 0.3 V and carried 26 to 39 uA in its sense branch and pull-up, and M1 drew 0.75 uA at ff_hot. en now reaches stage 1 (port en), switches off the pull-up and the follower feed, parks the follower output and kick at vdd and holds bias1 at vss. With en low M1 draws 0.24 nA or less and MB1 0.05 nA or less at every corner and crossing, and the loop's devices 0.1 uA or less, the most at ff_hot in the off pull-up switch (operating points, extracted core). With en high the loop carries 12 to 20 uA in the pull-up and in the compare device, 3 to 5 uA in the follower and its feed, and about 1 uA in the kick sense, so the supply current at tt rose by about 9 uA.
+
+Held-code supply shift of MB1 after the drop was made flat
+   With the drop of ib1 held within 3 mV from 1.49 to 1.98 V, the MB1 and M1 branches move more with the code held than before at most corners (supply_rise bench, trim at 1.49 V, extracted core, no mismatch). Row supply_flat is unchanged (0.83 to 1.33 %), since M3 or MB3 in lna_core is the worst branch at every corner.
+
+   ===============  =============  =============
+   Corner           MB1 shift (%)  M1 shift (%)
+                    before, after  before, after
+   ===============  =============  =============
+   tt               0.37, 0.39     0.23, 0.32
+   ss_cold          0.75, 0.76     0.42, 0.71
+   ss_hot           0.36, 0.37     0.19, 0.33
+   ff_cold          0.46, 0.47     0.26, 0.23
+   ff_hot           0.18, 0.35     0.03, 0.20
+   ff_hot_high_rc   -0.24, 0.36    -0.32, 0.24
+   ===============  =============  =============
+
+   The ib1 output of the mirror still gains 0.004 to 0.005 % a mV of drop near 0.5 to 0.56 V. The old drop fell by 27 to 39 mV from 1.62 to 1.98 V, which took up to 0.17 % off the rise of MB1 that the mirror gives (its replica rises by 0.44 to 0.50 %). At ss_cold the old copy cascode sat in triode, and M1 moved 0.33 % less than MB1, where the two now move together. The rise is the mirror's and is not offset in stage 1, because a drop made to follow vdd is what moved the early trim before (see trimmed bias following the supply). This is not fixed.
+
+First SAR decisions still taken during the replica overshoot
+   Row bias_code_margin sets the bench current so that the trial of bit 4 lies 2 % under its target (19.11 uA at ss_cold and 19.65 uA at ss_hot, from a DC run at code 16) and compares the code that the logic finds with that of a DC trim search at the same current (code 16 at both). With five wait cycles the logic finds code 16 at both corners on the 0.1 and 1 us ramps (code_margin bench, extracted core, no mismatch). With two wait cycles, built for this run only, it finds code 15 at ss_hot on both ramps (margin -1), and code 16 at ss_cold, where done rises 1.44 us (0.1 us ramp) and 1.34 us (1 us ramp) after t_valid.
+
+   The replica at the trial of bit 4, in the five-cycle runs, against its value just before the first decision:
+
+   =====================  =========  =========  =========  =====================
+   Corner and ramp        +0.45 us   +0.55 us   +0.60 us   Within 1 % from
+   =====================  =========  =========  =========  =====================
+   ss_cold, 0.1 us        +7.5 %     +9.3 %     +3.4 %     about 0.67 us
+   ss_cold, 1 us          +6.5 %     +9.6 %     +6.8 %     about 0.69 us
+   ss_hot, 0.1 us         +8.7 %     +6.9 %     +4.2 %     about 0.68 us
+   ss_hot, 1 us           +7.2 %     +6.2 %     +3.4 %     about 0.68 us
+   =====================  =========  =========  =========  =====================
+
+   Times are from the later of en and rst_n. With two wait cycles the first decision falls 0.45 to 0.55 us after it. ib1 has settled by 0.3 us, and the overshoot follows the bias3 output of lna_core, which leaves triode only as the one-unit vcas output brings vcas up (0.77 to 0.85 V at 0.4 us against 1.2 V settled, bias3 still only 0.11 to 0.22 V under vdd at 0.45 us against 0.46 V settled). The code at ss_cold with two cycles was right although the replica was still about 7 % high at the decision, and that run is not taken as a margin. The core must bring vcas within a few mV of its final value and the bias3 output out of triode by about 0.35 us after the later of en and rst_n, so that the replica is within 1 % at the first decision. Until then the logic keeps its five wait cycles.

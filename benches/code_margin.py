@@ -96,6 +96,7 @@ def main():
     except (MarginError, netlist.NetlistError, rfmeas.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    netlist.print_cpu_time()
     return 0
 
 

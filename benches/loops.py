@@ -167,6 +167,7 @@ def main():
     except (LoopError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    netlist.print_cpu_time()
     return 0
 
 

@@ -289,6 +289,7 @@ def main():
             print(f"error: {name} is {value}", file=sys.stderr)
             return 1
         print(f"{name} = {value:.6g}")
+    netlist.print_cpu_time()
     return 0
 
 

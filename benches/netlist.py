@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -222,3 +223,9 @@ def run_with_device_currents(deck_name):
     deck = with_device_currents(deck, cells.read_text())
     (folder / "run.sp").write_text(deck)
     return folder, run_ngspice(folder / "run.sp", folder / "run.log")
+
+
+def print_cpu_time():
+    """Prints the CPU seconds of the simulations that this bench has run, as the figure cpu_s."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.2f}")

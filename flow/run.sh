@@ -63,3 +63,6 @@ check fast FLOW_CHECK=timing FLOW_LIB="$fast_lib" \
 
 "$python" "$root/flow/figures.py" "$reports/5_route_drc.rpt" "$logs/5_2_route.log" \
     "$work/signoff/layout.log" "$work/signoff/slow.log" "$work/signoff/fast.log"
+
+# cpu seconds of every program this script waited for
+awk -v ticks="$(getconf CLK_TCK)" '{printf "cpu_s = %.2f\n", ($16 + $17) / ticks}' /proc/$$/stat

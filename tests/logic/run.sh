@@ -32,3 +32,6 @@ run_bench() {
 
 run_bench lna_ctrl_tb failures
 run_bench lna_ctrl_reset_tb reset_unknown
+
+# cpu seconds of every program this script waited for
+awk -v ticks="$(getconf CLK_TCK)" '{printf "cpu_s = %.2f\n", ($16 + $17) / ticks}' /proc/$$/stat

@@ -11,7 +11,12 @@ rport port_in 0 50
 rload rf_out 0 50
 
 .param tm={tv + 2u}
-.tran 1n {tm + 20n}
+* the 1 nh bonds ring against the on-chip decoupling after each ramp corner and logic edge, and the
+* trapezoidal rule keeps that ringing, so the step control followed it: gear damps it, and away from the
+* edges the step may grow to 10 ns, a tenth of the clock period, instead of the 1 ns of the print step.
+* klu factors the matrix faster. trtol stays at the 1 that the xspice bridges set: 7 changed codes.
+.options method=gear klu
+.tran 1n {tm + 20n} 0 10n
 .save v(l_code4) v(l_code3) v(l_code2) v(l_code1) v(l_code0) v(l_done) v(l_rst_n)
 * bias devices carry the mirror outputs
 .save @m.xlna.xs1.xmb1.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xmb3.msky130_fd_pr__nfet_01v8[id] @m.xlna.xs1.xm1.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xm3.msky130_fd_pr__nfet_01v8[id]

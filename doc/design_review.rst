@@ -175,7 +175,7 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
      - With en tied on a slow ramp the trim is made near the release voltage, and the trimmed bias then followed the supply (3.97 % at ff_hot with high res and cap on the 100 us ramp).
      - serious
      - The MB1 gate loop was pulled up by 40 kohm from vdd, so ib1 sat 0.38 V under vdd at ff_hot with high res and cap and its output followed the supply. The pull-up is now a PMOS copy of the DAC unit current. The rest of the shift comes from the drawn core (the bias3 and vcas outputs leave their cascodes no headroom below about 1.65 V, and pcasc follows vdd) and from the reference's output sink, whose changes slowed its start-up and were withdrawn. Not closed (see the design failures).
-     - Project row ``supply_rise`` (trim at 1.49 V, bias at 1.98 V with the code held, every corner), listed in ``signoff/pending``. ``make tied-ramps`` with 10 samples at ss_cold and ff_hot on the 100 us ramp.
+     - Project rows ``supply_flat`` and ``bias_early_*`` (R27), which replaced the row ``supply_rise``. ``make tied-ramps`` with 10 samples at ss_cold and ff_hot on the 100 us ramp.
    * - R18
      - The noise figure had no margin: 4.07 dB at ff_hot and 4.55 dB at the crossing ss_hot with low res and cap, where stage 2 gave most of F - 1.
      - serious
@@ -200,7 +200,7 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
      - The drift of R17 was never seen at 1.98 V, and with it the budget gave 3.6 % systematic and 3.4 % random at 3 sigma, over 6 %.
      - serious
      - The rise is judged at 1.98 V with the code held. The budget with measured terms is in the datasheet (section Calibration) and does not close at 3 sigma (see the design failures).
-     - Project row ``supply_rise``; ``make pairs``.
+     - Project rows ``supply_flat`` and ``bias_early_*``; ``make pairs``.
    * - R23
      - Raising the stage-1 gain everywhere for the noise figure spends the low-gain IIP3 at the cold and high-capacitance corners.
      - serious
@@ -221,8 +221,51 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
      - serious
      - ``lna_por`` no longer takes en, and en reaches ``lna_ctrl`` by its own pin. The standby mode itself, which keeps the code while en is low, is built with the drawn blocks.
      - Logic testbench and reset test (rows ``logic_bench``, ``logic_reset``).
+
+Review of the reset redesign
+----------------------------
+
+The reset redesign and the noise rebalance were reviewed by reading the netlists of the core's bias section, ``lna_stage1``, ``lna_por`` and the supply-rise bench, the calibration waveform, the design failures, the pending list and a whole CI run. The changed plan was then read for failures between its parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R27
+     - The supply-rise row read the shift from a trim at 1.49 V, where the supply is not valid and the mirror outputs sat in triode, so most of its 5.28 % was their recovery, and no row saw a mismatched die trimmed early and then run at 1.98 V.
+     - serious
+     - The trim is still made at 1.49 V, the lowest release voltage of the reset, but the bias is judged only at valid supplies with that code held. The old row is withdrawn.
+     - Project rows ``supply_flat`` (worst branch from 1.62 to 1.98 V, no mismatch) and ``bias_early_*`` (each branch's signed error at 1.62 and at 1.98 V, 20 samples a corner), supply_rise bench, every corner.
+   * - R28
+     - VGS of MB3 is about 1.04 V at ss, so bias3 (1.15 V) and the vcas replica (about 1.3 V) left the PMOS unit and cascode of their outputs 0.19 to 0.34 V at 1.49 V, and the same node held the M3 pair's degeneration at 45 ohm.
+     - serious
+     - 49 cascoded units now feed ``cascode3``, the drain of MB3's cascode, which sits 0.55 V or more under vdd at 1.49 V at every corner. The 50th unit is uncascoded and feeds bias3 through 18.5 kohm to cascode3, so MB3's gate sits about 0.4 V above the cascode drain. The vcas unit is uncascoded into a replica at the current density of the common-gate devices. M3 and MB3 sit on 80 and 200 ohm, and the bypass is 152 pF, which keeps the source impedance at 20 MHz at 43 ohm. The M3 pair's sigma fell from 1.3 % to 0.8 %. The uncascoded vcas and shift units sit 0.17 to 0.36 V under vdd at 1.49 V, vcas itself is 1.32 to 1.39 V against the 1.05 to 1.15 V of the plan, and pcasc still follows vdd. The reference and DAC alone move 0.25 to 0.46 % from 1.62 to 1.98 V, so ``supply_flat`` is still missed (see the design failures).
+     - ``supply_flat`` and ``bias_early_*``, listed in ``signoff/pending`` where missed; the supply_rise bench prints the drop under vdd of each PMOS-fed node; ``make pairs``.
+   * - R29
+     - The 10-sample row on the worst of four absolute errors passed at mean plus 3 sigma although the M3 branch alone was 7.3 % at 3 sigma.
+     - serious
+     - Branch by branch and signed, a min and a max against mean plus and minus 3 sigma of 20 DC-trim samples a corner. The DC search leaves out the comparator's offset, which the transient row ``bias`` holds sample by sample.
+     - Project rows ``bias_early_*``.
    * - R30
      - Two wait cycles put the bit-4 decision 0.45 to 0.55 us after the release, while the replica may still overshoot, and the only MB1 speed-up shown followed vdd.
      - serious
      - The MB1 loop's pull-ups are copies of the DAC unit current with their switches in the drains, its drop is a standard PMOS less an LVT follower (0.54 to 0.69 V at every corner and crossing), a start-up kick charges bias1 after en, and en low turns stage 1 and its loop off. With two wait cycles the code at ss_hot still ends one low, so the five cycles stay.
      - Row ``bias_code_margin`` (ss_cold and ss_hot, 0.1 and 1 us ramps); loops bench (``loop_stability``).
+   * - R31
+     - With two wait cycles done rises on the thirteenth rising edge after the release, so the 1.4 us target passed or failed by a nanosecond with the clock 2 ns before the release.
+     - serious
+     - The bound is 1.45 us from the later of rst_n and en. Five cycles stay, so done still rises up to 1.84 us after t_valid.
+     - ``release_to_done`` in ``signoff/pending``; ``make tied-ramps``.
+   * - R32
+     - The calibration bench took 105 of the 152 simulated minutes of a CI run on a slower machine.
+     - serious
+     - The 1 nH bonds ring against the on-chip decoupling after each ramp corner and logic edge, and the trapezoidal rule kept the step near 0.08 ns there, while the print step of 1 ns capped it everywhere else. Gear integration, a 10 ns maximum step and KLU halve the CPU time of one run with the same codes and every bias error within 0.003 percentage points.
+     - Calibration bench, before and after on one machine (design failures); the README's table of CPU time by bench from the CI run.
+
+Two minor findings were also raised. The plan gave the stage-2 mirror output as 25 x iref where the core carries 50 units, and the calibration bench has always held it at 50 x iref. More degeneration under M3 would raise the source impedance at the 20 MHz tone spacing unless the bypass grew with it, which R28's 152 pF does.
+

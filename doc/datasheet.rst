@@ -142,71 +142,71 @@ The timing below comes from the main bench (1 us supply ramp, en raised at t_val
    * - tt
      - 13
      - 1.64 us
-     - 97 ns
+     - 100 ns
      - 1.75 us
-     - 1.61 %
+     - 1.62 %
    * - ss_cold
      - 18
      - 1.64 us
-     - 122 ns
+     - 124 ns
      - 1.74 us
-     - 1.16 %
+     - 0.82 %
    * - ss_hot
      - 17
      - 1.64 us
-     - 151 ns
+     - 156 ns
      - 1.84 us
-     - 1.26 %
+     - 0.68 %
    * - ff_cold
      - 9
      - 1.62 us
-     - 62 ns
+     - 64 ns
      - 1.76 us
-     - 1.45 %
+     - 1.37 %
    * - ff_hot
      - 8
      - 1.72 us
-     - 86 ns
+     - 88 ns
      - 1.76 us
-     - 1.52 %
+     - 1.10 %
 
-The bias budget of the document LNA architecture (section Budgets) is set against measured terms below, for the worst branch. The terms come from the CI run named under Performance (calibration bench, 10 mismatch samples a corner, and the supply-rise bench, extracted core). A sigma from 10 samples is itself uncertain by about a quarter.
+The bias budget of the document LNA architecture (section Budgets) is set against measured terms below, for the worst branch. The terms come from the CI run named under Performance (calibration bench, 10 mismatch samples a corner, and the supply-rise bench with 20 mismatch samples a corner after a DC trim at 1.49 V, ``lna_core`` extracted).
 
-.. list-table:: Bias error at 2 us, worst branch, against the budget
+.. list-table:: Bias error, worst branch, against the budget
    :header-rows: 1
 
    * - Term
      - Kind
      - Allowance
      - Measured
-   * - Half an LSB at the lowest code found (code 7, ff_hot)
+   * - Half an LSB at the lowest code found (code 8, ff_hot)
      - systematic
      - 2.1 %
-     - 1.61 %
-   * - Error with no mismatch (mirrors, settling and the rounding residual of the corner's code)
+     - 1.56 %
+   * - Error with no mismatch (mirrors, settling and the rounding residual of the corner's code, row bias_fast_ramp)
      - systematic
      - 1.0 %
-     - 0.46 to 1.62 %
-   * - Supply rising from 1.49 V to 1.98 V after the trim, code held
+     - 0.68 to 1.62 %
+   * - Supply from 1.62 V to 1.98 V after a trim at 1.49 V, code held (row supply_flat)
      - systematic
      - 0.5 %
-     - 1.57 to 5.28 %
-   * - Random, 3 sigma of the M3 branch (the M3 pair, the common error of the loop and the scatter of the rounding)
+     - 0.71 to 0.87 %
+   * - Random, 3 sigma of the M3 branch at 1.98 V after the early trim (the M3 pair, the common error of the loop and the scatter of the rounding)
      - random
      - 3.4 %
-     - 3.9 to 7.3 %
-   * - Total at 3 sigma (rounding, supply rise and random, worst corner)
+     - 3.8 to 5.4 %
+   * - Mean + 3 sigma of the worst branch after the early trim (rows bias_early_*)
      -
-     - 7.0 %
-     - 14 %
+     - 6.0 %
+     - 6.92 % (M3 at 1.98 V, ss_cold)
 
-The budget does not close at 3 sigma, mostly through the supply rise and the M3 branch (see the design failures). The row itself holds in every sample, because it trims at the corner's own supply, where the supply-rise term is absent, and its worst sample is 4.21 % (tt, sample 8).
+The budget does not close at 3 sigma, through the supply term and the M3 branch (see the design failures). The M3 pair itself now has a sigma of 0.74 to 0.79 % (pairs bench, 20 samples, schematic), against 1.25 to 1.31 % before its degeneration was raised to 80 ohm. The row bias holds in every sample, because it trims at the corner's own supply, and its worst sample is 3.94 % (tt, sample 10).
 
 The bias row is measured 2 us after t_valid and held to the end of the run. The plot shows one calibration at tt with mismatch (sample 1 of the bias row): the code against time, and the error of the four bias branches (the two mirror outputs MB1 and MB3, and the drain currents of M1 and M3) against their targets of 35, 50, 175 and 125 times iref.
 
 The power-on reset releases ``rst_n`` once the supply is above its rising threshold and the reference drives at least about half of its current into a sense resistor. It asserts again below its falling threshold. It does not look at en, which reaches the logic by its own pin, so rst_n depends on the supply and the reference alone. Below its working range the comparator output cannot rise, so a supply that stops at 1.0 or 1.3 V holds the logic in reset.
 
-.. list-table:: Power-on reset, por bench of the run named under Performance, supply ramped at 25 mV/us, 10 mismatch samples a corner, schematic
+.. list-table:: Power-on reset, por bench of the CI run of commit 6db4bd4 (the reset is unchanged since), supply ramped at 25 mV/us, 10 mismatch samples a corner, schematic
    :header-rows: 1
 
    * - Corner
@@ -259,7 +259,7 @@ The release must lie between the lowest supply at which the trim is still correc
 Performance
 -----------
 
-The table below holds every row of the specification and of the project, with its limit and its least, typical and worst value over the five corners. It was generated by ``make datasheet-table`` from the values of ``.ci/run`` on a fresh clone of commit 6db4bd4, the run that also gave every other figure of this document except the two-tone check, the crossings and the layout of the logic, and drew its plots (``make plots``). In every transistor row ``lna_core`` is extracted from its layout with its wiring capacitance and the other blocks are schematics with junction areas and estimated wire loads. The RF benches use the code of a trim search held through the kit buffers, and the calibration and main benches use the code that the logic finds.
+The table below holds every row of the specification and of the project, with its limit and its least, typical and worst value over the five corners. It was generated by ``make datasheet-table`` from the values of ``.ci/run`` on a fresh clone of commit c125956, the run that also gave the calibration timing, the bias budget and the plots (``make plots``). Tables that name another run say so. In every transistor row ``lna_core`` is extracted from its layout with its wiring capacitance and the other blocks are schematics with junction areas and estimated wire loads. The RF benches use the code of a trim search held through the kit buffers, and the calibration and main benches use the code that the logic finds.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -295,7 +295,7 @@ The table below holds every row of the specification and of the project, with it
      - 85 C
      - low
 
-Every one of the 50 samples of the bias row calibrates and holds 6 %. The row supply_rise is missed at every corner, and the noise stretch of 3.5 dB at ss_hot and ff_hot (see Limitations). Every other row is met.
+Every one of the 50 samples of the bias row calibrates and holds 6 %. The project rows supply_flat (every corner), bias_early_m3_high (ss_cold and ff_cold) and bias_early_m1_high (ss_cold) are missed, and so is the noise stretch of 3.5 dB at ss_hot and ff_hot (see Limitations). Every other row is met.
 
 .. list-table:: Gain steps, sparam bench, worst in band
    :header-rows: 1
@@ -336,7 +336,7 @@ The noise figure follows Friis, F = F1 + (F2 - 1)/Ga1, where the stage terms are
 
 The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its operating point in vgs, vds and vbs (+-50 mV each), and its drain current is fitted as a fifth-order series in the three offsets. The terms of second and third order give the channel current at each product (2 f1 - f2 and 2 f2 - f1) from the cubic term and from the mixing of each tone with the second-order currents at the difference (f2 - f1) and sum (2 f1) frequencies. How much vgs, vds and vbs of each device move per volt of incident wave at each tone, how much a current across either channel moves them at the difference and sum frequencies, and how much a product current reaches rf_out, all come from ac runs of the low-gain circuit, with a current source placed across each channel. A device's term is the incident-wave amplitude at which its product at rf_out equals the fundamental. The two terms are added in phase, 1/A^2 = 1/A1^2 + 1/A3^2, which is the worst case, and the larger of the two products is taken. The model assumes tones at 2.43 and 2.45 GHz, 20 MHz apart, because the mixing through the degeneration depends on the spacing. M3 sees the whole stage-1 swing in every gain step, and the output devices of stage 2 are not modelled.
 
-.. list-table:: Model bench, every corner (model on the extracted core, run named under Performance)
+.. list-table:: Model bench, every corner (model on the extracted core of the CI run of commit 6db4bd4, before the rebuild of the stage-2 bias; the table of Performance gives the rows of the last run)
    :header-rows: 1
 
    * - Figure
@@ -429,9 +429,9 @@ The products rise by 2.95 dB a dB and the fundamental by 0.91 dB a dB, so the lo
 Layout
 ------
 
-``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 332 x 399 um and holds 299 extracted transistors. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
+``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 474 x 416 um. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. The 152 pF bypass of M3's degeneration is four MIMs of 138 um right of the metal 3 straps. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
 
-In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 15.02 dB at its worst corner (ff_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
+In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 14.93 dB at its worst corner (ss_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
 
 .. image:: lna_core_layout.png
 
@@ -442,7 +442,7 @@ Calibration logic
 
 ``flow/run.sh`` (``make flow``, the flow bench) takes it through the stock OpenROAD flow on sky130hd, repaired at a slow and a fast corner, and times the routed layout at each corner in its own OpenROAD run with parasitics from the kit's max or min rules and 5% derates on cells and nets. The fast Liberty of the kit is at 1.95 V, 30 mV under the top of the supply range.
 
-.. list-table:: Routed logic, flow bench of the run named under Performance
+.. list-table:: Routed logic, flow bench of the CI run of commit 6db4bd4 (the logic is unchanged since)
    :header-rows: 1
 
    * - Figure
@@ -465,10 +465,11 @@ Limitations
 
 Every row of the specification is built and met. ``signoff/pending``, which CI prints, lists every figure that is not met yet, in CI and in the runs outside it, with its value and reason.
 
-- Supply rise after the trim (row supply_rise). Trimmed at 1.49 V and taken to 1.98 V with the code held, the bias moves by 1.57 % (ff_cold) to 5.28 % (ss_hot), against the 0.5 % of the bias budget. The drawn core's bias3 and vcas outputs and the reference's output sink have too little headroom near 1.5 V. With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row still holds, at 3.08 % or less in 10 mismatch samples at ss_cold and at ff_hot (``make tied-ramps``).
-- Release to done. The calibration takes 17 clock edges from the release. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing outside the five corners), done comes 1.84 us after t_valid, against the 1.4 us aimed at, which leaves 0.16 us of the 2 us for settling.
+- Supply after the trim (rows supply_flat and bias_early). Trimmed at 1.49 V and held, the worst branch moves by 0.71 to 0.87 % from 1.62 V to 1.98 V, against 0.5 %. The reference and DAC alone move 0.25 to 0.46 %, and the core adds about 0.1 % at each of four steps. After the same trim the M3 branch at 1.98 V reaches 6.92 % at mean plus 3 sigma at ss_cold and 6.28 % at ff_cold, and the M1 branch 6.48 % at ss_cold. With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row held at 3.08 % or less in 10 mismatch samples at ss_cold and ff_hot before the rebuild of the stage-2 bias (``make tied-ramps``, not rerun since).
+- Release to done. The calibration takes 17 clock edges from the release, because the replica is within 1 % of its settled value only 0.68 to 0.70 us after en at ss_cold and ss_hot, so five wait cycles stay. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing), done came 1.84 us after t_valid before the rebuild, against 1.45 us.
 - The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.82 dBm.
 - The noise stretch of 3.5 dB is missed at ss_hot and ff_hot, and at two hot crossings.
 - The bias budget with measured terms does not close at 3 sigma (section Calibration), although every sample of the bias row holds 6 %.
+- In ``lna_core`` the vcas unit and the level-shift unit of bias3 are uncascoded and sit 0.17 to 0.36 V under vdd at 1.49 V, vcas is 1.32 to 1.39 V at ss instead of 1.05 to 1.15 V, and the drain of the NMOS output cascode follows vdd.
 
 The noise of the clocked comparator is not simulated, because ngspice has no periodic noise analysis and its devices are silent in transient. The coils are lumped with a fixed Q, and the extraction of the core holds capacitance only.

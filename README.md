@@ -21,35 +21,44 @@ The second stage and its bias mirror (`lna_core`) are drawn by `layout/lna_core.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing and its bias budget, the power-on reset, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit 6db4bd4, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
+The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing and its bias budget, the power-on reset, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit c125956, with `lna_core` extracted from its layout and the other blocks as schematics. The bench named is the one that made the figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| High-gain S21, 2.40 to 2.48 GHz, transistors | 18.10 to 18.30 dB | 15.02 dB (ff_hot) | 12 dB or more | sparam |
-| Step from high to low gain, transistors | 12.31 to 12.48 dB | 11.84 dB | 9 to 15 dB | sparam |
-| S11, every gain step, transistors | -11.38 dB | -9.62 dB (ss_hot) | -7 dB or less | sparam |
-| High-gain noise figure, transistors | 2.86 dB | 3.64 dB (ss_hot) | 4.5 dB or less (3.5 stretch) | noise |
-| Bias error, 10 mismatch samples a corner, transistors | 4.21 % | 4.21 % (tt, sample 8), all 50 samples calibrated | 6 % or less | calibration |
-| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.13 dB | 15.52 dB (ss_hot) | 12 dB or more | main |
+| High-gain S21, 2.40 to 2.48 GHz, transistors | 17.99 to 18.19 dB | 14.93 dB (ss_hot) | 12 dB or more | sparam |
+| Step from high to low gain, transistors | 12.30 to 12.46 dB | 11.85 dB | 9 to 15 dB | sparam |
+| S11, every gain step, transistors | -11.38 dB | -9.61 dB (ss_hot) | -7 dB or less | sparam |
+| High-gain noise figure, transistors | 2.86 dB | 3.69 dB (ss_hot) | 4.5 dB or less (3.5 stretch) | noise |
+| Bias error, 10 mismatch samples a corner, transistors | 3.94 % | 3.94 % (tt, sample 10), all 50 samples calibrated | 6 % or less | calibration |
+| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.02 dB | 15.08 dB (ss_hot) | 12 dB or more | main |
 | Supply power, transistors | 14.69 mW | | 16 mW or less (tt) | main |
-| Low-gain IIP3, model | -10.45 dBm | -12.48 dBm (ff_cold) | -15 dBm or more | model |
-| High-gain S21, model against transistors | 0.018 dB | 0.055 dB (ff_cold) | 1 dB or less | model |
-| Power-on reset release, mean - 5 sigma to mean + 5 sigma, 10 samples, schematic | 1.498 to 1.561 V | 1.487 V (ss_hot) to 1.567 V (ff_hot) | 1.48 to 1.60 V (project rows) | por |
-| Bias shift from a trim at 1.49 V to 1.98 V, code held, transistors | 2.73 % | 5.28 % (ss_hot) | 0.5 % or less (project row, pending) | supply_rise |
+| Low-gain IIP3, model | -10.52 dBm | -12.55 dBm (ff_cold) | -15 dBm or more | model |
+| High-gain S21, model against transistors | 0.018 dB | 0.054 dB (ff_cold) | 1 dB or less | model |
+| Bias change from 1.62 to 1.98 V after a trim at 1.49 V, code held, transistors | 0.71 % | 0.87 % (ss_cold) | 0.5 % or less (project row, pending) | supply_rise |
+| Worst branch after the early trim, mean + 3 sigma of 20 samples, transistors | 5.32 % | 6.92 % (M3 at 1.98 V, ss_cold) | -6 to 6 % (project rows, pending) | supply_rise |
 | Routed logic, violations and worst slack | 0 and 0.16 ns | | 0 and 0 ns or more | flow |
 
-Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot and ff_hot. The project row supply_rise is missed at every corner and stands in `signoff/pending` (see the design failures). The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row s21_hg_extracted at 15.02 dB at its worst corner. The crossings of the specification's ranges, run once outside CI with the extracted core, are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
+Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot and ff_hot. The project rows supply_flat and bias_early (two of their eight rows) are missed and stand in `signoff/pending` (see the design failures). The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row s21_hg_extracted at 14.93 dB at its worst corner. The crossings of the specification's ranges were run outside CI before the rebuild of the stage-2 bias and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
-| Bench | CPU time of one run at tt, extraction of the core included |
-|---|---|
-| sparam | 24 s |
-| calibration | 36 s |
-| startup, 0.1 us and 100 us ramps together | 49 s |
-| main | 121 s |
-| model | 26 s (103 s at ff_cold) |
-| por, one sample | 1.7 s |
-| supply_rise | 8 s |
-| flow, once | 70 s |
+Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the run of commit c125956 (8-core machine, shared during the run with one other simulation job):
+
+| Bench | Runs | CPU seconds |
+|---|---|---|
+| calibration | 63 | 2030 |
+| supply_rise | 105 | 1628 |
+| main | 5 | 756 |
+| startup | 10 | 276 |
+| model | 5 | 250 |
+| code_margin | 4 | 203 |
+| loops | 5 | 188 |
+| sparam | 5 | 182 |
+| por | 50 | 125 |
+| noise | 5 | 100 |
+| flow | 1 | 85 |
+| logic | 1 | 0 |
+| fault runs (model, sparam, logic) | 11 | 379 |
+| lna_core configuration, sparam | 5 | 137 |
+| All benches | | 6340 |
 
 ## Repository
 
@@ -82,8 +91,8 @@ bash .ci/run  # installs what the project uses and runs make test: unit tests, l
 
 ## Open items
 
-Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project row supply_rise (the trimmed bias follows the supply by up to 5.28 %, against 0.5 %), release to done (1.84 us at ss, 85 C with low resistors and capacitors, against 1.4 us), the gain into M3 at one crossing (16.11 dB against its 15.5 dB cap), the noise stretch, and the bias budget, which does not close at 3 sigma with measured terms. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
+Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project rows supply_flat (0.71 to 0.87 % against 0.5 %) and bias_early (6.92 % and 6.28 % for M3, 6.48 % for M1, against 6 %), release to done (five wait cycles stay, because the replica settles only 0.68 to 0.70 us after en), the uncascoded vcas and level-shift units of the core and its NMOS output cascode, the gain into M3 at one crossing, the noise stretch, and the bias budget, which does not close at 3 sigma with measured terms. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit 6db4bd4, with an empty HOME, used 78 CPU minutes (user and system) and 14 minutes of wall time on an 8-core machine, within the 100 CPU minutes that keep CI under two hours on two cores. It ran `make` (the main bench at tt) before `make test`, and it prints the CPU time of its own run at the end. In that run the spec check of `signoff/lna.toml` passed 29 of its 30 items, with the row supply_rise open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS. Two later runs on fresh clones, of commit 683a136 (documents and the shared code of the two command benches changed) and of commit 5c5d302 (a comment, a deck default and documents), used 87 and 94 CPU minutes and 15 and 16 minutes of wall time with the same verdicts. The CPU time of one run varies by up to a fifth on this machine, so the margin under 100 CPU minutes is small.
+The whole of `bash .ci/run` on a fresh clone of commit c125956, with an empty HOME, used 112 CPU minutes (user and system) and 29.5 minutes of wall time on an 8-core machine that also ran another simulation job on two to four cores for most of that time. The calibration bench now costs about half of what it did per run (see the design failures, calibration bench stepping through the ringing of the bonds), and the 105 runs of the supply_rise bench for supply_flat and the 20-sample bias_early rows add 27 CPU minutes. `signoff/lna.toml` passed 36 of its 39 spec items, with supply_flat, bias_early_m1_high and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS.

@@ -17,19 +17,6 @@ class MarginError(Exception):
     pass
 
 
-def values_of(text):
-    """name = number lines of a log, the last value of each name."""
-    values = {}
-    for line in text.split("\n"):
-        parts = line.split("=")
-        if len(parts) == 2:
-            try:
-                values[parts[0].strip().lower()] = float(parts[1].split()[0])
-            except (ValueError, IndexError):
-                pass
-    return values
-
-
 def figure(values, name):
     """A finite value of a name = number log, or an error."""
     value = values.get(name)
@@ -70,10 +57,10 @@ def run_deck(name, label, iref_ua=None):
 
 
 def run():
-    first = values_of(run_deck("code_margin.sp", "trial")[1])
+    first = rfmeas.values_of(run_deck("code_margin.sp", "trial")[1])
     iref_ua = reference_for_trial(figure(first, "trial_drop"), figure(first, "reference_drop"))
 
-    search = values_of(run_deck("code_margin.sp", "search", iref_ua)[1])
+    search = rfmeas.values_of(run_deck("code_margin.sp", "search", iref_ua)[1])
     trial, reference = figure(search, "trial_drop"), figure(search, "reference_drop")
     dc_code = figure(search, "code")
     print(f"iref_ua = {iref_ua:.4f}")
@@ -86,7 +73,7 @@ def run():
     with contextlib.redirect_stdout(report):
         rfmeas.post_calibration(folder)
     print(report.getvalue(), end="")
-    sar_code = figure(values_of(report.getvalue()), "sar_code")
+    sar_code = figure(rfmeas.values_of(report.getvalue()), "sar_code")
     print(f"code_margin = {sar_code - dc_code:.0f}")
 
 

@@ -99,9 +99,14 @@ def worst_error_pct(measured, targets):
 
 
 def read_values(path):
+    """name = number lines of a log file, the last value of each name."""
+    return values_of(Path(path).read_text(errors="replace"))
+
+
+def values_of(text):
     """name = number lines of a log, the last value of each name."""
     values = {}
-    for line in Path(path).read_text(errors="replace").split("\n"):
+    for line in text.split("\n"):
         parts = line.split("=")
         if len(parts) == 2:
             try:

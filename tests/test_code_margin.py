@@ -26,7 +26,7 @@ def test_a_void_drop_fails(trial, reference):
 
 
 def test_log_values_are_read_by_name():
-    values = code_margin.values_of("trial_drop = 3.430000e-01\ncode = 1.600000e+01\nnote: done\n")
+    values = code_margin.rfmeas.values_of("trial_drop = 3.430000e-01\ncode = 1.600000e+01\nnote: done\n")
     assert code_margin.figure(values, "trial_drop") == pytest.approx(0.343)
     assert code_margin.figure(values, "code") == 16
 
@@ -34,7 +34,7 @@ def test_log_values_are_read_by_name():
 @pytest.mark.parametrize("text", ["trial_drop = nan\n", "trial_drop = garbled\n", "reference_drop = 0.35\n", ""])
 def test_a_missing_or_garbled_value_fails(text):
     with pytest.raises(code_margin.MarginError):
-        code_margin.figure(code_margin.values_of(text), "trial_drop")
+        code_margin.figure(code_margin.rfmeas.values_of(text), "trial_drop")
 
 
 def test_the_bench_current_overrides_the_deck_before_its_end():

@@ -235,7 +235,7 @@ Drop of ib1 spread by the threshold of its sense device
    ss_hot_low_rc    0.782        0.555
    ===============  ===========  ===========
 
-   The drops are at the corner's supply, those of ss_cold_low_rc and ss_hot_low_rc before the change at 1.49 V. The loop's DC gain rose with the copy cascode out of triode (7300 at 1 kHz at ss_cold), which put its dominant pole near 1 kHz, so the loops bench now sweeps from 10 Hz. With the kick sense device as large as the compare device, the extra gate load on the follower output took the MB1 loop's phase margin to 54.9 to 61.5 degrees. At a quarter of the size it is 65.2 (tt), 64.7 (ss_cold), 67.2 (ss_hot), 62.1 (ff_cold) and 64.3 degrees (ff_hot) (loops bench, extracted core), against 85 to 86 before. The RF figures at tt, ss_hot and ff_hot are those of before (sparam and noise benches, extracted core): worst high-gain S21 18.10, 15.35 and 15.03 dB, S11 -11.38, -9.61 and -10.11 dB, mu 1.130, 1.119 and 1.116, worst noise figure 2.86, 3.64 and 3.57 dB.
+   The drops are at the corner's supply, those of ss_cold_low_rc and ss_hot_low_rc before the change at 1.49 V. The loop's DC gain rose with the copy cascode out of triode (7300 at 1 kHz at ss_cold), which put its dominant pole near 1 kHz, so the loops bench now sweeps from 10 Hz. With the kick sense device as large as the compare device, the extra gate load on the follower output took the MB1 loop's phase margin to 54.9 to 61.5 degrees. At a quarter of the size it is 65.2 (tt), 64.7 (ss_cold), 67.2 (ss_hot), 62.1 (ff_cold) and 64.3 degrees (ff_hot) (loops bench, extracted core), against 85 to 86 before. The RF figures at tt, ss_hot and ff_hot are those of before (sparam and noise benches, extracted core): worst high-gain S21 18.10, 15.35 and 15.03 dB, S11 -11.38, -9.61 and -10.11 dB, mu 1.130, 1.119 and 1.116, worst noise figure 2.86, 3.64 and 3.57 dB. At tt the main bench gives 18.13 dB and 14.70 mW, and the model bench a low-gain IIP3 of -10.45 dBm. At the five crossings the MB1 loop has 59.9 to 69.6 degrees (loops bench).
 
 Slow start of the MB1 loop after en
    After en the pull-up alone raised bias1 through the 1.25 pF Miller MIM and, behind 10 kohm, the 4 pF input DC block, so the ib1 output sat near vdd in triode for 0.3 us at tt and 0.55 us at ss_hot and moved the gate line of the mirror. A start-up kick now charges bias1. A quarter-size copy of the compare device sources into the node kick against a sink of about 1 uA, so while ib1 is near vdd and the copy is off, kick falls and a PMOS (W 2 um, L 0.5 um) drives bias1 from vdd. Once ib1 leaves triode the copy carries 3 to 5 times the sink, and kick sits at vdd. On the calibration bench with the code held at the trial of bit 4 (extracted core, no mismatch, five wait cycles), the drop of ib1 is within 15 mV of its final value 0.3 us after the later of en and rst_n at ss_cold and ss_hot on the 0.1 and 1 us ramps. Before, it was still 0.26 to 0.39 V at 0.4 to 0.45 us at ss_hot on the 0.1 us ramp. The chain cannot start earlier than the reference, which at ss_hot on the 0.1 us ramp starts about 0.22 us after en.
@@ -275,6 +275,9 @@ First SAR decisions still taken during the replica overshoot
 
    Times are from the later of en and rst_n. With two wait cycles the first decision falls 0.45 to 0.55 us after it. ib1 has settled by 0.3 us, and the overshoot follows the bias3 output of lna_core, which leaves triode only as the one-unit vcas output brings vcas up (0.77 to 0.85 V at 0.4 us against 1.2 V settled, bias3 still only 0.11 to 0.22 V under vdd at 0.45 us against 0.46 V settled). The code at ss_cold with two cycles was right although the replica was still about 7 % high at the decision, and that run is not taken as a margin. The core must bring vcas within a few mV of its final value and the bias3 output out of triode by about 0.35 us after the later of en and rst_n, so that the replica is within 1 % at the first decision. Until then the logic keeps its five wait cycles.
 
+   With en tied to vdd and five wait cycles, done rises 1.60 to 1.70 us after the release of the reset at every corner and crossing, on the 0.1 and 100 us ramps, and at most 1.84 us after t_valid (ss_hot, ss_cold_low_rc and ss_hot_low_rc on the 0.1 us ramp), against 1.45 us. The bias error of those runs is 0.41 to 1.75 % (``make tied-ramps``, extracted core before the rebuild of its stage-2 bias, no mismatch).
+
 Calibration bench stepping through the ringing of the bonds
    One calibration run at tt (en tied, extracted core, no mismatch, one thread, on an 8-core machine shared with two other jobs) took 17617 Newton iterations over 5645 accepted and 1250 rejected time points, and 67 % of its analysis time went to loading the devices and 23 % to factoring and solving with Sparse 1.3. The logic in Icarus and the bridges took 0.1 % of the profile, the operating point 45 iterations, and composing the deck and reading the tables under 1 s. Two things set the time points. The print step of ``.tran 1n`` was also the maximum step, so wherever nothing moved the run took about 112 points per 100 ns. After each corner of the supply ramp and in each SAR trial, the 1 nH bonds ring against the on-chip decoupling near 1 GHz, by about 80 uV peak to peak on vdd1 40 ns after the end of the ramp, and the trapezoidal rule keeps that ringing, so the step fell to about 0.08 ns for tens of ns. The step tolerance is tight because the XSPICE bridges set trtol to 1. With a 10 ns maximum step alone the run took 14180 iterations, and with the three bonds replaced by 1 mohm as well (a trial, not kept) 6262, with the same code and errors. Gear integration alone took 16018, and with the 10 ns maximum step 11886. Setting trtol back to 7 (``set xtrtol=7``) saved 30 % of the iterations but changed the code in 6 of 22 runs (9 to 10 in all four rows at ff_cold, 13 to 14 at tt with en 2 ns after the clock and in tt sample 5). Runs at reltol 1e-4 of three of them gave the original codes, so trtol stays at 1.
+
    The deck now integrates with gear, lets the step grow to 10 ns (a tenth of the clock period), and factors with KLU. The calibration bench at tt (four rows and ten samples), ss_hot, ff_cold, ss_cold and ff_hot (four rows each, no mismatch), extracted core, gives the same code in all 30 runs as before, every bias error within 0.003 percentage points (1.2649 to 1.2632 % at ss_hot on the 0.1 us ramp), done up to 0.3 ns later and the release within 0.1 ns. Three runs of tt sample 1 side by side with the old deck took 57.4, 58.6 and 64.1 CPU seconds before and 31.2, 28.8 and 25.5 s after (18857 iterations and 12.0 s of factoring and solving, against 12110 and 4.1 s), the en-tied row 56.2 s against 33.2 s and the 0.1 us ramp 66.3 s against 41.1 s (means of two pairs). ``signoff sim signoff/lna.toml calibration --corner tt -j 2`` (14 runs), run twice in turn with each deck, took 853 and 737 CPU seconds before and 429 and 351 s after. The bonds still set much of the remaining time points. The main bench has the same bridges and bonds and was not changed.

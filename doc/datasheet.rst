@@ -124,7 +124,7 @@ Every RF figure below is referred to the incident wave at the 50 ohm input port,
 Calibration
 -----------
 
-The supply is valid from t_valid, when vdd crosses 1.62 V. en rises there, or is tied to vdd, in which case ``lna_por`` holds ``rst_n`` low until the supply is above its rising threshold and the reference is good. Two clock cycles synchronise the release and five more let the DAC, mirror and replica settle, because the bias3 output of the mirror sits in triode until its one-unit vcas output has charged vcas, and the replica overshoots for about 0.7 us after en. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises the latch clock is gated off and the preamp is disabled, so no clock activity remains while the LNA amplifies.
+The supply is valid from t_valid, when vdd crosses 1.62 V. en rises there, or is tied to vdd, in which case ``lna_por`` holds ``rst_n`` low until the supply is above its rising threshold and the reference is good. Two clock cycles synchronise the release and five more let the DAC, mirror and replica settle, because vcas settles slowly through its one-unit replica against about 5 pF of MIMs, and the replica is within 1 % of its settled value only about 0.7 us after en. The SAR then tries bit 4 down to bit 0, two cycles a bit. The trial code changes on a rising edge, the latch fires on the falling edge 150 ns later, and the decision is registered on the next rising edge. During the search the DAC carries 23.5 base units, and half adds the missing half unit once the search has ended, so the final code rounds instead of truncating. When done rises the latch clock is gated off and the preamp is disabled, so no clock activity remains while the LNA amplifies.
 
 A gain change only moves the steering gates and needs no new calibration. Dropping en stops the bias and resets the SAR, and raising it again recalibrates. Without a clock the code stays at mid-scale and the LNA amplifies with an uncalibrated bias. Without iref the search ends at code 0, the lowest current.
 

@@ -177,7 +177,7 @@ Bias budget at 3 sigma
 Stage-2 mirror outputs without headroom at the trim supply
    The bias3 output fed the gate of MB3 through its cascode, so its node sat at VGS of MB3 plus the degeneration drop, and the vcas output fed a replica at about 1.3 V. At 1.49 V, the lowest release voltage of the reset, the PMOS unit and cascode of these outputs kept 0.32 to 0.44 V (bias3) and 0.20 to 0.40 V (vcas) against the 0.5 V they need, and the same node held the degeneration of the M3 pair at 45 ohm (supply_rise bench, schematic, no mismatch, every corner).
 
-   The gate of MB3 is now set by a level shift. 49 cascoded units feed the drain of the MB3 cascode (node cascode3), and the 50th unit, uncascoded, feeds bias3 and reaches cascode3 through 18.5 kohm, so MB3 still carries 50 units while cascode3 sits about 0.4 V under its gate. A 1 pF MIM across the resistor keeps the loop a plain diode above a few MHz. The shift unit is drawn at the unit's W/L with L 4 um, because its drain follows vdd. vcas comes from one uncascoded unit into a replica of the common-gate units at their current density (W 1.6 um) and 26.5 kohm, since vcas sits within 0.3 V of vdd at ss. An NMOS diode from cascode3 to vcas charges the vcas and bus MIMs after en and is off once MB3 conducts. With the headroom freed, the degeneration units of M3 and MB3 are 400 ohm instead of 225 ohm (80 and 200 ohm, 0.2 V), and the bypass is 152 pF (62 MIMs of 35 um), which keeps the source impedance at the 20 MHz tone spacing at 43 ohm against 44 ohm before. The MB3 cascode is 96 um wide instead of 80 um, which brings mirror3 to drain3 and the M3 branch within 0.15 % of 2.5 times MB3 without mismatch. The mirror then uses 105 of the 108 unit places. The MB3 loop gives 97.3 to 101.8 degrees of phase margin (loops bench, schematic, every corner).
+   The gate of MB3 is now set by a level shift. 49 cascoded units feed the drain of the MB3 cascode (node cascode3), and the 50th unit, uncascoded, feeds bias3 and reaches cascode3 through 18.5 kohm, so MB3 still carries 50 units while cascode3 sits about 0.4 V under its gate. A 1 pF MIM across the resistor keeps the loop a plain diode above a few MHz. The shift unit is drawn at the unit's W/L with L 4 um, because its drain follows vdd. vcas comes from one uncascoded unit into a replica of the common-gate units at their current density (W 1.6 um) and 26.5 kohm, since vcas sits within 0.3 V of vdd at ss. An NMOS diode from cascode3 to vcas charges the vcas and bus MIMs after en and is off once MB3 conducts. With the headroom freed, the degeneration units of M3 and MB3 are 400 ohm instead of 225 ohm (80 and 200 ohm, 0.2 V), and the bypass is 152 pF (four MIMs of 138 um, drawn right of the straps), which keeps the source impedance at the 20 MHz tone spacing at 43 ohm against 44 ohm before. The MB3 cascode is 96 um wide instead of 80 um, which brings mirror3 to drain3 and the M3 branch within 0.15 % of 2.5 times MB3 without mismatch. The mirror then uses 105 of the 108 unit places. The MB3 loop gives 97.3 to 101.8 degrees of phase margin (loops bench, schematic, every corner).
 
    Drop under vdd at 1.49 V of each node fed by a mirror output, and the supply power at tt (supply_rise and main benches, schematic, no mismatch). bias3 and vcas are now fed by uncascoded units and need only the unit's 0.21 to 0.31 V.
 

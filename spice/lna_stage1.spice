@@ -39,7 +39,7 @@ xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 a
 * the follower's body is its source, in an isolated p-well (deep n-well), because body effect
 * took 70 mV off the drop from 1.49 to 1.98 V and left the copy cascode in triode at 1.49 V.
 xmsense vdd ib1 shift shift sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ weak inversion, 3 to 5 uA
-xmshift shift shift_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmshift shift shift_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower sink, 1:1 copy of the feed at l 2 so its current holds over the supply
 xmshift_bias shift_bias shift_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfeed feed_drain vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a quarter of the pull-up
 xmcompare sense1 shift vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.7 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ sets the drop, wide for its matching

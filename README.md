@@ -40,25 +40,25 @@ The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and 
 
 Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot and ff_hot. The project rows supply_flat and bias_early (two of their eight rows) are missed and stand in `signoff/pending` (see the design failures). The drawn core, judged on its own by `signoff run signoff/lna_core.toml`, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, and its row s21_hg_extracted at 14.93 dB at its worst corner. The crossings of the specification's ranges were run outside CI before the rebuild of the stage-2 bias and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
-Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit 11ce63d (same circuits and benches as c125956, 8-core machine):
+Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit bfbe59c (same circuits and benches as c125956, 8-core machine of this workplace):
 
 | Bench | Runs | CPU seconds |
 |---|---|---|
-| calibration | 63 | 1905 |
-| supply_rise | 105 | 1405 |
-| main | 5 | 684 |
-| startup | 10 | 251 |
-| model | 5 | 228 |
-| code_margin | 4 | 203 |
-| loops | 5 | 163 |
-| sparam | 5 | 161 |
-| por | 50 | 115 |
-| noise | 5 | 90 |
-| flow | 1 | 80 |
+| calibration | 63 | 1704 |
+| supply_rise | 105 | 1487 |
+| main | 5 | 545 |
+| code_margin | 4 | 202 |
+| model | 5 | 194 |
+| startup | 10 | 186 |
+| loops | 5 | 159 |
+| sparam | 5 | 154 |
+| por | 50 | 108 |
+| noise | 5 | 85 |
+| flow | 1 | 75 |
 | logic | 1 | 0 |
-| fault runs (model, sparam, logic) | 11 | 333 |
-| lna_core configuration, sparam | 5 | 135 |
-| All benches | | 5755 |
+| fault runs (model, sparam, logic) | 11 | 329 |
+| lna_core configuration, sparam | 5 | 136 |
+| All benches | | 5363 |
 
 ## Repository
 
@@ -95,4 +95,4 @@ Every row of the specification is built and met. `signoff/pending`, which CI pri
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit 11ce63d, with an empty HOME, used 101.5 CPU minutes (user and system) and 18 minutes of wall time on an 8-core machine. An earlier run of commit c125956, on the same machine while another simulation job ran beside it, took 112 CPU minutes and 29.5 minutes. The calibration bench now costs about half of what it did per run (see the design failures, calibration bench stepping through the ringing of the bonds), and the 105 runs of the supply_rise bench for supply_flat and the 20-sample bias_early rows add about 23 CPU minutes. `signoff/lna.toml` passed 36 of its 39 spec items, with supply_flat, bias_early_m1_high and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS. The main bench has the same bonds and bridges as the calibration bench and was not changed, so it is the next place to cut.
+The whole of `bash .ci/run` on a fresh clone of commit bfbe59c, with an empty HOME, used 94.6 CPU minutes (user and system) and 16.9 minutes of wall time on an 8-core machine of this workplace. A run of commit 11ce63d took 101.5 CPU minutes and 18 minutes, and an earlier run of commit c125956, on the same machine while another simulation job ran beside it, took 112 CPU minutes and 29.5 minutes. The calibration bench now costs about half of what it did per run (see the design failures, calibration bench stepping through the ringing of the bonds), and the 105 runs of the supply_rise bench for supply_flat and the 20-sample bias_early rows add about 25 CPU minutes. `signoff/lna.toml` passed 36 of its 39 spec items, with supply_flat, bias_early_m1_high and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_core.toml` judged its one row, DRC, LVS and its planted fault, and ended SIGNOFF PASS. The main bench has the same bonds and bridges as the calibration bench and was not changed, so it is the next place to cut.

@@ -21,10 +21,12 @@ logic: rtl
 flow:
 	bash flow/run.sh
 
-layout: build/gds/lna_core.gds
+# drawn blocks, one klayout.db script each, on the shared primitives of layout/sky130_draw.py
+BLOCKS := lna_core
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/lna_core.gds: layout/lna_core.py
-	$(LAYOUT_PYTHON) layout/lna_core.py $@
+build/gds/%.gds: layout/%.py layout/sky130_draw.py
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

@@ -68,7 +68,7 @@ Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`,
 | rtl | `lna_ctrl`, the calibration logic, and the wrapper that ngspice co-simulates through d_cosim with Icarus |
 | benches | ngspice benches, the shared board (`board.inc`), the trim search (`trim.inc`), `rfmeas.py`, which turns their tables into figures, and the scripts of the calibration, loops and model benches, which run their decks on the sign-off netlist (`netlist.py`) |
 | model | `lna_model.py`, the behavioural model of gain, noise figure and low-gain IIP3, whose parameters the model bench (`benches/model.py`) takes from block runs at each corner |
-| layout | `lna_core.py`, the klayout.db script that draws the core (`make layout` writes `build/gds/lna_core.gds`) |
+| layout | one klayout.db script a drawn block (`lna_core.py`), on the drawing primitives of `sky130_draw.py` (`make layout` writes `build/gds/CELL.gds`) |
 | tests | unit tests of the bench measurements and deck builders, the self-checking and reset testbenches of the logic, and the planted faults |
 | signoff | the configurations of the whole circuit (`lna.toml`) and of the drawn core (`lna_core.toml`), the locked limits and the pending list |
 | flow | `run.sh`, which takes `lna_ctrl` through the OpenROAD flow on sky130hd and times the routed logic at its slow and fast corners (`make flow`), with its configuration, constraints and report scripts |

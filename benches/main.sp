@@ -14,7 +14,10 @@ vrf port_emf 0 dc 0 sin(0 {emf} {ftone} {ttone} 0)
 rsrc port_emf port_in 50
 rload rf_out 0 50
 
-.tran 0.2n {tstop}
+* without a maximum step ngspice holds every step to the 0.2 ns print step, through the 3 us of ramp
+* and search too; the tone still gets its steps from the truncation error. gear would damp the tone.
+.options klu
+.tran 0.2n {tstop} 0 10n
 .save v(rf_out) v(l_done) v(sup) v(sup1) v(sup2) i(vsup) i(vsup1) i(vsup2)
 
 .csparam tv={tv} ttone={ttone} ftone={ftone} vinc={emf/2} vlevel={vdd}

@@ -21,12 +21,15 @@ logic: rtl
 flow:
 	bash flow/run.sh
 
-# drawn blocks, one klayout.db script each, on the shared primitives of layout/sky130_draw.py
+# drawn blocks, one klayout.db script each on the shared primitives of layout/sky130_draw.py, and their lef abstracts
 BLOCKS := lna_core
-layout: $(BLOCKS:%=build/gds/%.gds)
+layout: $(BLOCKS:%=build/gds/%.gds) $(BLOCKS:%=build/lef/%.lef)
 
 build/gds/%.gds: layout/%.py layout/sky130_draw.py
 	$(LAYOUT_PYTHON) layout/$*.py $@
+
+build/lef/%.lef: build/gds/%.gds layout/lef.py
+	$(LAYOUT_PYTHON) layout/lef.py $* $< $@
 
 signoff: rtl layout
 	@for config in $(CONFIGS); do \

@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic flow layout signoff model two-tone plots datasheet-table layout-plot flow-plot crossings tied-ramps pairs clean
+.PHONY: all main test unit logic flow layout signoff model two-tone plots datasheet-table layout-plot flow-plot crossings tied-ramps pad-range pairs clean
 
 all: main
 
@@ -44,6 +44,10 @@ crossings: rtl layout
 JOBS ?= 2
 tied-ramps: rtl layout
 	$(SIGNOFF) sim crossings/lna.toml calibration_tied -j $(JOBS) --out build/tied_ramps
+
+# lg that centres the input match for 100 to 300 ff of pad, and the rf rows with it, outside ci
+pad-range: rtl layout
+	$(PYTHON) crossings/pad_range.py build/pad_range
 
 # behavioural model against the transistors, one corner
 MODEL_CORNER ?= tt

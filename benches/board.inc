@@ -1,9 +1,11 @@
 * board shared by every rf bench
 * 50 ohm ports sit in the bench at port_in and rf_out; supplies come from sup, sup1, sup2
 
-lg port_in lg_r 11n
-rlg lg_r rf_in 5.62 $ q 30 at 2.44 ghz
-cpad_in rf_in 0 150f
+* the rf_in pad with its protection, and lg that matches it; lg keeps q 30 at 2.44 ghz
+.param pad_ff=150 lg_nh=11
+lg port_in lg_r {lg_nh*1e-9}
+rlg lg_r rf_in {5.62*lg_nh/11}
+cpad_in rf_in 0 {pad_ff*1e-15}
 cpad_out rf_out 0 150f
 
 rsup sup sup_b 0.1

@@ -153,7 +153,7 @@ def main(argv):
     try:
         bounds = limits()
 
-        # the chip's input, seen through the board as drawn
+        # the input of the chip, seen through the default board
         simulate(folder / "board", ["sparam"], ["tt"], BOARD_PAD_FF, BOARD_LG_NH)
         frequency, (s11, *_) = band(folder / "board", "tt")
         chosen = {pad: centring_lg(frequency, s11, pad, BOARD_LG_NH, BOARD_PAD_FF) for pad in PADS_FF}

@@ -336,7 +336,20 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
 
 Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage of the power-on reset, near 1.51 to 1.53 V, and the bias then moves as vdd rises to the corner's supply. The 100 us ramp reads the bias 2 us after t_valid, when vdd on the 1.98 V corners is only about 1.66 V, so the full rise to 1.98 V is judged by the row ``supply_rise`` of the design's configuration instead, with the code held. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
 
+Pad capacitance of the input
+----------------------------
+
+The pad capacitance on rf_in (``pad_ff``, 150 fF) and Lg (``lg_nh``, 11 nH) are parameters of the board, and Lg's series resistance scales with Lg at a Q of 30. ``make pad-range`` runs ``crossings/pad_range.py``, which uses the configuration ``crossings/pad_range.toml``, the design's own with nothing added, so that CI does not run it. It first runs the sparam bench at tt with the default board::
+
+   signoff sim crossings/pad_range.toml sparam --corner tt --at pad_ff=150 --at lg_nh=11 -j 2
+
+and takes Lg and the pad off the high-gain S11 to find the input admittance of the chip over the band. For each pad of 100, 150, 200 and 300 fF it finds the Lg that puts the S11 minimum at 2.44 GHz, rounds it to 0.1 nH and runs::
+
+   signoff sim crossings/pad_range.toml sparam noise --corner tt,ss_cold,ff_hot --at pad_ff=PAD --at lg_nh=LG -j 2
+
+It prints where the S11 minimum falls at tt in each run, and the table of S11, S21 and the noise figure in high gain, worst in band, that the datasheet gives (section Input match over the pad capacitance), also written to ``build/pad_range/table.rst``. The target exits with an error when a case misses the limit of the specification on S11, S21 or the noise figure, after every case has run. One run took 13 simulations, 358 CPU seconds of ngspice (the cpu_s figures of the runs) and 4.3 minutes on two cores of an 8-core machine, with ``lna_core`` extracted and the other blocks as schematics. The 300 fF case misses S11 at tt, ss_cold and ff_hot.
+
 Open misses
 -----------
 
-The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap) and ``nf_hg_stretch``.
+The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap), ``nf_hg_stretch`` and ``pad_range_s11_300ff`` (S11 of -5.42 to -6.22 dB with 300 fF on rf_in and its centring Lg of 7.9 nH, against -7 dB).

@@ -325,6 +325,95 @@ The first plot shows S21 and S11 over the band in high (solid), medium (dashed) 
 
 .. image:: sparam_tt.png
 
+Input match over the pad capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The 150 fF on rf_in in the benches stands for the pad with its protection, and Lg is the board's matching part. For a pad of 100 to 300 fF, the table gives the Lg that puts the S11 minimum at 2.44 GHz at tt, rounded to 0.1 nH, and the high-gain rows with that Lg at tt, ss_cold and ff_hot. Lg keeps its Q of 30, so its series resistance scales with it. Each Lg is found from the input admittance of the chip, taken from the high-gain S11 of one sparam run at tt with the default board (150 fF, 11 nH), and the runs with that Lg put the S11 minimum at tt between 2.4407 and 2.4442 GHz. The figures come from one run of ``make pad-range`` on commit bf142e4, with ``lna_stage1`` and the other blocks as schematics and ``lna_core`` extracted, no mismatch. S11 is the worst of the three gain steps.
+
+.. list-table:: Pad capacitance and Lg, sparam and noise benches, worst in band (make pad-range)
+   :header-rows: 1
+
+   * - Pad
+     - Lg
+     - Corner
+     - S11, worst in band
+     - S21 high gain, worst in band
+     - NF high gain, worst in band
+   * - 100 fF
+     - 12.5 nH
+     - tt
+     - -16.10 dB
+     - 18.33 dB
+     - 2.77 dB
+   * - 100 fF
+     - 12.5 nH
+     - ss_cold
+     - -14.20 dB
+     - 17.34 dB
+     - 2.22 dB
+   * - 100 fF
+     - 12.5 nH
+     - ff_hot
+     - -12.54 dB
+     - 15.48 dB
+     - 3.42 dB
+   * - 150 fF
+     - 10.9 nH
+     - tt
+     - -11.39 dB
+     - 18.01 dB
+     - 2.85 dB
+   * - 150 fF
+     - 10.9 nH
+     - ss_cold
+     - -11.42 dB
+     - 17.09 dB
+     - 2.26 dB
+   * - 150 fF
+     - 10.9 nH
+     - ff_hot
+     - -9.86 dB
+     - 15.13 dB
+     - 3.53 dB
+   * - 200 fF
+     - 9.7 nH
+     - tt
+     - -8.80 dB
+     - 17.61 dB
+     - 2.99 dB
+   * - 200 fF
+     - 9.7 nH
+     - ss_cold
+     - -9.07 dB
+     - 16.74 dB
+     - 2.36 dB
+   * - 200 fF
+     - 9.7 nH
+     - ff_hot
+     - -7.93 dB
+     - 14.72 dB
+     - 3.71 dB
+   * - 300 fF
+     - 7.9 nH
+     - tt
+     - -5.88 dB
+     - 16.72 dB
+     - 3.38 dB
+   * - 300 fF
+     - 7.9 nH
+     - ss_cold
+     - -6.22 dB
+     - 15.95 dB
+     - 2.65 dB
+   * - 300 fF
+     - 7.9 nH
+     - ff_hot
+     - -5.42 dB
+     - 13.78 dB
+     - 4.20 dB
+
+With 300 fF the match misses the S11 limit of -7 dB at every corner run (-5.42 dB at ff_hot). At 2.44 GHz the input of the chip at tt is 62.6 - j267 ohm (from the run with the default board), and the pad across it leaves a real part of 31.4 ohm at 100 fF and 12.4 ohm at 300 fF, which a series coil cannot raise. A centred Lg holds -7 dB at 2.44 GHz at tt up to about 250 fF, and 200 fF is the largest pad run that meets the limit at every corner run. From 100 to 300 fF the high-gain S21 falls by 1.6 to 1.7 dB and the noise figure rises by 0.4 to 0.8 dB, and both stay within their limits.
+
 Behavioural model
 -----------------
 
@@ -435,6 +524,8 @@ In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC e
 
 .. image:: lna_core_layout.png
 
+``make layout`` also writes the LEF abstract of every drawn block with ``layout/lef.py``, which reads the block's GDS. The macro is of class BLOCK with the size of the cell's extent, 474.445 x 416.295 um for ``lna_core``. Each label on metal in the top cell becomes a pin on the metal under it, vdd and vss are power and ground, and every other piece of li1 to met4 is an obstruction. ``build/lef/lna_core.lef`` has its 12 pins on their metal 3 straps, and it passes the lef check (size, pins on their own nets' metal, every piece of metal under a pin or an obstruction) in ``signoff run signoff/lna_core.toml --only lef,drc,lvs,pex`` on commit dd5b558, with DRC, LVS and extraction passing as before. Its spec row was not run there.
+
 Calibration logic
 -----------------
 
@@ -469,6 +560,7 @@ Every row of the specification is built and met. ``signoff/pending``, which CI p
 - Release to done. The calibration takes 17 clock edges from the release, because the replica is within 1 % of its settled value only 0.68 to 0.70 us after en at ss_cold and ss_hot, so five wait cycles stay. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing), done came 1.84 us after t_valid before the rebuild, against 1.45 us.
 - The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.82 dBm.
 - The noise stretch of 3.5 dB is missed at ss_hot and ff_hot, and at two hot crossings.
+- With 300 fF on rf_in the input match misses -7 dB even with the Lg that centres it (-5.88 dB at tt, -6.22 dB at ss_cold, -5.42 dB at ff_hot), so a pad with its protection above 200 fF, the largest run that meets -7 dB at every corner run, needs a second matching part on the board.
 - The bias budget with measured terms does not close at 3 sigma (section Calibration), although every sample of the bias row holds 6 %.
 - In ``lna_core`` the vcas unit and the level-shift unit of bias3 are uncascoded and sit 0.17 to 0.36 V under vdd at 1.49 V, vcas is 1.32 to 1.39 V at ss instead of 1.05 to 1.15 V, and the drain of the NMOS output cascode follows vdd.
 

@@ -281,3 +281,6 @@ Calibration bench stepping through the ringing of the bonds
    One calibration run at tt (en tied, extracted core, no mismatch, one thread, on an 8-core machine shared with two other jobs) took 17617 Newton iterations over 5645 accepted and 1250 rejected time points, and 67 % of its analysis time went to loading the devices and 23 % to factoring and solving with Sparse 1.3. The logic in Icarus and the bridges took 0.1 % of the profile, the operating point 45 iterations, and composing the deck and reading the tables under 1 s. Two things set the time points. The print step of ``.tran 1n`` was also the maximum step, so wherever nothing moved the run took about 112 points per 100 ns. After each corner of the supply ramp and in each SAR trial, the 1 nH bonds ring against the on-chip decoupling near 1 GHz, by about 80 uV peak to peak on vdd1 40 ns after the end of the ramp, and the trapezoidal rule keeps that ringing, so the step fell to about 0.08 ns for tens of ns. The step tolerance is tight because the XSPICE bridges set trtol to 1. With a 10 ns maximum step alone the run took 14180 iterations, and with the three bonds replaced by 1 mohm as well (a trial, not kept) 6262, with the same code and errors. Gear integration alone took 16018, and with the 10 ns maximum step 11886. Setting trtol back to 7 (``set xtrtol=7``) saved 30 % of the iterations but changed the code in 6 of 22 runs (9 to 10 in all four rows at ff_cold, 13 to 14 at tt with en 2 ns after the clock and in tt sample 5). Runs at reltol 1e-4 of three of them gave the original codes, so trtol stays at 1.
 
    The deck now integrates with gear, lets the step grow to 10 ns (a tenth of the clock period), and factors with KLU. The calibration bench at tt (four rows and ten samples), ss_hot, ff_cold, ss_cold and ff_hot (four rows each, no mismatch), extracted core, gives the same code in all 30 runs as before, every bias error within 0.003 percentage points (1.2649 to 1.2632 % at ss_hot on the 0.1 us ramp), done up to 0.3 ns later and the release within 0.1 ns. Three runs of tt sample 1 side by side with the old deck took 57.4, 58.6 and 64.1 CPU seconds before and 31.2, 28.8 and 25.5 s after (18857 iterations and 12.0 s of factoring and solving, against 12110 and 4.1 s), the en-tied row 56.2 s against 33.2 s and the 0.1 us ramp 66.3 s against 41.1 s (means of two pairs). ``signoff sim signoff/lna.toml calibration --corner tt -j 2`` (14 runs), run twice in turn with each deck, took 853 and 737 CPU seconds before and 429 and 351 s after. The bonds still set much of the remaining time points. The main bench has the same bridges and bonds and was not changed.
+
+Input match lost with 300 fF of pad
+   With the pad capacitance on rf_in raised from 150 to 300 fF and Lg moved to centre the match at 2.44 GHz (7.9 nH), S11 is -5.88 dB at tt, -6.22 dB at ss_cold and -5.42 dB at ff_hot, against -7 dB (``make pad-range``, sparam bench, stage 1 schematic, ``lna_core`` extracted). The input of the chip at 2.44 GHz and tt is 62.6 - j267 ohm, and 300 fF across it leaves 12.4 ohm of real part at rf_in, 16.4 ohm with the series resistance of Lg, which a series coil cannot raise. With 200 fF and 9.7 nH the worst S11 is -7.93 dB (ff_hot), and a centred Lg holds -7 dB at tt up to about 250 fF. This is not fixed in the IP. A pad with its protection above 200 fF needs a second matching part on the board.

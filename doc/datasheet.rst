@@ -524,7 +524,7 @@ In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC e
 
 .. image:: lna_core_layout.png
 
-``make layout`` also writes the LEF abstract of every drawn block with ``layout/lef.py``, which reads the block's GDS. The macro is of class BLOCK with the size of the cell's extent, 474.445 x 416.295 um for ``lna_core``. Each label on metal in the top cell becomes a pin on the metal under it, vdd and vss are power and ground, and every other piece of li1 to met4 is an obstruction. ``build/lef/lna_core.lef`` has its 12 pins on their metal 3 straps, and it passes the lef check (size, pins on their own nets' metal, every piece of metal under a pin or an obstruction) in ``signoff run signoff/lna_core.toml --only lef,drc,lvs,pex`` on commit dd5b558, with DRC, LVS and extraction passing as before. Its spec row was not run there.
+``make layout`` also writes the LEF abstract of every drawn block with ``layout/lef.py``, which reads the block's GDS. The macro is of class BLOCK with the size of the cell's extent, 474.445 x 416.295 um for ``lna_core``. Each label on metal in the top cell becomes a pin on the metal under it, vdd and vss are power and ground, and every other piece of li1 to met4 is an obstruction. ``build/lef/lna_core.lef`` has its 12 pins on their metal 3 straps, and it passes the lef check (size, pins on their own nets' metal, every piece of metal under a pin or an obstruction) in a whole run of ``signoff run signoff/lna_core.toml`` on commit 9048fab, which signs the core off (SIGNOFF PASS) with DRC, LVS, the planted fault and s21_hg_extracted (14.93 dB at ss_hot) as before.
 
 Calibration logic
 -----------------

@@ -22,7 +22,7 @@ flow:
 	bash flow/run.sh
 
 # drawn blocks, one klayout.db script each, on the shared primitives of layout/sky130_draw.py
-BLOCKS := lna_core
+BLOCKS := lna_core lna_stage1
 layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/sky130_draw.py

@@ -314,3 +314,48 @@ def straps(place, ports):
 
 def nets():
     return {net for net, _ in tracks} | {net for net, *_ in taps} | {net for net, *_ in leads}
+
+
+DEEP_NWELL = (64, 18)
+DIFFRES = (65, 13)
+
+
+# capm with its two plates and no leads: the m3 bottom plate 0.2 um round the capm, the m4 top
+# plate over the via3 array; the block joins both plates to its own wiring
+def mim_plates(x0, y0, w, l):
+    box("capm", x0, y0, x0 + w, y0 + l)
+    box("m3", x0 - 0.2, y0 - 0.2, x0 + w + 0.2, y0 + l + 0.2)
+    cuts("via3", x0 + 0.2, y0 + 0.2, x0 + w - 0.2, y0 + l - 0.2, 0.2, 0.2)
+    box("m4", x0 + 0.1, y0 + 0.1, x0 + w - 0.1, y0 + l - 0.1)
+
+
+# an isolated p-well: the deep n-well box given, an n-well ring over its edge (0.5 um out, 1.13 um
+# in) with an n-tap ring in metal 1; returns the p-well hole inside the ring
+def deep_nwell(x1, y1, x2, y2):
+    well = layout.layer(*DEEP_NWELL)
+    top.shapes(well).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+    outer, inner = 0.5, 1.13
+    box("nwell", x1 - outer, y1 - outer, x2 + outer, y1 + inner)
+    box("nwell", x1 - outer, y2 - inner, x2 + outer, y2 + outer)
+    box("nwell", x1 - outer, y1 + inner, x1 + inner, y2 - inner)
+    box("nwell", x2 - inner, y1 + inner, x2 + outer, y2 - inner)
+    ring(x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2, "n")
+    return x1 + inner, y1 + inner, x2 - inner, y2 - inner
+
+
+# n+ diffusion resistor (res_generic_nd) along x, body from x0 to x0 + l under the diffres marker,
+# a contact column in each head; returns the centres of the heads
+def diffusion_resistor(x0, y0, l, w):
+    head = 0.5
+    box("diff", x0 - head, y0, x0 + l + head, y0 + w)
+    box("nsdm", x0 - head - 0.125, y0 - 0.125, x0 + l + head + 0.125, y0 + w + 0.125)
+    marker = layout.layer(*DIFFRES)
+    top.shapes(marker).insert(db.DBox(snap(x0), snap(y0), snap(x0 + l), snap(y0 + w)))
+    centres = []
+    for middle in (x0 - head / 2, x0 + l + head / 2):
+        cuts("licon", middle - 0.085, y0 + 0.1, middle + 0.085, y0 + w - 0.1, 0.17, 0.17)
+        box("li", middle - 0.165, y0 + 0.02, middle + 0.165, y0 + w - 0.02)
+        cuts("mcon", middle - 0.085, y0 + 0.1, middle + 0.085, y0 + w - 0.1, 0.17, 0.19)
+        box("m1", middle - 0.2, y0 + 0.05, middle + 0.2, y0 + w - 0.05)
+        centres.append(middle)
+    return centres

@@ -1,10 +1,10 @@
 .subckt lna_stage1 rf_in src tank g3 ib1 vbp en vdd vdd1 vss
 
 * input
-xcblock rf_in gate1 sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network
+xcblock gate1 rf_in sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network; bottom plate on rf_in, beside the pad
 xrbias bias1 gate1 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k, 15k left s11 above 1 near 0.3 GHz
 xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ 0.12 pF, sets the real part with a 0.75 nH ls
-xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 3.5 mA at gm/id 7.8, more gm for the same gate capacitance
+xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=20 ad=13.05 as=19.575 pd=95.8 ps=143.7 $ 3.5 mA at gm/id 7.8, more gm for the same gate capacitance; 4.5 um fingers, five islands of four
 xm2 tank vdd drain1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=25 ad=45.24 as=45.24 pd=319.54 ps=319.54 $ lvt, 12 uA/um, drain1 stays above 0.75 V at ss_cold
 
 * dc degeneration
@@ -16,7 +16,7 @@ xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
-xcdeg source1 src sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, 40 pF left s11 above 1 near 0.4 GHz
+xcdeg src source1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, 40 pF left s11 above 1 near 0.4 GHz; bottom plate on source1, under m1
 
 * load and coupling
 xctank tank vdd1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, centres the l1 tank at 2.44 GHz
@@ -26,7 +26,7 @@ xrdeq tank vdd1 vss sky130_fd_pr__res_generic_nd w=10 l=6.0 $ about 72 ohm, load
 xccouple tank g3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, large against cgs of m3
 
 * bias device and cascode copy
-xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ 1:5 of m1
+xmb1 mirror1 bias1 source_mb1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=5.22 as=5.22 pd=38.32 ps=38.32 $ 1:5 of m1, one finger between each pair of m1 islands
 xrdegb source_mb1 src vss sky130_fd_pr__res_high_po w=8 l=6.05 $ one degeneration unit, returned to src to copy the drop across ls
 xmb1c ib1 vdd mirror1 vss sky130_fd_pr__nfet_01v8_lvt w=60 l=0.3 nf=5 ad=10.44 as=10.44 pd=73.74 ps=73.74 $ 1:5 of m2, copies drain1
 
@@ -70,9 +70,4 @@ xmoff bias1 en_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xmshift_off shift en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmkick_off kick en vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wiring
-cw_gate1 gate1 vss 10f
-cw_drain1 drain1 vss 5f
-cw_tank tank vss 10f
-cw_g3 g3 vss 5f
 .ends lna_stage1

@@ -15,7 +15,7 @@ M1_ISLANDS = [4, 4, 4, 4, 4]
 M2_FINGER, M2_FINGERS, MB1C_FINGERS = 12.0, 25, 5
 
 # mims, side in um
-CDEG, CBLOCK, CGS, CTANK, CCOUPLE, CCOMP = 173.0, 45.0, 7.8, 24.0, 22.0, 25.0
+CDEG, CBLOCK, CGS, CTANK, CCOUPLE, CCOMP = 173.0, 45.0, 6.8, 24.0, 22.0, 25.0
 
 # degeneration units, one row under the source plate: mb1's unit third from the left
 DEGENERATION = ["source1", "source1", "source_mb1", "source1", "source1", "source1"]

@@ -281,3 +281,26 @@ Calibration bench stepping through the ringing of the bonds
    One calibration run at tt (en tied, extracted core, no mismatch, one thread, on an 8-core machine shared with two other jobs) took 17617 Newton iterations over 5645 accepted and 1250 rejected time points, and 67 % of its analysis time went to loading the devices and 23 % to factoring and solving with Sparse 1.3. The logic in Icarus and the bridges took 0.1 % of the profile, the operating point 45 iterations, and composing the deck and reading the tables under 1 s. Two things set the time points. The print step of ``.tran 1n`` was also the maximum step, so wherever nothing moved the run took about 112 points per 100 ns. After each corner of the supply ramp and in each SAR trial, the 1 nH bonds ring against the on-chip decoupling near 1 GHz, by about 80 uV peak to peak on vdd1 40 ns after the end of the ramp, and the trapezoidal rule keeps that ringing, so the step fell to about 0.08 ns for tens of ns. The step tolerance is tight because the XSPICE bridges set trtol to 1. With a 10 ns maximum step alone the run took 14180 iterations, and with the three bonds replaced by 1 mohm as well (a trial, not kept) 6262, with the same code and errors. Gear integration alone took 16018, and with the 10 ns maximum step 11886. Setting trtol back to 7 (``set xtrtol=7``) saved 30 % of the iterations but changed the code in 6 of 22 runs (9 to 10 in all four rows at ff_cold, 13 to 14 at tt with en 2 ns after the clock and in tt sample 5). Runs at reltol 1e-4 of three of them gave the original codes, so trtol stays at 1.
 
    The deck now integrates with gear, lets the step grow to 10 ns (a tenth of the clock period), and factors with KLU. The calibration bench at tt (four rows and ten samples), ss_hot, ff_cold, ss_cold and ff_hot (four rows each, no mismatch), extracted core, gives the same code in all 30 runs as before, every bias error within 0.003 percentage points (1.2649 to 1.2632 % at ss_hot on the 0.1 us ramp), done up to 0.3 ns later and the release within 0.1 ns. Three runs of tt sample 1 side by side with the old deck took 57.4, 58.6 and 64.1 CPU seconds before and 31.2, 28.8 and 25.5 s after (18857 iterations and 12.0 s of factoring and solving, against 12110 and 4.1 s), the en-tied row 56.2 s against 33.2 s and the 0.1 us ramp 66.3 s against 41.1 s (means of two pairs). ``signoff sim signoff/lna.toml calibration --corner tt -j 2`` (14 runs), run twice in turn with each deck, took 853 and 737 CPU seconds before and 429 and 351 s after. The bonds still set much of the remaining time points. The main bench has the same bridges and bonds and was not changed.
+
+Latch-up distance in the first stage-1 layout
+   The first layout of ``lna_stage1`` failed Magic's LU.3 at six places, where the 20 um fingers of the gate loop's pull-up and the 14 um fingers of its compare device lay more than 15 um from the only n-tap of their row, the strip under the gates. It also failed LU.2 at both heads of the de-Q resistor R1, which had no p-tap within 15 um (``signoff run signoff/lna_stage1.toml --only drc,lvs,pex``). The tall PMOS row now has an n-tap column beside each device, and a p-tap beside R1 is tied in metal 1 to the vss run of the guard ring. The first columns ended 0.1 um short of the row's tap strip and left a sliver that failed difftap.1 and li.1, so the strip now runs to the last column.
+
+Input match moved by the drawn first stage
+   M1 and MB1 are drawn as 20 and 4 fingers of 4.5 um (15 and 3 fingers of 6 um before), so that one MB1 finger sits between each pair of the five M1 islands. On the schematic this alone raised S11 from -11.38 to -12.15 dB at tt. The first extraction then moved the input resonance from about 2.46 GHz to about 2.29 GHz and the real part at the port from 31.7 to 27.4 ohm, and S11 rose to -7.78 dB. Extraction puts 32 fF on rf_in from the bottom plate of the 4 pF DC block, and 24 fF on gate1 (12.7 fF to vss, mostly the gate bias resistor and its lead, and 11.3 fF to source1). Runs of the extracted netlist at tt with one group of capacitors left out (ngspice on the deck of the sparam run, outside signoff) gave -11.11 dB without the capacitance on rf_in and -9.46 dB without that on gate1. The 419 fF from the bottom plate of the degeneration bypass (source1) to the substrate raises the effective Ls a little and helps (-7.33 dB without it). The DC block has its bottom plate on rf_in because the same plate on gate1 costs more of the real part. At these sizes the real part seen through Lg peaks where the gate-source total equals the capacitance at rf_in, so the gate-source MIM barely moves it (27.4 ohm from 5.2 to 7.8 um), and only less capacitance at rf_in would raise it.
+
+   The input network was retuned once, in two values. The gate-source MIM is now 6.8 um (0.095 pF, was 7.8 um), which gives back the gate-source total and the gain into M3, and Lg is 10.4 nH with Q 30 (was 11 nH), which centres the input on 2.44 GHz. Lg alone (9.8 nH) gave S11 -10.49 dB but S21 0.5 dB and the noise figure 0.2 dB worse than the schematic, and the MIM alone (5.8 um) gave 15.41 dB of gain into M3, 0.5 dB over the schematic's, which the low-gain IIP3 at ff_cold cannot spare.
+
+   Sparam and noise benches at tt in ``signoff/lna_stage1.toml``, with ``lna_core`` as a schematic except in the last row. S21 is the high-gain S21 over the band, S11 the worst of the band, and g3 the gain from the incident wave to the gate of M3 at 2.44 GHz.
+
+   ===============================================  ========  ===============  ============  ========
+   Run                                              S11 (dB)  S21 (dB)         NF (dB)       g3 (dB)
+   ===============================================  ========  ===============  ============  ========
+   Schematic before, with wire loads, Lg 11 nH      -11.38    17.78 to 18.03   2.70 to 2.80  14.89
+   Schematic, drawn fingers, no wire loads          -12.15    18.14 to 18.44   not run       15.29
+   Extracted, before the retune                     -7.78     17.06 to 17.24   2.99 to 3.24  14.12
+   Extracted, after the retune                      -10.35    17.89 to 18.10   2.67 to 2.78  14.97
+   Schematic after the retune, no wire loads        -7.77     18.23 to 18.79   2.51 to 2.56  15.51
+   Extracted after the retune, lna_core extracted   -10.36    18.04 to 18.27   2.72 to 2.84  14.73
+   ===============================================  ========  ===============  ============  ========
+
+   The tank node carries about 155 fF of extracted capacitance against the 10 fF estimate. Of it, 52 fF and 43 fF lie between the plates of the tank and coupling MIMs outside the device model (Magic adds about 4.3 % of every MIM's capacitance between its plates, as in ``lna_core``), and 36 fF couple drain1 to the tank across the strips of M2. R1 holds the stage-1 tank at a loaded Q of 1.4, and leaving these capacitors out moved S21 by under 0.1 dB, so the tank MIM stays. At the five corners (``signoff run signoff/lna_stage1.toml``, extracted) S11 is -11.34 dB (ff_cold) to -9.21 dB (ss_hot) and the noise figure 1.81 dB (ff_cold) to 3.59 dB (ss_hot). With both drawn blocks extracted the MB1 loop has 60.7 degrees of phase margin at tt (loops bench), against 65.3 degrees with the stage-1 schematic. One sparam run at tt takes 13.5 CPU seconds of simulation extracted against 11.7 s on the schematic, and one noise run 7.9 s against 6.8 s, each with about 3.5 s of extraction on top (8-core machine shared with another simulation job).

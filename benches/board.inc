@@ -1,7 +1,7 @@
 * board shared by every rf bench
 * 50 ohm ports sit in the bench at port_in and rf_out; supplies come from sup, sup1, sup2
 
-lg port_in lg_r 10.4n $ was 11 nh; the drawn dc block puts 32 fF on rf_in and moved the input resonance near 2.3 ghz
+lg port_in lg_r 10.4n $ 11 nh until lna_stage1 was drawn, whose dc block adds 32 fF at rf_in and moved the input near 2.3 ghz
 rlg lg_r rf_in 5.31 $ q 30 at 2.44 ghz
 cpad_in rf_in 0 150f
 cpad_out rf_out 0 150f

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 import sky130_draw as draw
-from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, box, cuts, deep_nwell, device, diffusion_resistor, drop,
+from sky130_draw import (GAP_SPACE, STRAP_PITCH, Rows, box, cuts, deep_nwell, device, diffusion_resistor, drop,
                          dummy_poly, fingers, gap, label, mim, mim_plates, ring, resistor, save, stack, start, straps,
                          tap, tap_row, track)
 
@@ -17,7 +17,7 @@ M2_FINGER, M2_FINGERS, MB1C_FINGERS = 12.0, 25, 5
 # mims, side in um
 CDEG, CBLOCK, CGS, CTANK, CCOUPLE, CCOMP = 173.0, 45.0, 6.8, 24.0, 22.0, 25.0
 
-# degeneration units, one row under the source plate: mb1's unit third from the left
+# degeneration units in one row under the source plate, mb1's unit third from the left
 DEGENERATION = ["source1", "source1", "source_mb1", "source1", "source1", "source1"]
 UNIT_LENGTH, UNIT_WIDTH = 6.05, 8.0
 RBIAS_LENGTH = 29.57
@@ -81,7 +81,7 @@ def region(x1, y1, x2, y2):
 def build(path):
     start("lna_stage1")
 
-    # degeneration bypass: source1 on the bottom plate, src on the top plate (pin on the pad side)
+    # degeneration bypass, source1 on its bottom plate and src on its top plate, pinned on the pad side
     mim_plates(2.0, 2.0, CDEG, CDEG)
     label("m4", 3.0, 170.0, "src")
     plate = region(1.8, 1.8, 175.2, 175.2)
@@ -122,7 +122,7 @@ def build(path):
         box("m3", cx - 0.165, y0 - 0.1, cx + 0.165, y0 + FINGER - 0.06)
     plate |= region(ring_left + 1.5, 175.0, ring_right - 0.4, y0)
 
-    # gate: one m2 bus over the straps, fed from the left end through the dc block
+    # gate bus in m2 over the straps, fed from its left end through the dc block
     bus_bottom, bus_top = y0 - 0.8, y0 - 0.2
     gate_left = ring_left - 1.6
     box("m2", gate_left, bus_bottom, m1_gates[-1][2], bus_top)
@@ -139,7 +139,7 @@ def build(path):
         rise(drain, y0 + FINGER - 0.06, mirror1_y)
     box("m2", m1_drains[0] - 0.3, drain1_y - 0.2, m1_drains[-1] + 0.3, drain1_y + 0.2)
 
-    # cascodes: m2 and the copy cascode in one row above the ring, gates strapped in m1 to vdd
+    # m2 and the copy cascode in one row above the ring, gates strapped in m1 to vdd
     y2 = ring_top + 1.0
     places = Place(y2, ring_top - 0.41)
     x = ring_left + 1.3
@@ -156,7 +156,6 @@ def build(path):
     copy_sources = [c for c, net in zip(centres, strips) if net == "mirror1"]
     copy_drains = [c for c, net in zip(centres, strips) if net == "ib1"]
     dummy_poly(x + GAP_SPACE, places, M2_FINGER, 0.3)
-    cascode_right = x + gap(0.3)
     vdd_x = ring_right + 1.2
     box("m1", ring_left + 1.3, y2 - 0.56, vdd_x + 0.16, y2 - 0.22)
     box("via1", vdd_x - 0.075, y2 - 0.465, vdd_x + 0.075, y2 - 0.315)
@@ -194,6 +193,7 @@ def build(path):
     stack(heads[0] - 0.3, tank_bottom + 1.3, heads[0] + 0.3, tank_bottom + RDEQ_WIDTH + 0.7, "m1", "m3")
     stack(heads[1] - 0.3, tank_bottom + 1.3, heads[1] + 0.3, tank_bottom + RDEQ_WIDTH + 0.7, "m1", "m4")
     box("m4", heads[1] - 0.3, tank_y - 0.6, heads[1] + 0.3, tank_bottom + RDEQ_WIDTH + 0.7)
+
     # a p-tap beside the diffusion resistor, tied down to the ring's vss run
     tap(heads[1] + 0.95, tank_bottom + 1.0, heads[1] + 1.36, tank_bottom + 1.0 + RDEQ_WIDTH, "p")
     box("m1", heads[1] + 0.95, ring_top - 0.41, heads[1] + 1.36, tank_bottom + 1.0)
@@ -216,7 +216,7 @@ def build(path):
     box("m4", gate_left, cgs_y + CGS - 0.9, gate_left + 0.9, y0 + 0.8)
     box("m4", gate_left, cgs_y + CGS - 0.9, cgs_x + 0.5, cgs_y + CGS - 0.1)
 
-    # gate bias resistor under the dc block: gate1 end up to its top plate, bias1 end to the track
+    # gate bias resistor under the dc block, its gate1 end up to the top plate and its bias1 end to the track
     rbias_x, rbias_y = 6.2, 179.0
     left, right = resistor(rbias_x, rbias_y, RBIAS_LENGTH)
     stack(left - 0.5, rbias_y + 0.1, left + 0.5, rbias_y + 0.9, "m1", "m4")
@@ -225,7 +225,7 @@ def build(path):
     box("m2", right - 0.2, rbias_y + 0.1, right + 0.2, y0 - 1.25 + 0.2)
     track("bias1", y0 - 1.25, right - 0.2)
 
-    # degeneration units under the source plate; src ends drop to the bypass top plate in m4
+    # degeneration units under the source plate, src ends down to the top plate of the bypass in m4
     unit_y = 177.5
     x = ring_left + 13.5
     holes = db.Region()
@@ -257,7 +257,7 @@ def build(path):
         rows.place(height, above=above, below=below)
         x = x0
         for source, drain, gate, w, l, count in parts:
-            # latch-up: no p-diffusion more than 15 um from an n-tap, so tall pmos get tap columns
+            # tall pmos get n-tap columns, since latch-up allows 15 um from p-diffusion to n-tap
             if kind == "p" and height > 10.0:
                 tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + height, "n")
                 x += 0.81
@@ -287,7 +287,7 @@ def build(path):
 # the follower of the gate loop, its body on its source in an isolated p-well
 def follower(rows, x0):
     rows.cursor += 2.0
-    y0 = rows.place(8.0, above=["shift", "vdd"], below=["ib1"])
+    rows.place(8.0, above=["shift", "vdd"], below=["ib1"])
     well = (x0 - 1.7, rows.tap_y - 1.8, x0 + 6.6, rows.cursor + 1.3)
     deep_nwell(*well)
     tap(x0 - 0.2, rows.tap_y, x0 + 0.21, rows.above["shift"] + 0.2, "p")

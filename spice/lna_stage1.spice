@@ -1,10 +1,10 @@
 .subckt lna_stage1 rf_in src tank g3 ib1 vbp en vdd vdd1 vss
 
 * input
-xcblock gate1 rf_in sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network; bottom plate on rf_in, beside the pad
+xcblock gate1 rf_in sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, a few ohms against the input network, bottom plate on rf_in beside the pad
 xrbias bias1 gate1 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k, 15k left s11 above 1 near 0.3 GHz
-xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ 0.095 pF, sets the real part with a 0.75 nH ls; was 7.8 um before the layout added about 24 fF to gate1
-xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=20 ad=13.05 as=19.575 pd=95.8 ps=143.7 $ 3.5 mA at gm/id 7.8, more gm for the same gate capacitance; 4.5 um fingers, five islands of four
+xcgs gate1 source1 sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ 0.095 pF, sets the real part with a 0.75 nH ls, 7.8 um before the drawn layout added about 24 fF to gate1
+xm1 drain1 gate1 source1 vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=20 ad=13.05 as=19.575 pd=95.8 ps=143.7 $ 3.5 mA at gm/id 7.8, more gm for the same gate capacitance, five islands of four 4.5 um fingers
 xm2 tank vdd drain1 vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.3 nf=25 ad=45.24 as=45.24 pd=319.54 ps=319.54 $ lvt, 12 uA/um, drain1 stays above 0.75 V at ss_cold
 
 * dc degeneration
@@ -16,7 +16,7 @@ xrdeg1 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg2 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg3 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
 xrdeg4 source1 src vss sky130_fd_pr__res_high_po w=8 l=6.05
-xcdeg src source1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, 40 pF left s11 above 1 near 0.4 GHz; bottom plate on source1, under m1
+xcdeg src source1 sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF, 40 pF left s11 above 1 near 0.4 GHz, bottom plate on source1 under m1
 
 * load and coupling
 xctank tank vdd1 sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pF, centres the l1 tank at 2.44 GHz

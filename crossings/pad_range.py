@@ -17,7 +17,7 @@ LIMITS = ROOT / "signoff" / "lna.limits.toml"
 SIGNOFF = "signoff"
 
 PADS_FF = (100, 150, 200, 300)
-BOARD_PAD_FF, BOARD_LG_NH = 150, 11
+BOARD_PAD_FF, BOARD_LG_NH = 150, 10.4
 CORNERS = ("tt", "ss_cold", "ff_hot")
 ROWS = ("s11", "s21_hg", "nf_hg")
 CENTRE = 2.44e9

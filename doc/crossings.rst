@@ -339,9 +339,9 @@ Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage
 Pad capacitance of the input
 ----------------------------
 
-The pad capacitance on rf_in (``pad_ff``, 150 fF) and Lg (``lg_nh``, 11 nH) are parameters of the board, and Lg's series resistance scales with Lg at a Q of 30. ``make pad-range`` runs ``crossings/pad_range.py``, which uses the configuration ``crossings/pad_range.toml``, the design's own with nothing added, so that CI does not run it. It first runs the sparam bench at tt with the default board::
+The pad capacitance on rf_in (``pad_ff``, 150 fF) and Lg (``lg_nh``, 10.4 nH) are parameters of the board, and Lg's series resistance scales with Lg at a Q of 30. ``make pad-range`` runs ``crossings/pad_range.py``, which uses the configuration ``crossings/pad_range.toml``, the design's own with nothing added, so that CI does not run it. It first runs the sparam bench at tt with the default board::
 
-   signoff sim crossings/pad_range.toml sparam --corner tt --at pad_ff=150 --at lg_nh=11 -j 2
+   signoff sim crossings/pad_range.toml sparam --corner tt --at pad_ff=150 --at lg_nh=10.4 -j 2
 
 and takes Lg and the pad off the high-gain S11 to find the input admittance of the chip over the band. For each pad of 100, 150, 200 and 300 fF it finds the Lg that puts the S11 minimum at 2.44 GHz, rounds it to 0.1 nH and runs::
 

@@ -54,11 +54,11 @@ MODEL_CORNER ?= tt
 model: rtl layout
 	$(SIGNOFF) sim signoff/lna.toml model --corner $(MODEL_CORNER)
 
-# sigma of each bias pair and calibration term, outside ci
+# sigma of each bias pair and calibration term, outside ci, on the schematics, whose device names the deck reads
 CORNER ?= ff_cold
 SAMPLES ?= 20
 pairs: rtl layout
-	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) -j 2
+	$(SIGNOFF) sim signoff/lna.toml pairs --corner $(CORNER) --samples $(SAMPLES) --schematic -j 2
 
 # low-gain intercept of the transistors from a two-tone transient, beside the model's, outside ci
 TWO_TONE_LOG := build/two_tone/spec/two_tone/tt/post.log

@@ -22,7 +22,7 @@ flow:
 	bash flow/run.sh
 
 # drawn blocks, one klayout.db script each, on the shared primitives of layout/sky130_draw.py
-BLOCKS := lna_core
+BLOCKS := lna_core lna_dac
 layout: $(BLOCKS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/sky130_draw.py
@@ -72,6 +72,7 @@ datasheet-table:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_dac.gds doc/lna_dac_layout.png
 
 flow-plot: flow
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/flow/results/sky130hd/lna_ctrl/base/6_final.gds doc/lna_ctrl_layout.png 600

@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, box, device, dummy_poly, gap, nets, ring, save, start,
-                         straps, tap_row, taps)
+from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, alternate, box, device, dummy_poly, gap, nets, ring, save, start,
+                         straps, tap, tap_row, taps)
 
 UNIT_WIDTH, UNIT_LENGTH = 2.0, 4.0
 ARRAY_ROWS, ARRAY_COLUMNS = 6, 10
@@ -139,26 +139,25 @@ def dummy_row(rows, x0, columns):
     return right
 
 
-def cascode_row(rows, x0):
-    above = [net for source, drain, *_ in CASCODES for net in (source, drain)]
-    rows.place(max(width for *_, width in CASCODES), above=above)
+# cascodes next to the array, then each bit's pair of switches on its shared steering node, then the
+# pmos logic, in one row
+def pmos_row(rows, x0):
+    parts = [(alternate(source, drain, count), ["cascode_gate"] * count, width, 1.0, True)
+             for source, drain, count, width in CASCODES]
+    parts += [(["out", f"{bit}_steer", "vss"], [f"{bit}_b", control], width, 0.35, True)
+              for bit, control, width in SWITCHES]
+    parts += [([source, drain], [gate], width, length, lvt) for source, drain, gate, width, length, lvt in LOGIC_P]
+    above = list(dict.fromkeys(net for strips, *_ in parts for net in strips))
+    below = list(dict.fromkeys(gate for _, gates, *_ in parts for gate in gates if gate != "cascode_gate"))
+    rows.place(max(width for _, _, width, *_ in parts), above=above, below=below)
     x = x0
-    for source, drain, count, width in CASCODES:
-        strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
-        x = device(rows, x, "p", width, 1.0, strips, ["cascode_gate"] * count, lvt=True,
-                   bar_net="cascode_gate") + 1.5
-    tap_row(x0 - 0.5, x - 1.0, rows.tap_y, "n", "vdd")
-    return x
-
-
-# each bit's pair of switches shares its steering node
-def switch_row(rows, x0):
-    above = list(dict.fromkeys(net for bit, _, _ in SWITCHES for net in ("out", f"{bit}_steer", "vss")))
-    below = [net for bit, control, _ in SWITCHES for net in (f"{bit}_b", control)]
-    rows.place(max(width for *_, width in SWITCHES), above=above, below=below)
-    x = x0
-    for bit, control, width in SWITCHES:
-        x = device(rows, x, "p", width, 0.35, ["out", f"{bit}_steer", "vss"], [f"{bit}_b", control], lvt=True) + 1.5
+    for strips, gates, width, length, lvt in parts:
+        # the row's tap lies under the gate tracks, out of the latch-up rule's 15 um from the top of a
+        # 4 um cascode, so each cascode has an n-tap column on its left
+        if gates[0] == "cascode_gate":
+            tap(x, rows.tap_y + 0.41, x + 0.41, rows.y0 + width, "n")
+            x += 0.81
+        x = device(rows, x, "p", width, length, strips, gates, lvt, bar_net="cascode_gate") + 1.5
     tap_row(x0 - 0.5, x - 1.0, rows.tap_y, "n", "vdd")
     return x
 
@@ -182,9 +181,7 @@ def build(path):
     # logic below the well: nmos, then the pmos, switches and cascodes in the well of the array
     right = logic_row(rows, x0, "n", LOGIC_N)
     well_bottom = rows.cursor - 0.3
-    right = max(right, logic_row(rows, x0, "p", LOGIC_P))
-    right = max(right, switch_row(rows, x0))
-    right = max(right, cascode_row(rows, x0))
+    right = max(right, pmos_row(rows, x0))
 
     # unit array between rows of dummy poly
     plan = array_plan(ARRAY_ROWS, ARRAY_COLUMNS)

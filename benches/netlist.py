@@ -114,13 +114,16 @@ def with_device_currents(deck, netlist_text):
     """The deck with every schematic drain current that the netlist lacks replaced by the sum over its
     devices: saved one by one, and combined in a vector before the control lines use it. The vector is
     made after the first run of a transient, and again after every operating point, whose plot holds
-    only that point."""
+    only that point. A block that the netlist does not hold is simulated from its schematic, by name."""
     netlist_cells = subcircuits(netlist_text)
     schematic_cells = {"": {}}
     for path in sorted((ROOT / "spice").glob("lna_*.spice")):
         cells = subcircuits(path.read_text())
         schematic_cells[""].update(cells.pop(""))
         schematic_cells.update(cells)
+    for cell, words in schematic_cells.items():
+        if cell:
+            netlist_cells.setdefault(cell, words)
     replaced = {}
     for match in sorted(set(DEVICE_CURRENT.findall(deck))):
         instance, device, model = match
@@ -154,8 +157,7 @@ def compose(template, header, netlist, folder):
     the parameters that sign-off sets come last, so they override the deck's defaults."""
     folder = Path(folder)
     top = folder / "top.spice"
-    top.write_text("\n".join(line for line in TOP.read_text().splitlines()
-                             if not line.lower().startswith(".include")) + "\n")
+    top.write_text(top_level(Path(netlist).read_text()))
     lines = template.read_text().splitlines()
     out = [lines[0], f".include {KIT_CELLS}", f".include {netlist}"]
     names = set()
@@ -180,6 +182,21 @@ def compose(template, header, netlist, folder):
             out.append(f".param {name}={value}")
     out.append(".end")
     return "\n".join(out) + "\n"
+
+
+def top_level(netlist_text):
+    """The top level without the includes of the blocks that the sign-off netlist holds. A configuration
+    that judges one block lists that block alone, so the others keep their schematics, made absolute."""
+    held = set(subcircuits(netlist_text))
+    lines = []
+    for line in TOP.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if Path(words[1]).stem.lower() in held:
+                continue
+            line = f".include {(TOP.parent / words[1]).resolve()}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
 
 def with_root(line, folder):

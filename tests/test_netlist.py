@@ -74,3 +74,20 @@ def test_a_deck_without_an_analysis_line_fails():
     extracted = f".subckt lna_core g3 drain3 vss\n{fingers}.ends\n"
     with pytest.raises(netlist.NetlistError):
         netlist.with_device_currents(f"title\n.control\nlet x = @m.xlna.xcore.xm3.m{MODEL}[id]\n.endc\n", extracted)
+
+
+def test_a_block_missing_from_the_netlist_is_read_by_its_schematic_name():
+    dac_only = ".subckt lna_dac out vdd vss\nX0 out vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4\n.ends\n"
+    token = f"@m.xlna.xcore.xm3.m{MODEL}[id]"
+    deck = f"title\n.save {token}\n.control\nrun\nlet id = {token}\n.endc\n"
+    assert netlist.with_device_currents(deck, dac_only) == deck
+
+
+def test_the_top_level_keeps_the_includes_of_blocks_the_netlist_lacks():
+    dac_only = ".subckt lna_dac out vdd vss\n.ends\n"
+    includes = [line for line in netlist.top_level(dac_only).splitlines() if line.startswith(".include")]
+    assert len(includes) == 6 and not any("lna_dac" in line for line in includes)
+    assert all(Path(line.split()[1]).is_absolute() and Path(line.split()[1]).is_file() for line in includes)
+    every = "".join(f".subckt {cell} a\n.ends\n" for cell in ("lna_stage1", "lna_core", "lna_ref", "lna_dac",
+                                                              "lna_preamp", "lna_latch", "lna_por"))
+    assert ".include" not in netlist.top_level(every)

@@ -72,7 +72,7 @@ datasheet-table:
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png
-	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_dac.gds doc/lna_dac_layout.png
+	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_dac.gds doc/lna_dac_layout.png 600
 
 flow-plot: flow
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/flow/results/sky130hd/lna_ctrl/base/6_final.gds doc/lna_ctrl_layout.png 600

@@ -281,3 +281,12 @@ Calibration bench stepping through the ringing of the bonds
    One calibration run at tt (en tied, extracted core, no mismatch, one thread, on an 8-core machine shared with two other jobs) took 17617 Newton iterations over 5645 accepted and 1250 rejected time points, and 67 % of its analysis time went to loading the devices and 23 % to factoring and solving with Sparse 1.3. The logic in Icarus and the bridges took 0.1 % of the profile, the operating point 45 iterations, and composing the deck and reading the tables under 1 s. Two things set the time points. The print step of ``.tran 1n`` was also the maximum step, so wherever nothing moved the run took about 112 points per 100 ns. After each corner of the supply ramp and in each SAR trial, the 1 nH bonds ring against the on-chip decoupling near 1 GHz, by about 80 uV peak to peak on vdd1 40 ns after the end of the ramp, and the trapezoidal rule keeps that ringing, so the step fell to about 0.08 ns for tens of ns. The step tolerance is tight because the XSPICE bridges set trtol to 1. With a 10 ns maximum step alone the run took 14180 iterations, and with the three bonds replaced by 1 mohm as well (a trial, not kept) 6262, with the same code and errors. Gear integration alone took 16018, and with the 10 ns maximum step 11886. Setting trtol back to 7 (``set xtrtol=7``) saved 30 % of the iterations but changed the code in 6 of 22 runs (9 to 10 in all four rows at ff_cold, 13 to 14 at tt with en 2 ns after the clock and in tt sample 5). Runs at reltol 1e-4 of three of them gave the original codes, so trtol stays at 1.
 
    The deck now integrates with gear, lets the step grow to 10 ns (a tenth of the clock period), and factors with KLU. The calibration bench at tt (four rows and ten samples), ss_hot, ff_cold, ss_cold and ff_hot (four rows each, no mismatch), extracted core, gives the same code in all 30 runs as before, every bias error within 0.003 percentage points (1.2649 to 1.2632 % at ss_hot on the 0.1 us ramp), done up to 0.3 ns later and the release within 0.1 ns. Three runs of tt sample 1 side by side with the old deck took 57.4, 58.6 and 64.1 CPU seconds before and 31.2, 28.8 and 25.5 s after (18857 iterations and 12.0 s of factoring and solving, against 12110 and 4.1 s), the en-tied row 56.2 s against 33.2 s and the 0.1 us ramp 66.3 s against 41.1 s (means of two pairs). ``signoff sim signoff/lna.toml calibration --corner tt -j 2`` (14 runs), run twice in turn with each deck, took 853 and 737 CPU seconds before and 429 and 351 s after. The bonds still set much of the remaining time points. The main bench has the same bridges and bonds and was not changed.
+
+Unequal row pitch of the first DAC array
+   The first drawing of ``lna_dac`` gave each row of the unit array a metal-2 track only for the nets of its own units, so the rows stood 8.3 to 9.9 um apart and a unit lay at another distance from the centre than its point-symmetric partner. The common centroid held in row and column numbers but not on the die. Every unit row now carries a track for each of the ten nets of the array, used or not, so the rows stand on one pitch of 12.3 um, and every group with an even number of units has its centroid exactly at the centre of the array (unit positions from the layout script).
+
+DAC cascodes out of reach of their n-tap
+   With the cascodes, the switches and the PMOS logic of ``lna_dac`` drawn in one row, the row's n-tap lies below fourteen gate tracks, 12.7 um under the devices, and Magic's full rules found 17 places of the 4 um cascode fingers more than 15 um from an n-tap (LU.3, ``signoff run signoff/lna_dac.toml --only drc,lvs,pex``). Each cascode now has an n-tap column on its left, as the cascode islands of ``lna_core`` have, and the block has no error in either deck.
+
+DAC row judged on the schematics of the other blocks
+   The first configuration of ``lna_dac`` gave its calibration bench all seven blocks, as the whole-circuit configuration does, with no layout for six of them. The row bias_dac_extracted then failed although its five values were met (0.67 to 1.63 %, ``signoff run signoff/lna_dac.toml``), because a row of an analog configuration must hold on the extracted netlists of every block that its bench holds. The bench now holds ``lna_dac`` alone, as the plain decks of the ``lna_core`` configuration hold the core alone, and the bench script keeps the include of every block that the sign-off netlist lacks and reads that block's currents by their schematic names. With all seven blocks in the netlist, as in the whole-circuit configuration, the decks are unchanged.

@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, alternate, box, device, dummy_poly, gap, nets, ring, save, start,
-                         straps, tap, tap_row, taps)
+from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, alternate, box, device, dummy_poly, gap, nets, ring,
+                         save, start, straps, tap, tap_row, taps)
 
 UNIT_WIDTH, UNIT_LENGTH = 2.0, 4.0
 ARRAY_ROWS, ARRAY_COLUMNS = 6, 10
@@ -197,13 +197,6 @@ def build(path):
     order = [net for net in PORTS if net in drawn] + sorted(drawn - set(PORTS))
     straps({net: right + 3.5 + i * STRAP_PITCH for i, net in enumerate(order)}, PORTS)
     save(path)
-    return plan
-
-
-def plan_map(plan):
-    letters = {"base": "B", "base_half": "b", "half": "h", "dummy": "."}
-    letters.update({f"bit{bit}": str(bit) for bit in range(5)})
-    return "\n".join(" ".join(letters[plan[(r, c)][0]] for c in range(ARRAY_COLUMNS)) for r in range(ARRAY_ROWS))
 
 
 if __name__ == "__main__":

@@ -310,3 +310,12 @@ Input match moved by the drawn first stage
    ===============================================  ========  ===============  ============  ========
 
    The tank node carries about 155 fF of extracted capacitance against the 10 fF estimate. Of it, 52 fF and 43 fF lie between the plates of the tank and coupling MIMs outside the device model (Magic adds about 4.3 % of every MIM's capacitance between its plates, as in ``lna_core``), and 36 fF couple drain1 to the tank across the strips of M2. R1 holds the stage-1 tank at a loaded Q of 1.4, and leaving these capacitors out moved S21 by under 0.1 dB, so the tank MIM stays. At the five corners (``signoff run signoff/lna_stage1.toml``, extracted) S11 is -11.34 dB (ff_cold) to -9.21 dB (ss_hot) and the noise figure 1.81 dB (ff_cold) to 3.59 dB (ss_hot). With both drawn blocks extracted the MB1 loop has 60.7 degrees of phase margin at tt (loops bench), against 65.3 degrees with the stage-1 schematic. One sparam run at tt takes 13.5 CPU seconds of simulation extracted against 11.7 s on the schematic, and one noise run 7.9 s against 6.8 s, each with about 3.5 s of extraction on top (8-core machine shared with another simulation job).
+
+Unequal row pitch of the first DAC array
+   The first drawing of ``lna_dac`` gave each row of the unit array a metal-2 track only for the nets of its own units, so the rows stood 8.3 to 9.9 um apart and a unit lay at another distance from the centre than its point-symmetric partner. The common centroid held in row and column numbers but not on the die. Every unit row now carries a track for each of the ten nets of the array, used or not, so the rows stand on one pitch of 12.3 um, and every group with an even number of units has its centroid exactly at the centre of the array (unit positions from the layout script).
+
+DAC cascodes out of reach of their n-tap
+   With the cascodes, the switches and the PMOS logic of ``lna_dac`` drawn in one row, the row's n-tap lies below fourteen gate tracks, 12.7 um under the devices, and Magic's full rules found 17 places of the 4 um cascode fingers more than 15 um from an n-tap (LU.3, ``signoff run signoff/lna_dac.toml --only drc,lvs,pex``). Each cascode now has an n-tap column on its left, as the cascode islands of ``lna_core`` have, and the block has no error in either deck.
+
+DAC row judged on the schematics of the other blocks
+   The first configuration of ``lna_dac`` gave its calibration bench all seven blocks, as the whole-circuit configuration does, with no layout for six of them. The row bias_dac_extracted then failed although its five values were met (0.67 to 1.63 %, ``signoff run signoff/lna_dac.toml``), because a row of an analog configuration must hold on the extracted netlists of every block that its bench holds. The bench now holds ``lna_dac`` alone, as the plain decks of the ``lna_core`` configuration hold the core alone, and the bench script keeps the include of every block that the sign-off netlist lacks and reads that block's currents by their schematic names. With all seven blocks in the netlist, as in the whole-circuit configuration, the decks are unchanged.

@@ -7,8 +7,6 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE")
 
-pytestmark = pytest.mark.skipif(not KLAYOUT_PYTHON, reason="PYTHON_EXE, the python with klayout.db, is not set")
-
 # a cell with a labelled met3 strap, a labelled met1 supply, unlabelled li1 and met2, and a labelled subcell
 DRAW = """
 import sys
@@ -35,6 +33,7 @@ layout.write(sys.argv[1])
 
 
 def abstract(tmp_path, pin="g3"):
+    assert KLAYOUT_PYTHON, "PYTHON_EXE, the python with klayout.db, is not set"
     gds, lef = tmp_path / "cell.gds", tmp_path / "cell.lef"
     subprocess.run([KLAYOUT_PYTHON, "-c", DRAW, str(gds), pin], check=True)
     run = subprocess.run([KLAYOUT_PYTHON, str(ROOT / "layout" / "lef.py"), "lna_core", str(gds), str(lef)],

@@ -2,7 +2,6 @@ import os
 import subprocess
 from pathlib import Path
 
-
 ROOT = Path(__file__).resolve().parents[1]
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE")
 

@@ -3,14 +3,14 @@
 
 The IP is a low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g receiver, built at transistor level on SKY130. An inductively degenerated cascode is followed by a current-steering cascode, which gives about 18 dB of S21 at typical in high gain. The second stage steers its signal current in quarters between the output tank and a decoupled dump node, so the gain steps by 0, -6 and -12 dB while the supply current stays constant. The bias is trimmed at start-up: a 5-bit current DAC feeds the bias mirror, and successive-approximation logic searches the DAC until a replica's drop across a kit resistor matches a 20 uA reference current through a matched resistor. The trim removes the process spread of the on-chip reference.
 
-The second stage and its bias mirror (``lna_core``) are drawn and extracted. The input stage, the reference, the DAC, the comparator and the power-on reset are schematics with junction areas and estimated wire loads. All coils are off the drawn core and are modelled as lumped parts with the Q given below.
+The input stage (``lna_stage1``), the second stage with its bias mirror (``lna_core``) and the DAC (``lna_dac``) are drawn and extracted. The reference, the comparator and the power-on reset are schematics with junction areas and estimated wire loads. All coils are off the drawn core and are modelled as lumped parts with the Q given below.
 
 Block diagram
 -------------
 
 ::
 
-   50 ohm --Lg 11 nH (off-chip, Q 30)--+ rf_in          vdd1 (bond)               vdd2 (bond)
+   50 ohm --Lg 10.4 nH (off-chip, Q 30)-+ rf_in          vdd1 (bond)               vdd2 (bond)
                                        |                  |                         |
                                  lna_stage1 ---------- L1 tank --C--> lna_core: stage 2 ---- L2 tank --C tap--> rf_out
                                  M1 + M2, Ls           (de-Q R1)      M3 + CG 1:1:2 --> dump node (RC from vdd)
@@ -31,7 +31,7 @@ Block diagram
      - View
    * - ``lna_stage1``
      - M1 common source (W 90 um, L 0.15 um) and M2 cascode, source coil Ls, extra gate-source MIM, DC block and gate bias resistor, bias device MB1 with its gate loop, L1 tank MIM, de-Q resistor R1 (n diffusion), coupling MIM to stage 2
-     - schematic
+     - drawn and extracted
    * - ``lna_core``
      - M3 common source at a fixed current, common-gate segments A, B and C (1, 1 and 2 units) that route their current to the output tank or the dump node, steering drivers, and the cascode bias mirror with its replica
      - drawn and extracted
@@ -40,7 +40,7 @@ Block diagram
      - schematic
    * - ``lna_dac``
      - 5-bit binary PMOS current DAC, 23.5 base units plus 1 to 16 units and a half unit
-     - schematic
+     - drawn and extracted
    * - ``lna_preamp``
      - matched replica and reference resistors and a resistively loaded preamp
      - schematic
@@ -113,7 +113,7 @@ Operating conditions
    * - Source and load
      - 50 ohm
    * - Gate coil Lg (off-chip)
-     - 11 nH, Q 30
+     - 10.4 nH, Q 30, for 150 fF of pad (see Input match over the pad capacitance)
    * - Source coil Ls, tank coils L1 and L2 (off the drawn core)
      - 0.75 nH, 3 nH and 8 nH, Q 10 at 2.44 GHz
    * - Board
@@ -520,9 +520,17 @@ Layout
 
 ``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 474 x 416 um. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. The 152 pF bypass of M3's degeneration is four MIMs of 138 um right of the metal 3 straps. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
 
-In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 14.93 dB at its worst corner (ss_hot) against 12 dB. The plot is drawn by ``doc/layout_plot.py`` (``make layout-plot``).
+In ``signoff run signoff/lna_core.toml`` of the same run the core has zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and its row s21_hg_extracted is 14.93 dB at its worst corner (ss_hot) against 12 dB. The plots are drawn by ``doc/layout_plot.py`` (``make layout-plot``).
 
 .. image:: lna_core_layout.png
+
+``lna_stage1`` is drawn by ``layout/lna_stage1.py`` and measures 223.3 x 238.4 um. M1 is five islands of four 4.5 um fingers, with one finger of MB1 between each pair of islands in the same orientation, and the six degeneration units sit in one row with MB1's unit among M1's five. The degeneration row runs straight down into the 60 pF bypass, which lies below the array, and the src pin sits on its top plate at the left edge beside rf_in. The gate is fed from one side, from the top plate of the DC block through a stack of eight vias a level into a metal 2 bus along the gate straps. The tank MIM sits over M2, a guard ring surrounds M1, and the LVT follower of the gate loop sits in its own p-well inside a deep n-well, with its body on its source. The layout puts 32 fF on rf_in from the bottom plate of the DC block and 24 fF on the gate, which moved the input resonance from about 2.46 to 2.29 GHz at tt. The gate-source MIM was therefore cut from 7.8 to 6.8 um and Lg from 11 to 10.4 nH (see the design failures).
+
+.. image:: lna_stage1_layout.png
+
+``lna_dac`` is drawn by ``layout/lna_dac.py`` and measures 143.0 x 138.6 um. Its 60 units of W 2 um and L 4 um (the base, the five bits, the half units and two dummies tied off) form a 6 x 10 common-centroid array between rows of dummy poly. Each unit is its own diffusion in one orientation, each group takes point-symmetric pairs of places, and bit 0 shares the central pair with the odd base unit. The cascodes, with an n-tap column beside each, the switches and the PMOS logic sit in one row under the array, with the NMOS logic below.
+
+.. image:: lna_dac_layout.png
 
 ``make layout`` also writes the LEF abstract of every drawn block with ``layout/lef.py``, which reads the block's GDS. The macro is of class BLOCK with the size of the cell's extent, 474.445 x 416.295 um for ``lna_core``. Each label on metal in the top cell becomes a pin on the metal under it, vdd and vss are power and ground, and every other piece of li1 to met4 is an obstruction. ``build/lef/lna_core.lef`` has its 12 pins on their metal 3 straps, and it passes the lef check (size, pins on their own nets' metal, every piece of metal under a pin or an obstruction) in a whole run of ``signoff run signoff/lna_core.toml`` on commit 9048fab, which signs the core off (SIGNOFF PASS) with DRC, LVS, the planted fault and s21_hg_extracted (14.93 dB at ss_hot) as before.
 

@@ -3,7 +3,7 @@
 A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g receiver, built at transistor level on SKY130. Two cascode stages give about 18 dB of S21 at typical. The second stage steers its signal current in quarters between the output tank and a decoupled dump node, so the gain steps by 0, -6 and -12 dB while the supply current stays constant. A 5-bit current DAC feeds the bias mirror, and successive-approximation logic trims it at start-up against a 20 uA bench reference current, which removes the process spread of the on-chip reference.
 
 ```
- 50 ohm --Lg 11 nH (off-chip, Q 30)--+ rf_in          vdd1 (bond)               vdd2 (bond)
+ 50 ohm --Lg 10.4 nH (off-chip, Q 30)-+ rf_in          vdd1 (bond)               vdd2 (bond)
                                      |                  |                         |
                                lna_stage1 ---------- L1 tank --C--> lna_core: stage 2 ---- L2 tank --C tap--> rf_out
                                M1 + M2, Ls           (de-Q R1)      M3 + CG 1:1:2 --> dump node (RC from vdd)
@@ -17,7 +17,7 @@ A low-noise amplifier for the 2.40 to 2.48 GHz band of a Bluetooth and 802.11b/g
                          lna_por (supply threshold with hysteresis, reference good)
 ```
 
-The second stage and its bias mirror (`lna_core`) are drawn by `layout/lna_core.py` and extracted, and every bench simulates that extraction. The other blocks are schematics with junction areas and estimated wire loads.
+The input stage (`lna_stage1`), the second stage with its bias mirror (`lna_core`) and the DAC (`lna_dac`) are drawn, each by its own script in `layout/`, and extracted, and every bench of the whole circuit simulates those extractions. The reference, the comparator and the power-on reset are schematics with junction areas and estimated wire loads.
 
 ## Results
 
@@ -68,11 +68,11 @@ Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`,
 | rtl | `lna_ctrl`, the calibration logic, and the wrapper that ngspice co-simulates through d_cosim with Icarus |
 | benches | ngspice benches, the shared board (`board.inc`), the trim search (`trim.inc`), `rfmeas.py`, which turns their tables into figures, and the scripts of the calibration, loops and model benches, which run their decks on the sign-off netlist (`netlist.py`) |
 | model | `lna_model.py`, the behavioural model of gain, noise figure and low-gain IIP3, whose parameters the model bench (`benches/model.py`) takes from block runs at each corner |
-| layout | one klayout.db script a drawn block (`lna_core.py`), on the drawing primitives of `sky130_draw.py` (`make layout` writes `build/gds/CELL.gds`) |
+| layout | one klayout.db script a drawn block (`lna_stage1.py`, `lna_core.py`, `lna_dac.py`) on the drawing primitives of `sky130_draw.py`, and `lef.py`, which writes each block's LEF abstract from its GDS (`make layout` writes `build/gds/CELL.gds` and `build/lef/CELL.lef`) |
 | tests | unit tests of the bench measurements and deck builders, the self-checking and reset testbenches of the logic, and the planted faults |
-| signoff | the configurations of the whole circuit (`lna.toml`) and of the drawn core (`lna_core.toml`), the locked limits and the pending list |
+| signoff | the configurations of the whole circuit (`lna.toml`) and of each drawn block (`lna_stage1.toml`, `lna_core.toml`, `lna_dac.toml`) with their limits files, the locked limits among them, and the pending list |
 | flow | `run.sh`, which takes `lna_ctrl` through the OpenROAD flow on sky130hd and times the routed logic at its slow and fast corners (`make flow`), with its configuration, constraints and report scripts |
-| crossings | the configuration of the crossings run outside CI (`make crossings`, `make tied-ramps`) and the script that tabulates them |
+| crossings | the configurations of the runs outside CI (`make crossings`, `make tied-ramps`, `make pad-range`) and the scripts that tabulate them |
 | doc | the datasheet with its plots and the scripts that draw them, the design review table, the design failures met on the way and the crossings |
 
 ## Use
@@ -80,10 +80,11 @@ Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`,
 The project needs ngspice 45, Icarus Verilog 13, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD and Yosys, and `signoff`, the sign-off tool of the workplace, which runs every bench at every corner and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 ```
-make          # builds the logic and the core layout, and runs the whole-circuit bench at tt, printing its figures
+make          # builds the logic and the three layouts, and runs the whole-circuit bench at tt, printing its figures
 make flow     # routes the logic through the OpenROAD flow and prints its violations and slack
 make model    # runs the behavioural model against the transistors at one corner (MODEL_CORNER, tt by default)
 make two-tone # low-gain two-tone transient of the whole circuit at tt, beside the model's IIP3 (outside CI, about 8 CPU minutes)
+make pad-range # Lg that centres the input match for 100 to 300 fF of pad, with S11, S21 and NF at tt, ss_cold and ff_hot (outside CI, about 6 CPU minutes)
 bash .ci/run  # installs what the project uses and runs make test: unit tests, logic testbenches, signoff run
 ```
 

@@ -75,7 +75,8 @@ plots:
 
 datasheet-table:
 	$(PYTHON) doc/datasheet_table.py doc/datasheet_table.rst \
-	  signoff/lna.toml build/signoff/lna/spec signoff/lna_core.toml build/signoff/lna_core/spec
+	  signoff/lna.toml build/signoff/lna/spec signoff/lna_stage1.toml build/signoff/lna_stage1/spec \
+	  signoff/lna_core.toml build/signoff/lna_core/spec signoff/lna_dac.toml build/signoff/lna_dac/spec
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) doc/layout_plot.py build/gds/lna_core.gds doc/lna_core_layout.png

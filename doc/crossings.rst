@@ -347,9 +347,9 @@ and takes Lg and the pad off the high-gain S11 to find the input admittance of t
 
    signoff sim crossings/pad_range.toml sparam noise --corner tt,ss_cold,ff_hot --at pad_ff=PAD --at lg_nh=LG -j 2
 
-It prints where the S11 minimum falls at tt in each run, and the table of S11, S21 and the noise figure in high gain, worst in band, that the datasheet gives (section Input match over the pad capacitance), also written to ``build/pad_range/table.rst``. The target exits with an error when a case misses the limit of the specification on S11, S21 or the noise figure, after every case has run. One run took 13 simulations, 358 CPU seconds of ngspice (the cpu_s figures of the runs) and 4.3 minutes on two cores of an 8-core machine, with ``lna_core`` extracted and the other blocks as schematics. The 300 fF case misses S11 at tt, ss_cold and ff_hot.
+It prints where the S11 minimum falls at tt in each run, and the table of S11, S21 and the noise figure in high gain, worst in band, that the datasheet gives (section Input match over the pad capacitance), also written to ``build/pad_range/table.rst``. The target exits with an error when a case misses the limit of the specification on S11, S21 or the noise figure, after every case has run. The run on commit ed3bbff took 25 simulations (13 sparam and 12 noise), 423 CPU seconds of ngspice (the cpu_s figures of the runs) and about 7 minutes on two cores of an 8-core machine, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted and the other blocks as schematics. The 300 fF case misses S11 at tt, ss_cold and ff_hot.
 
 Open misses
 -----------
 
-The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap), ``nf_hg_stretch`` and ``pad_range_s11_300ff`` (S11 of -5.42 to -6.22 dB with 300 fF on rf_in and its centring Lg of 7.9 nH, against -7 dB).
+The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap), ``nf_hg_stretch`` and ``pad_range_s11_300ff`` (S11 of -5.32 to -5.74 dB with 300 fF on rf_in and its centring Lg of 7.7 nH, against -7 dB).

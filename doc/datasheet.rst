@@ -119,7 +119,7 @@ Operating conditions
    * - Board
      - 150 fF on each RF pad, 1 nH bond on each supply pad
 
-Every RF figure below is referred to the incident wave at the 50 ohm input port, which is half the source EMF. The rf_in pad sits 10.6 dB higher behind Lg.
+Every RF figure below is referred to the incident wave at the 50 ohm input port, which is half the source EMF. At 2.44 GHz and tt the rf_in pad sits 12.4 dB higher behind Lg (from the high-gain S11 of the sparam run at tt with the default board in ``make pad-range`` on commit ed3bbff, all three drawn blocks extracted, and the impedance of Lg).
 
 Calibration
 -----------
@@ -328,7 +328,7 @@ The first plot shows S21 and S11 over the band in high (solid), medium (dashed) 
 Input match over the pad capacitance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The 150 fF on rf_in in the benches stands for the pad with its protection, and Lg is the board's matching part. For a pad of 100 to 300 fF, the table gives the Lg that puts the S11 minimum at 2.44 GHz at tt, rounded to 0.1 nH, and the high-gain rows with that Lg at tt, ss_cold and ff_hot. Lg keeps its Q of 30, so its series resistance scales with it. Each Lg is found from the input admittance of the chip, taken from the high-gain S11 of one sparam run at tt with the default board (150 fF, 11 nH), and the runs with that Lg put the S11 minimum at tt between 2.4407 and 2.4442 GHz. The figures come from one run of ``make pad-range`` on commit bf142e4, with ``lna_stage1`` and the other blocks as schematics and ``lna_core`` extracted, no mismatch. S11 is the worst of the three gain steps.
+The 150 fF on rf_in in the benches stands for the pad with its protection, and Lg is the board's matching part. For a pad of 100 to 300 fF, the table gives the Lg that puts the S11 minimum at 2.44 GHz at tt, rounded to 0.1 nH, and the high-gain rows with that Lg at tt, ss_cold and ff_hot. Lg keeps its Q of 30, so its series resistance scales with it. Each Lg is found from the input admittance of the chip, taken from the high-gain S11 of one sparam run at tt with the default board (150 fF, 10.4 nH), and the runs with that Lg put the S11 minimum at tt between 2.4322 GHz (300 fF) and 2.4406 GHz. The figures come from one run of ``make pad-range`` on commit ed3bbff, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted and the other blocks as schematics, no mismatch. S11 is the worst of the three gain steps.
 
 .. list-table:: Pad capacitance and Lg, sparam and noise benches, worst in band (make pad-range)
    :header-rows: 1
@@ -340,79 +340,79 @@ The 150 fF on rf_in in the benches stands for the pad with its protection, and L
      - S21 high gain, worst in band
      - NF high gain, worst in band
    * - 100 fF
-     - 12.5 nH
+     - 11.8 nH
      - tt
-     - -16.10 dB
-     - 18.33 dB
-     - 2.77 dB
+     - -14.05 dB
+     - 18.39 dB
+     - 2.74 dB
    * - 100 fF
-     - 12.5 nH
+     - 11.8 nH
      - ss_cold
-     - -14.20 dB
-     - 17.34 dB
+     - -13.33 dB
+     - 17.21 dB
      - 2.22 dB
    * - 100 fF
-     - 12.5 nH
+     - 11.8 nH
      - ff_hot
-     - -12.54 dB
-     - 15.48 dB
-     - 3.42 dB
+     - -12.35 dB
+     - 15.92 dB
+     - 3.29 dB
    * - 150 fF
-     - 10.9 nH
+     - 10.4 nH
      - tt
-     - -11.39 dB
-     - 18.01 dB
-     - 2.85 dB
+     - -10.36 dB
+     - 18.04 dB
+     - 2.84 dB
    * - 150 fF
-     - 10.9 nH
+     - 10.4 nH
      - ss_cold
-     - -11.42 dB
-     - 17.09 dB
-     - 2.26 dB
+     - -10.35 dB
+     - 16.90 dB
+     - 2.29 dB
    * - 150 fF
-     - 10.9 nH
+     - 10.4 nH
      - ff_hot
-     - -9.86 dB
-     - 15.13 dB
-     - 3.53 dB
+     - -9.58 dB
+     - 15.55 dB
+     - 3.41 dB
    * - 200 fF
-     - 9.7 nH
+     - 9.3 nH
      - tt
-     - -8.80 dB
-     - 17.61 dB
+     - -8.13 dB
+     - 17.63 dB
      - 2.99 dB
    * - 200 fF
-     - 9.7 nH
+     - 9.3 nH
      - ss_cold
-     - -9.07 dB
-     - 16.74 dB
-     - 2.36 dB
+     - -8.28 dB
+     - 16.52 dB
+     - 2.41 dB
    * - 200 fF
-     - 9.7 nH
+     - 9.3 nH
      - ff_hot
-     - -7.93 dB
-     - 14.72 dB
-     - 3.71 dB
+     - -7.66 dB
+     - 15.13 dB
+     - 3.60 dB
    * - 300 fF
-     - 7.9 nH
+     - 7.7 nH
      - tt
-     - -5.88 dB
+     - -5.55 dB
      - 16.72 dB
-     - 3.38 dB
+     - 3.40 dB
    * - 300 fF
-     - 7.9 nH
+     - 7.7 nH
      - ss_cold
-     - -6.22 dB
-     - 15.95 dB
-     - 2.65 dB
+     - -5.74 dB
+     - 15.68 dB
+     - 2.74 dB
    * - 300 fF
-     - 7.9 nH
+     - 7.7 nH
      - ff_hot
-     - -5.42 dB
-     - 13.78 dB
-     - 4.20 dB
+     - -5.32 dB
+     - 14.21 dB
+     - 4.07 dB
 
-With 300 fF the match misses the S11 limit of -7 dB at every corner run (-5.42 dB at ff_hot). At 2.44 GHz the input of the chip at tt is 62.6 - j267 ohm (from the run with the default board), and the pad across it leaves a real part of 31.4 ohm at 100 fF and 12.4 ohm at 300 fF, which a series coil cannot raise. A centred Lg holds -7 dB at 2.44 GHz at tt up to about 250 fF, and 200 fF is the largest pad run that meets the limit at every corner run. From 100 to 300 fF the high-gain S21 falls by 1.6 to 1.7 dB and the noise figure rises by 0.4 to 0.8 dB, and both stay within their limits.
+With 300 fF the match misses the S11 limit of -7 dB at every corner run (-5.32 dB at ff_hot). At 2.44 GHz the input of the chip at tt is 53.9 - j247 ohm (from the run with the default board), and the pad across it leaves a real part of 28.3 ohm at 100 fF and 11.7 ohm at 300 fF, which a series coil cannot raise. A centred Lg holds -7 dB at 2.44 GHz at tt up to about 240 fF (from the same admittance, not simulated at that pad), and 200 fF is the largest pad run that meets the limit at every corner run (-7.66 dB at ff_hot). From 100 to 300 fF the high-gain S21 falls by 1.5 to 1.7 dB and the noise figure rises by 0.5 to 0.8 dB, and both stay within their limits.
 
 Behavioural model
 -----------------

@@ -286,7 +286,7 @@ Main bench held to its print step
    The main bench ran ``.tran 0.2n`` with no maximum step, so ngspice held every step to 0.2 ns through the supply ramp and the search as well as the tone, about 15000 points before the tone starts. With a 10 ns maximum step and KLU, and the trapezoidal rule kept, the truncation error still sets the steps of the 2.44 GHz tone. Two tt runs side by side on the same machine (schematic stage 1, extracted core, three other simulation jobs beside them) took 132.8 CPU seconds before and 52.3 s after, with the same gain (18.018 dB), power (14.69 mW) and done time (1.6406 us before, 1.6408 us after). Gear integration with the same step limit took 46.5 s but damped the tone to 17.52 dB, so the main bench keeps the trapezoidal rule.
 
 Input match lost with 300 fF of pad
-   With the pad capacitance on rf_in raised from 150 to 300 fF and Lg moved to centre the match at 2.44 GHz (7.9 nH), S11 is -5.88 dB at tt, -6.22 dB at ss_cold and -5.42 dB at ff_hot, against -7 dB (``make pad-range``, sparam bench, stage 1 schematic, ``lna_core`` extracted). The input of the chip at 2.44 GHz and tt is 62.6 - j267 ohm, and 300 fF across it leaves 12.4 ohm of real part at rf_in, 16.4 ohm with the series resistance of Lg, which a series coil cannot raise. With 200 fF and 9.7 nH the worst S11 is -7.93 dB (ff_hot), and a centred Lg holds -7 dB at tt up to about 250 fF. This is not fixed in the IP. A pad with its protection above 200 fF needs a second matching part on the board.
+   With the pad capacitance on rf_in raised from 150 to 300 fF and Lg moved to centre the match at 2.44 GHz (7.9 nH), S11 is -5.88 dB at tt, -6.22 dB at ss_cold and -5.42 dB at ff_hot, against -7 dB (``make pad-range``, sparam bench, stage 1 schematic, ``lna_core`` extracted). The input of the chip at 2.44 GHz and tt is 62.6 - j267 ohm, and 300 fF across it leaves 12.4 ohm of real part at rf_in, 16.4 ohm with the series resistance of Lg, which a series coil cannot raise. With 200 fF and 9.7 nH the worst S11 is -7.93 dB (ff_hot), and a centred Lg holds -7 dB at tt up to about 250 fF. This is not fixed in the IP. A pad with its protection above 200 fF needs a second matching part on the board. With ``lna_stage1`` and ``lna_dac`` drawn and extracted and Lg at 10.4 nH (``make pad-range`` on commit ed3bbff), the input at tt is 53.9 - j247 ohm, 300 fF and 7.7 nH give -5.32 to -5.74 dB, and 200 fF with 9.3 nH gives -7.66 dB at worst (ff_hot), because the real part at rf_in fell with the drawn stage (see the note on the input match moved by the drawn first stage).
 
 Latch-up distance in the first stage-1 layout
    The first layout of ``lna_stage1`` failed Magic's LU.3 at six places, where the 20 um fingers of the gate loop's pull-up and the 14 um fingers of its compare device lay more than 15 um from the only n-tap of their row, the strip under the gates. It also failed LU.2 at both heads of the de-Q resistor R1, which had no p-tap within 15 um (``signoff run signoff/lna_stage1.toml --only drc,lvs,pex``). The tall PMOS row now has an n-tap column beside each device, and a p-tap beside R1 is tied in metal 1 to the vss run of the guard ring. The first columns ended 0.1 um short of the row's tap strip and left a sliver that failed difftap.1 and li.1, so the strip now runs to the last column.

@@ -4,9 +4,9 @@ from pathlib import Path
 import klayout.db as db
 
 import sky130_draw as draw
-from sky130_draw import (GAP_SPACE, STRAP_PITCH, Rows, box, cuts, deep_nwell, device, diffusion_resistor, drop,
-                         dummy_poly, fingers, gap, label, mim, mim_plates, ring, resistor, save, stack, start, straps,
-                         tap, tap_row, track)
+from sky130_draw import (GAP_SPACE, STRAP_PITCH, Rows, alternate, box, cuts, deep_nwell, device, diffusion_resistor,
+                         drop, dummy_poly, fingers, gap, label, mim, mim_plates, ring, resistor, save, stack, start,
+                         straps, tap, tap_row, track)
 
 # m1 and mb1 at one finger width, mb1 a single finger between each pair of m1 islands, all in one
 # orientation (source on the left)
@@ -143,18 +143,16 @@ def build(path):
     y2 = ring_top + 1.0
     places = Place(y2, ring_top - 0.41)
     x = ring_left + 1.3
-    dummy_poly(x + GAP_SPACE, places, M2_FINGER, 0.3)
-    x += gap(0.3)
-    strips = ["drain1" if k % 2 == 0 else "tank" for k in range(M2_FINGERS + 1)]
-    centres, _, x = fingers(x, y2, "n", M2_FINGER, 0.3, strips, ["vdd"] * M2_FINGERS, lvt=True)
-    m2_sources = [c for c, net in zip(centres, strips) if net == "drain1"]
-    m2_drains = [c for c, net in zip(centres, strips) if net == "tank"]
-    dummy_poly(x + GAP_SPACE, places, M2_FINGER, 0.3)
-    x += gap(0.3)
-    strips = ["mirror1" if k % 2 == 0 else "ib1" for k in range(MB1C_FINGERS + 1)]
-    centres, _, x = fingers(x, y2, "n", M2_FINGER, 0.3, strips, ["vdd"] * MB1C_FINGERS, lvt=True)
-    copy_sources = [c for c, net in zip(centres, strips) if net == "mirror1"]
-    copy_drains = [c for c, net in zip(centres, strips) if net == "ib1"]
+
+    def cascode(x, source, drain, count):
+        dummy_poly(x + GAP_SPACE, places, M2_FINGER, 0.3)
+        strips = alternate(source, drain, count)
+        centres, _, x = fingers(x + gap(0.3), y2, "n", M2_FINGER, 0.3, strips, ["vdd"] * count, lvt=True)
+        sources = [c for c, net in zip(centres, strips) if net == source]
+        return sources, [c for c, net in zip(centres, strips) if net == drain], x
+
+    m2_sources, m2_drains, x = cascode(x, "drain1", "tank", M2_FINGERS)
+    copy_sources, copy_drains, x = cascode(x, "mirror1", "ib1", MB1C_FINGERS)
     dummy_poly(x + GAP_SPACE, places, M2_FINGER, 0.3)
     vdd_x = ring_right + 1.2
     box("m1", ring_left + 1.3, y2 - 0.56, vdd_x + 0.16, y2 - 0.22)

@@ -10,15 +10,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# where each bench's figures come from
+# where the figures of the benches that simulate no drawn block come from
 SOURCES = {
-    "model": "model, block runs with lna_core extracted",
     "logic": "RTL in Icarus",
     "flow": "routed logic, OpenROAD",
     "por": "transistors, lna_ref and lna_por alone",
 }
-TRANSISTORS = "transistors, lna_core extracted"
-LAYOUT = "transistors, lna_core alone, extracted"
 
 
 class TableError(Exception):
@@ -38,6 +35,27 @@ def rows_of(config):
         for included in [data["include"]] if isinstance(data["include"], str) else data["include"]:
             rows += rows_of(included)
     return rows + data.get("spec", [])
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def source_of(config, bench):
+    """What a row's figures come from: the blocks that the configuration simulates from their layouts,
+    alone where the configuration lists one block with its layout."""
+    if bench in SOURCES:
+        return SOURCES[bench]
+    data = tomllib.loads((ROOT / config).read_text())
+    library = data.get("library", {})
+    if library.get("layout"):
+        return f"transistors, {listed(library['cells'])} alone, extracted"
+    drawn = [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "transistors, schematics"
+    if bench == "model":
+        return f"model, block runs with {listed(drawn)} extracted"
+    return f"transistors, {listed(drawn)} extracted"
 
 
 def read_values(path):
@@ -126,7 +144,7 @@ def table(configs):
             failed = len(found) - len(finite)
             if failed:
                 where += f" ({failed} of {len(found)} runs gave no value)"
-            source = SOURCES.get(bench, LAYOUT if config.endswith("lna_core.toml") else TRANSISTORS)
+            source = source_of(config, bench)
             lines += [
                 f"   * - {row.get('about', name)} ({name})",
                 f"     - {limit_text(row)}",

@@ -55,3 +55,13 @@ def test_corner_of_a_typical_place(where):
 
 def test_corner_of_another_place():
     assert datasheet_table.corner_of("ff_hot, sigma of 10 samples") == "ff_hot"
+
+
+def test_source_of_the_whole_circuit_names_its_drawn_blocks():
+    assert datasheet_table.source_of("signoff/lna.toml", "sparam").startswith("transistors, lna_core, ")
+    assert datasheet_table.source_of("signoff/lna.toml", "model").startswith("model, block runs with lna_core")
+    assert datasheet_table.source_of("signoff/lna.toml", "logic") == "RTL in Icarus"
+
+
+def test_source_of_a_block_configuration_is_that_block_alone():
+    assert datasheet_table.source_of("signoff/lna_dac.toml", "calibration") == "transistors, lna_dac alone, extracted"

@@ -56,7 +56,7 @@ and prints the table below with ``crossings/table.py`` from the runs under ``bui
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design of the CI run of commit 6db4bd4, with the redesigned power-on reset, the MB1 gate loop pulled up by a DAC unit copy and stage 1 rebalanced for the noise figure (see the design failures). The corners were run three at a time with ``CROSSING_CORNERS``, and the table was printed once over all of them. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, on commit a0a07df (the design of the CI run named in the README), with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. The corners were run three at a time with ``CROSSING_CORNERS``, and the table was printed once over all of them. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,44 +71,44 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - ff_hot_high_rc
    * - s21_hg
      - at least 12 dB
-     - 17.309 dB
-     - 14.576 dB
-     - 16.483 dB
-     - 14.249 dB
-     - 20.345 dB
-     - 16.821 dB
+     - 16.897 dB
+     - 14.945 dB
+     - 16.345 dB
+     - 14.494 dB
+     - 20.367 dB
+     - 16.985 dB
    * - gain_step
      - at least 9, at most 15 dB
-     - 12.451 dB
-     - 11.884 dB
-     - 12.34 dB
-     - 12.204 dB
-     - 12.418 dB
-     - 12.406 dB
+     - 12.424 dB
+     - 11.89 dB
+     - 12.334 dB
+     - 12.227 dB
+     - 12.404 dB
+     - 12.391 dB
    * - nf_hg
      - at most 4.5 dB
-     - 2.2621 dB
-     - 3.8198 dB
-     - 2.4389 dB
-     - 3.9624 dB
-     - 1.7982 dB
-     - 3.3431 dB
+     - 2.2911 dB
+     - 3.7007 dB
+     - 2.4871 dB
+     - 3.9352 dB
+     - 1.7297 dB
+     - 3.1888 dB
    * - nf_hg_stretch
      - at most 3.5 dB
-     - 2.2621 dB
-     - 3.8198 dB, missed on the schematic (stretch)
-     - 2.4389 dB
-     - 3.9624 dB, missed on the schematic (stretch)
-     - 1.7982 dB
-     - 3.3431 dB
+     - 2.2911 dB
+     - 3.7007 dB, missed on the schematic (stretch)
+     - 2.4871 dB
+     - 3.9352 dB, missed on the schematic (stretch)
+     - 1.7297 dB
+     - 3.1888 dB
    * - s11
      - at most -7 dB
-     - -11.165 dB
-     - -9.7014 dB
-     - -11.31 dB
-     - -10.152 dB
-     - -13.175 dB
-     - -9.4915 dB
+     - -10.35 dB
+     - -9.1147 dB
+     - -10.106 dB
+     - -9.3113 dB
+     - -12.681 dB
+     - -9.5374 dB
    * - stability
      - at least 1
      - 1.1254
@@ -119,62 +119,62 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - 1.1178
    * - startup
      - at most 1 us
-     - 0.2762 us
-     - 0.2976 us
-     - 0.2935 us
-     - 0.3928 us
-     - 0.2218 us
-     - 0.4054 us
+     - 0.2787 us
+     - 0.3001 us
+     - 0.2947 us
+     - 0.3927 us
+     - 0.2215 us
+     - 0.414 us
    * - iip3_lg
      - at least -15 dBm
-     - -10.511 dBm
-     - -10.53 dBm
-     - -10.377 dBm
-     - -10.683 dBm
-     - -12.817 dBm
-     - -10.362 dBm
+     - -10.592 dBm
+     - -10.892 dBm
+     - -10.372 dBm
+     - -10.668 dBm
+     - -12.867 dBm
+     - -10.873 dBm
    * - model_agreement
      - at most 1 dB
-     - 0.017814 dB
-     - 0.051013 dB
-     - 0.054288 dB
-     - 0.049633 dB
-     - 0.013432 dB
-     - 0.017471 dB
+     - 0.018219 dB
+     - 0.047869 dB
+     - 0.051717 dB
+     - 0.046696 dB
+     - 0.012414 dB
+     - 0.017056 dB
    * - bias_fast_ramp
      - at most 6 %
-     - 1.1617 %
-     - 1.6961 %
-     - 2.3284 %
-     - 1.5025 %
-     - 0.4674 %
-     - 3.2273 %
+     - 0.8187 %
+     - 1.4827 %
+     - 0.8108 %
+     - 0.2985 %
+     - 0.3607 %
+     - 1.4043 %
    * - bias_en_tied
      - at most 6 %
-     - 1.1622 %
-     - 1.6946 %
-     - 2.3694 %
-     - 1.4298 %
-     - 0.4679 %
-     - 3.2238 %
+     - 0.8255 %
+     - 1.51 %
+     - 0.8653 %
+     - 0.2456 %
+     - 0.3535 %
+     - 1.4154 %
    * - bias_clock_phase
      - at most 6 %
-     - 1.162 %
-     - 1.6952 %
-     - 2.3691 %
-     - 1.4307 %
-     - 0.468 %
-     - 3.2204 %
+     - 0.8234 %
+     - 1.5072 %
+     - 0.8648 %
+     - 0.2484 %
+     - 0.3509 %
+     - 1.4211 %
    * - bias_clock_phase_release
      - at most 6 %
-     - 1.162 %
-     - 1.6954 %
-     - 2.3694 %
-     - 1.4312 %
-     - 0.4681 %
-     - 3.2221 %
+     - 0.8224 %
+     - 1.5063 %
+     - 0.8654 %
+     - 0.2494 %
+     - 0.352 %
+     - 1.4185 %
 
-Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.96 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.65 dB (ff_hot_low_vdd) and 16.11 dB (ff_cold_high_rc) over the crossings. The stretch noise figure is missed at ff_hot_low_vdd (3.82 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.82 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 3.22 % at ff_hot_high_rc, against 1.16 to 1.62 % at the corners of the specification, because the trim is made at the corner's 1.98 V there and the MB1 output sits nearest its headroom.
+Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.94 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.59 dB (ss_cold_low_rc) and 16.25 dB (ff_cold_high_rc) over the crossings (model bench). The stretch noise figure is missed at ff_hot_low_vdd (3.70 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.87 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.51 % at ff_hot_low_vdd, against 0.80 to 1.63 % at the corners of the specification.
 
 En tied to vdd on every ramp
 ----------------------------
@@ -352,4 +352,4 @@ It prints where the S11 minimum falls at tt in each run, and the table of S11, S
 Open misses
 -----------
 
-The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.11 dB into the gate of M3, against the 15.5 dB cap), ``nf_hg_stretch`` and ``pad_range_s11_300ff`` (S11 of -5.32 to -5.74 dB with 300 fF on rf_in and its centring Lg of 7.7 nH, against -7 dB).
+The misses of these runs stand in ``signoff/pending``, which CI prints, with their values and reasons, under keys with no colon: ``release_to_done`` (done 1.84 us after t_valid at ss_hot_low_rc, against 1.4 us), ``crossing_g3_gain_ff_cold_high_rc`` (16.25 dB into the gate of M3, against the 15.5 dB cap), ``nf_hg_stretch`` and ``pad_range_s11_300ff`` (S11 of -5.32 to -5.74 dB with 300 fF on rf_in and its centring Lg of 7.7 nH, against -7 dB).

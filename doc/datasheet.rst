@@ -566,8 +566,8 @@ Every row of the specification is built and met. ``signoff/pending``, which CI p
 
 - Supply after the trim (rows supply_flat and bias_early). Trimmed at 1.49 V and held, the worst branch moves by 0.71 to 0.87 % from 1.62 V to 1.98 V, against 0.5 %. The reference and DAC alone move 0.25 to 0.46 %, and the core adds about 0.1 % at each of four steps. After the same trim the M3 branch at 1.98 V reaches 6.32 % at mean plus 3 sigma at ss_cold, and every other branch and corner holds 6 % (the M1 branch at 1.98 V reaches 5.56 %). With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row held at 3.08 % or less in 10 mismatch samples at ss_cold and ff_hot before the rebuild of the stage-2 bias (``make tied-ramps``, not rerun since).
 - Release to done. The calibration takes 17 clock edges from the release, because the replica is within 1 % of its settled value only 0.68 to 0.70 us after en at ss_cold and ss_hot, so five wait cycles stay. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing), done came 1.84 us after t_valid before the rebuild, against 1.45 us.
-- The gain into M3 is 16.1 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.82 dBm.
-- The noise stretch of 3.5 dB is missed at ss_hot (3.68 dB), and at two hot crossings run before the stages were drawn.
+- The gain into M3 is 16.25 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.87 dBm.
+- The noise stretch of 3.5 dB is missed at ss_hot (3.68 dB), and at two hot crossings (3.70 dB at ff_hot_low_vdd and 3.94 dB at ss_hot_low_rc).
 - With 300 fF on rf_in the input match misses -7 dB even with the Lg that centres it (-5.55 dB at tt, -5.74 dB at ss_cold, -5.32 dB at ff_hot), so a pad with its protection above 200 fF, the largest run that meets -7 dB at every corner run, needs a second matching part on the board.
 - The bias budget with measured terms does not close at 3 sigma (section Calibration), although every sample of the bias row holds 6 %.
 - In ``lna_core`` the vcas unit and the level-shift unit of bias3 are uncascoded and sit 0.17 to 0.36 V under vdd at 1.49 V, vcas is 1.32 to 1.39 V at ss instead of 1.05 to 1.15 V, and the drain of the NMOS output cascode follows vdd.

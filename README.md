@@ -38,7 +38,7 @@ The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and 
 | Worst branch after the early trim, mean + 3 sigma of 20 samples, transistors | 4.65 % | 6.32 % (M3 at 1.98 V, ss_cold) | -6 to 6 % (project rows, pending) | supply_rise |
 | Routed logic, violations and worst slack | 0 and 0.16 ns | | 0 and 0 ns or more | flow |
 
-Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot. The project rows supply_flat and bias_early_m3_high (one of the eight bias_early rows) are missed and stand in `signoff/pending` (see the design failures). Each drawn block, judged on its own by `signoff run signoff/CELL.toml` with the other blocks as schematics, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a LEF abstract that passes the lef check, and its own rows met at every corner: s21_hg_extracted 15.62 dB worst for `lna_core`, nf_hg_extracted 3.59 dB and s11_extracted -9.21 dB worst for `lna_stage1`, and bias_dac_extracted 1.63 % worst for `lna_dac`. The crossings of the specification's ranges were run outside CI before the rebuild of the stage-2 bias and the drawing of stage 1 and the DAC, and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
+Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot. The project rows supply_flat and bias_early_m3_high (one of the eight bias_early rows) are missed and stand in `signoff/pending` (see the design failures). Each drawn block, judged on its own by `signoff run signoff/CELL.toml` with the other blocks as schematics, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a LEF abstract that passes the lef check, and its own rows met at every corner: s21_hg_extracted 15.62 dB worst for `lna_core`, nf_hg_extracted 3.59 dB and s11_extracted -9.21 dB worst for `lna_stage1`, and bias_dac_extracted 1.63 % worst for `lna_dac`. The crossings of the specification's ranges were run outside CI on the same commit and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
 Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit a0a07df (8-core machine of this workplace):
 

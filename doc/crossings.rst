@@ -183,7 +183,7 @@ The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us 
 
    signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
-at the corners of the specification and at the crossings, and the row ``bias_en_tied_slow_samples`` with 10 mismatch samples on the 100 us ramp at ss_cold and ff_hot. One run on the 100 us ramp takes several CPU minutes, so ``JOBS`` sets how many run at once. The figures below come from one such run (``make tied-ramps JOBS=7``) with ``lna_core`` extracted from its layout and the other blocks as schematics, on the design with the redesigned power-on reset, the MB1 gate loop pulled up by a DAC unit copy and the rebalanced stage 1. The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+at the corners of the specification and at the crossings, and the row ``bias_en_tied_slow_samples`` with 10 mismatch samples on the 100 us ramp at ss_cold and ff_hot. One run on the 100 us ramp takes several CPU minutes, so ``JOBS`` sets how many run at once. The figures below come from one such run (``make tied-ramps JOBS=7``) on commit a0a07df, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. Its 40 runs took 5485 CPU seconds (the cpu_s figures of the runs). The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
 
 .. list-table::
    :header-rows: 1
@@ -196,124 +196,124 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - Bias error
    * - tt
      - 0.1 us
-     - 0.097 us
+     - 0.107 us
      - 1.751 us
      - 13
-     - 1.61 %
+     - 1.62 %
    * - tt
      - 100 us
-     - -5.184 us
+     - -5.185 us
      - -3.559 us
      - 14
-     - 1.31 %
+     - 1.18 %
    * - ss_cold
      - 0.1 us
-     - 0.122 us
+     - 0.132 us
      - 1.741 us
      - 18
-     - 1.16 %
+     - 0.82 %
    * - ss_cold
      - 100 us
-     - -6.217 us
+     - -6.218 us
      - -4.559 us
-     - 19
-     - 2.22 %
+     - 18
+     - 0.83 %
    * - ss_hot
      - 0.1 us
-     - 0.151 us
+     - 0.167 us
      - 1.841 us
      - 17
-     - 1.26 %
+     - 0.80 %
    * - ss_hot
      - 100 us
      - -6.357 us
      - -4.659 us
      - 17
-     - 1.24 %
+     - 0.68 %
    * - ff_cold
      - 0.1 us
-     - 0.062 us
+     - 0.068 us
      - 1.759 us
      - 9
-     - 1.45 %
+     - 1.36 %
    * - ff_cold
      - 100 us
-     - -4.799 us
+     - -4.800 us
      - -3.177 us
      - 10
-     - 1.66 %
+     - 1.88 %
    * - ff_hot
      - 0.1 us
-     - 0.086 us
+     - 0.093 us
      - 1.759 us
      - 8
-     - 1.52 %
+     - 1.08 %
    * - ff_hot
      - 100 us
-     - -4.510 us
+     - -4.511 us
      - -2.877 us
      - 8
-     - 1.64 %
+     - 1.43 %
    * - ff_hot_low_vdd
      - 0.1 us
-     - 0.136 us
-     - 1.741 us
+     - 0.147 us
+     - 1.841 us
      - 8
-     - 1.70 %
+     - 1.48 %
    * - ff_hot_low_vdd
      - 100 us
-     - -5.554 us
+     - -5.555 us
      - -3.859 us
      - 8
-     - 1.69 %
+     - 1.51 %
    * - ss_cold_low_rc
      - 0.1 us
-     - 0.146 us
+     - 0.162 us
      - 1.841 us
      - 7
-     - 2.33 %
+     - 0.81 %
    * - ss_cold_low_rc
      - 100 us
-     - -6.220 us
+     - -6.221 us
      - -4.559 us
      - 7
-     - 2.37 %
+     - 0.87 %
    * - ss_hot_low_rc
      - 0.1 us
-     - 0.189 us
+     - 0.204 us
      - 1.841 us
      - 6
-     - 1.50 %
+     - 0.30 %
    * - ss_hot_low_rc
      - 100 us
      - -6.122 us
      - -4.459 us
      - 6
-     - 1.43 %
+     - 0.24 %
    * - ff_cold_high_rc
      - 0.1 us
      - 0.068 us
      - 1.759 us
      - 22
-     - 0.47 %
+     - 0.36 %
    * - ff_cold_high_rc
      - 100 us
-     - -4.826 us
+     - -4.827 us
      - -3.177 us
      - 22
-     - 0.60 %
+     - 0.53 %
    * - ff_hot_high_rc
      - 0.1 us
      - 0.088 us
      - 1.759 us
      - 20
-     - 3.23 %
+     - 1.40 %
    * - ff_hot_high_rc
      - 100 us
      - -4.742 us
      - -3.077 us
-     - 20
-     - 2.95 %
+     - 21
+     - 1.02 %
 
 .. list-table:: 100 us ramp, en tied to vdd, mismatch samples
    :header-rows: 1
@@ -325,14 +325,14 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - Bias error
    * - ss_cold
      - 10
-     - -7.17 to -5.48 us
-     - 16 to 22
-     - 0.91 to 3.03 %
+     - -6.87 to -5.55 us
+     - 18 to 21
+     - 0.64 to 2.59 %
    * - ff_hot
      - 10
-     - -5.39 to -3.90 us
-     - 7 to 10
-     - 0.71 to 3.08 %
+     - -5.16 to -3.90 us
+     - 8 to 10
+     - 0.72 to 3.16 %
 
 Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage of the power-on reset, near 1.51 to 1.53 V, and the bias then moves as vdd rises to the corner's supply. The 100 us ramp reads the bias 2 us after t_valid, when vdd on the 1.98 V corners is only about 1.66 V, so the full rise to 1.98 V is judged by the row ``supply_rise`` of the design's configuration instead, with the code held. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
 

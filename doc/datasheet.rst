@@ -417,7 +417,7 @@ With 300 fF the match misses the S11 limit of -7 dB at every corner run (-5.32 d
 Behavioural model
 -----------------
 
-``model/lna_model.py`` describes the LNA by a few equations whose parameters come from short block runs at the corner in question. The model bench (``benches/model.py``, ``make model``) makes those runs on the sign-off netlist, so ``lna_core`` is extracted, and in the same command simulates the transistors' own high-gain S21 to compare.
+``model/lna_model.py`` describes the LNA by a few equations whose parameters come from short block runs at the corner in question. The model bench (``benches/model.py``, ``make model``) makes those runs on the sign-off netlist, so the three drawn blocks are extracted, and in the same command simulates the transistors' own high-gain S21 to compare.
 
 Each stage is a resonance, H(f) = H0 / (1 + jQ(f/f0 - f0/f)). The stage-1 gain G1 runs from the incident wave to the gate of M3 and is fitted to an ac run driven from the port. The stage-2 gain G2 runs from the gate of M3 to rf_out into 50 ohm, and is fitted in each gain step to an ac run that injects a current at the gate of M3 with the port terminated. Both fits use 51 points from 2.2 to 2.7 GHz, and 1/abs(H)^2 = c0 + c1 f^2 + c2/f^2 makes them linear least-squares problems. The model's high-gain S21 is G1 times G2 in high gain, and its step is G2 in high gain over G2 in low gain.
 
@@ -425,7 +425,7 @@ The noise figure follows Friis, F = F1 + (F2 - 1)/Ga1, where the stage terms are
 
 The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its operating point in vgs, vds and vbs (+-50 mV each), and its drain current is fitted as a fifth-order series in the three offsets. The terms of second and third order give the channel current at each product (2 f1 - f2 and 2 f2 - f1) from the cubic term and from the mixing of each tone with the second-order currents at the difference (f2 - f1) and sum (2 f1) frequencies. How much vgs, vds and vbs of each device move per volt of incident wave at each tone, how much a current across either channel moves them at the difference and sum frequencies, and how much a product current reaches rf_out, all come from ac runs of the low-gain circuit, with a current source placed across each channel. A device's term is the incident-wave amplitude at which its product at rf_out equals the fundamental. The two terms are added in phase, 1/A^2 = 1/A1^2 + 1/A3^2, which is the worst case, and the larger of the two products is taken. The model assumes tones at 2.43 and 2.45 GHz, 20 MHz apart, because the mixing through the degeneration depends on the spacing. M3 sees the whole stage-1 swing in every gain step, and the output devices of stage 2 are not modelled.
 
-.. list-table:: Model bench, every corner (model on the extracted core of the CI run of commit 6db4bd4, before the rebuild of the stage-2 bias; the table of Performance gives the rows of the last run)
+.. list-table:: Model bench, every corner (model on the three drawn blocks extracted, CI run of commit a0a07df)
    :header-rows: 1
 
    * - Figure
@@ -435,61 +435,61 @@ The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its ope
      - ff_cold
      - ff_hot
    * - G1 at 2.44 GHz
-     - 14.67 dB
-     - 14.81 dB
-     - 14.87 dB
-     - 14.96 dB
-     - 14.13 dB
+     - 14.73 dB
+     - 14.64 dB
+     - 14.79 dB
+     - 15.15 dB
+     - 14.48 dB
    * - G2 at 2.44 GHz, high, medium, low gain
-     - 3.62, -2.94, -8.81 dB
-     - 3.25, -3.26, -9.21 dB
-     - 1.29, -5.10, -11.10 dB
-     - 4.22, -2.11, -7.77 dB
-     - 1.62, -4.60, -10.34 dB
+     - 3.53, -3.02, -8.88 dB
+     - 3.03, -3.46, -9.40 dB
+     - 0.89, -5.48, -11.47 dB
+     - 4.24, -2.08, -7.74 dB
+     - 1.75, -4.48, -10.21 dB
    * - High-gain S21, lowest in band, model and transistors
-     - 18.12, 18.10 dB
-     - 17.31, 17.31 dB
-     - 15.35, 15.36 dB
-     - 18.43, 18.49 dB
-     - 14.97, 15.02 dB
+     - 18.05, 18.04 dB
+     - 16.90, 16.90 dB
+     - 14.84, 14.86 dB
+     - 18.69, 18.74 dB
+     - 15.51, 15.55 dB
    * - Largest S21 difference over the band (row model_agreement)
-     - 0.018 dB
+     - 0.016 dB
      - 0.018 dB
      - 0.023 dB
-     - 0.055 dB
      - 0.052 dB
+     - 0.049 dB
    * - Noise figure, worst in band, and its stage-1 and stage-2 terms of F
-     - 2.86 dB, 0.42, 0.40
-     - 2.26 dB, 0.32, 0.27
-     - 3.64 dB, 0.59, 0.58
-     - 1.94 dB, 0.26, 0.22
-     - 3.58 dB, 0.51, 0.63
+     - 2.84 dB, 0.42, 0.40
+     - 2.29 dB, 0.32, 0.29
+     - 3.68 dB, 0.59, 0.62
+     - 1.87 dB, 0.25, 0.20
+     - 3.41 dB, 0.50, 0.57
    * - sqrt(4/3 abs(a1/a3)) of M1 and M3 at a fixed drain, peak at vgs
-     - 0.66, 0.78 V
-     - 0.60, 0.79 V
-     - 0.68, 0.84 V
-     - 0.43, 0.66 V
-     - 0.71, 0.75 V
+     - 0.58, 0.79 V
+     - 0.58, 0.79 V
+     - 0.61, 0.85 V
+     - 0.42, 0.65 V
+     - 0.61, 0.76 V
    * - vgs of M1 and M3 per ampere across its own channel at 20 MHz
-     - 19.4, 23.7 ohm
-     - 19.0, 24.4 ohm
-     - 21.7, 27.1 ohm
-     - 14.9, 19.2 ohm
-     - 18.9, 21.9 ohm
+     - 18.9, 26.2 ohm
+     - 18.9, 25.5 ohm
+     - 21.4, 27.2 ohm
+     - 14.4, 22.8 ohm
+     - 18.2, 25.8 ohm
    * - IIP3 terms at the port, M1 and M3
-     - -6.18, -8.41 dBm
-     - -6.17, -8.52 dBm
-     - -5.47, -8.27 dBm
-     - -8.89, -9.98 dBm
-     - -6.24, -8.98 dBm
+     - -6.69, -8.58 dBm
+     - -6.27, -8.59 dBm
+     - -6.03, -8.87 dBm
+     - -8.92, -10.25 dBm
+     - -7.21, -8.84 dBm
    * - Low-gain IIP3, both terms, worse product (row iip3_lg)
-     - -10.45 dBm
-     - -10.51 dBm
-     - -10.10 dBm
-     - -12.48 dBm
-     - -10.83 dBm
+     - -10.74 dBm
+     - -10.59 dBm
+     - -10.69 dBm
+     - -12.65 dBm
+     - -11.11 dBm
 
-At tt the IIP3 is 1.0 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because M1 and M3 tolerate about 0.66 and 0.78 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take part of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest, and the 90 um M1 of the rebalanced stage 1 lowered its own term there from -6.22 to -8.89 dBm. At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
+At tt the IIP3 is 0.8 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because M1 and M3 tolerate about 0.58 and 0.79 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take part of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest, and the 90 um M1 of the rebalanced stage 1 holds its own term there at -8.92 dBm (-6.22 dBm before the rebalance). At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
 
 The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves the numerical floor.
 
@@ -564,8 +564,8 @@ Limitations
 
 Every row of the specification is built and met. ``signoff/pending``, which CI prints, lists every figure that is not met yet, in CI and in the runs outside it, with its value and reason.
 
-- Supply after the trim (rows supply_flat and bias_early). Trimmed at 1.49 V and held, the worst branch moves by 0.71 to 0.87 % from 1.62 V to 1.98 V, against 0.5 %. The reference and DAC alone move 0.25 to 0.46 %, and the core adds about 0.1 % at each of four steps. After the same trim the M3 branch at 1.98 V reaches 6.32 % at mean plus 3 sigma at ss_cold, and every other branch and corner holds 6 % (the M1 branch at 1.98 V reaches 5.56 %). With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row held at 3.08 % or less in 10 mismatch samples at ss_cold and ff_hot before the rebuild of the stage-2 bias (``make tied-ramps``, not rerun since).
-- Release to done. The calibration takes 17 clock edges from the release, because the replica is within 1 % of its settled value only 0.68 to 0.70 us after en at ss_cold and ss_hot, so five wait cycles stay. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing), done came 1.84 us after t_valid before the rebuild, against 1.45 us.
+- Supply after the trim (rows supply_flat and bias_early). Trimmed at 1.49 V and held, the worst branch moves by 0.71 to 0.87 % from 1.62 V to 1.98 V, against 0.5 %. The reference and DAC alone move 0.25 to 0.46 %, and the core adds about 0.1 % at each of four steps. After the same trim the M3 branch at 1.98 V reaches 6.32 % at mean plus 3 sigma at ss_cold, and every other branch and corner holds 6 % (the M1 branch at 1.98 V reaches 5.56 %). With en tied to vdd on the 100 us ramp, where the trim is made at the release voltage, the bias row holds at 3.16 % or less in 10 mismatch samples at ss_cold and ff_hot (``make tied-ramps`` on commit a0a07df).
+- Release to done. The calibration takes 17 clock edges from the release, because the replica is within 1 % of its settled value only 0.68 to 0.70 us after en at ss_cold and ss_hot, so five wait cycles stay. With en tied to vdd on a 0.1 us ramp at ss, 85 C with low resistors and capacitors (a crossing), done comes 1.84 us after t_valid (``make tied-ramps`` on commit a0a07df), against 1.45 us.
 - The gain into M3 is 16.25 dB at ff, -40 C, 1.98 V with high resistors and capacitors (a crossing), over the 15.5 dB cap of the stage-1 gain, and the model's low-gain IIP3 there is -12.87 dBm.
 - The noise stretch of 3.5 dB is missed at ss_hot (3.68 dB), and at two hot crossings (3.70 dB at ff_hot_low_vdd and 3.94 dB at ss_hot_low_rc).
 - With 300 fF on rf_in the input match misses -7 dB even with the Lg that centres it (-5.55 dB at tt, -5.74 dB at ss_cold, -5.32 dB at ff_hot), so a pad with its protection above 200 fF, the largest run that meets -7 dB at every corner run, needs a second matching part on the board.

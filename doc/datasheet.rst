@@ -491,7 +491,7 @@ The low-gain IIP3 comes from M1 and M3. Each device is swept at DC about its ope
 
 At tt the IIP3 is 0.8 dB above the typical target of -11.5 dBm in the budget of the document LNA architecture (section Budgets), because M1 and M3 tolerate about 0.58 and 0.79 V peak at their gates from a1 and a3 alone, where the budget assumed 0.5 and 0.6 V. The mixing through the degeneration and the drain of M3 take part of that back. M1 sits nearest its third-order limit at ff_cold, where its gm/Id is highest, and the 90 um M1 of the rebalanced stage 1 holds its own term there at -8.92 dBm (-6.22 dBm before the rebalance). At the ff corners the worse product is the upper one (2.47 GHz), at the others the lower one (2.41 GHz).
 
-The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, ``lna_core`` extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves the numerical floor.
+The model is checked outside CI against a two-tone transient of the whole circuit in low gain at tt (``make two-tone``, transistors, the three drawn blocks extracted, about 8 CPU minutes). Two equal tones at 2.43 and 2.45 GHz enter from the 50 ohm port, the code of the trim search is held, and the spectrum of rf_out is taken over 100 ns, a whole period of both tones and both products, after 50 ns of settling. A run with one tone alone leaves the numerical floor.
 
 .. list-table:: Two-tone transient, low gain, tt (make two-tone)
    :header-rows: 1
@@ -501,19 +501,19 @@ The model is checked outside CI against a two-tone transient of the whole circui
      - Products at 2.41 and 2.47 GHz
      - IIP3 from this level
    * - -35 dBm
-     - -29.23 dBm
-     - -77.51 and -77.50 dBm
-     - -10.86 dBm
+     - -29.26 dBm
+     - -77.04 and -77.03 dBm
+     - -11.11 dBm
    * - -30 dBm
-     - -24.45 dBm
-     - -62.57 and -62.55 dBm
-     - -10.95 dBm
+     - -24.48 dBm
+     - -62.09 and -62.08 dBm
+     - -11.20 dBm
    * - -25 dBm
-     - -20.14 dBm
-     - -48.03 and -48.02 dBm
-     - -11.06 dBm
+     - -20.22 dBm
+     - -47.59 and -47.55 dBm
+     - -11.34 dBm
 
-The products rise by 2.95 dB a dB and the fundamental by 0.91 dB a dB, so the lowest level gives the intercept, -10.86 dBm, and the numerical floor sits 37 dB under the smallest product. The model gives -10.45 dBm at tt for the same tones, 0.42 dB above it. These figures come from one run of ``make two-tone`` outside CI on the design of the CI run named under Performance (rebalanced stage 1, extracted core). The first form of the model, with a1 and a3 of each device at a fixed drain alone, gave 1.36 dB above the transistors on the earlier stage 1, and it was mended after this check (see the design failures). Nothing in the model is fitted to the two-tone figures.
+The products rise by 2.95 dB a dB and the fundamental by 0.90 dB a dB, so the lowest level gives the intercept, -11.11 dBm, and the numerical floor sits 22 dB under the smallest product. The model gives -10.74 dBm at tt for the same tones, 0.37 dB above it. These figures come from one run of ``make two-tone`` outside CI on commit a0a07df, the design of the CI run named under Performance, with the three drawn blocks extracted. The first form of the model, with a1 and a3 of each device at a fixed drain alone, gave 1.36 dB above the transistors on the earlier stage 1, and it was mended after this check (see the design failures). Nothing in the model is fitted to the two-tone figures.
 
 Layout
 ------

@@ -51,10 +51,14 @@ let drop_rep = trim_vdd - v(xlna.rep)
 print trim_vdd drop_cascode3 drop_bias3 drop_vcas drop_ib1 drop_rep
 .endc
 
-* code held, branches and the chain that feeds them at the bottom of the valid supply
+* code held, branches and the chain that feeds them at the bottom of the valid supply.
+* the supplies and logic levels step by alter, which needs no new parse of the netlist
 .control
-alterparam vdd=$&low_vdd
-reset
+let step = low_vdd / trim_vdd
+foreach source vsup vsup1 vsup2 vc4 vc3 vc2 vc1 vc0 vhf vsa vsb vsc ven vpre vlclk
+  let level = @{$source}[dc] * step
+  alter $source dc = $&level
+end
 op
 let mb1 = @m.xlna.xs1.xmb1.msky130_fd_pr__nfet_01v8[id]
 let mb3 = @m.xlna.xcore.xmb3.msky130_fd_pr__nfet_01v8[id]
@@ -69,8 +73,11 @@ let early_m1_low_pct = 100*(m1/(175*iref_bench) - 1)
 let early_m3_low_pct = 100*(m3/(125*iref_bench) - 1)
 
 * and at the top
-alterparam vdd=$&top_vdd
-reset
+let step = top_vdd / low_vdd
+foreach source vsup vsup1 vsup2 vc4 vc3 vc2 vc1 vc0 vhf vsa vsb vsc ven vpre vlclk
+  let level = @{$source}[dc] * step
+  alter $source dc = $&level
+end
 op
 let early_mb1_high_pct = 100*(@m.xlna.xs1.xmb1.msky130_fd_pr__nfet_01v8[id]/(35*iref_bench) - 1)
 let early_mb3_high_pct = 100*(@m.xlna.xcore.xmb3.msky130_fd_pr__nfet_01v8[id]/(50*iref_bench) - 1)

@@ -319,3 +319,6 @@ DAC cascodes out of reach of their n-tap
 
 DAC row judged on the schematics of the other blocks
    The first configuration of ``lna_dac`` gave its calibration bench all seven blocks, as the whole-circuit configuration does, with no layout for six of them. The row bias_dac_extracted then failed although its five values were met (0.67 to 1.63 %, ``signoff run signoff/lna_dac.toml``), because a row of an analog configuration must hold on the extracted netlists of every block that its bench holds. The bench now holds ``lna_dac`` alone, as the plain decks of the ``lna_core`` configuration hold the core alone, and the bench script keeps the include of every block that the sign-off netlist lacks and reads that block's currents by their schematic names. With all seven blocks in the netlist, as in the whole-circuit configuration, the decks are unchanged.
+
+Trim search and supply steps re-parsing the netlist
+   Two CI runs of the same design (a0a07df and a07a10e, fresh clones on the same machine) took 95.8 and 102.7 CPU minutes, the second over the 100 minutes allowed, with the calibration bench alone 15 % slower. The largest share that could be cut lay in the supply_rise bench (105 runs, 1601 CPU seconds). Each trial bit of the trim search was set with alterparam and reset, and each supply step of the bench likewise, and every reset parses the whole deck again with the kit's model libraries and the three extracted blocks. ``rusage`` in one tt run gave 3.4 to 3.6 s a reset against 0.6 to 1.0 s an operating point, with eight resets a run. The trim search now sets each trial bit on its source with alter and keeps every decided bit with alterparam for any later reset, and the supply_rise bench steps the three supplies and the logic levels by alter, so one reset remains at the start of the search. The tt run gives the same code and the same figures to five digits (supply_flat 0.70846 %) in 8.1 CPU seconds against 11.2 s, and sparam, noise, loops, model and code_margin give the same code and figures as in the CI run of a0a07df.

@@ -40,27 +40,27 @@ The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and 
 
 Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot. The project rows supply_flat and bias_early_m3_high (one of the eight bias_early rows) are missed and stand in `signoff/pending` (see the design failures). Each drawn block, judged on its own by `signoff run signoff/CELL.toml` with the other blocks as schematics, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a LEF abstract that passes the lef check, and its own rows met at every corner: s21_hg_extracted 15.62 dB worst for `lna_core`, nf_hg_extracted 3.59 dB and s11_extracted -9.21 dB worst for `lna_stage1`, and bias_dac_extracted 1.63 % worst for `lna_dac`. The crossings of the specification's ranges were run outside CI on the same commit and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
-Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit a0a07df (8-core machine of this workplace):
+Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit c553e74 (8-core machine of this workplace), which gives the same worst value in every row as the run of a0a07df:
 
 | Configuration | Bench | Runs | CPU seconds |
 |---|---|---|---|
-| lna | calibration | 63 | 1635 |
-| lna | supply_rise | 105 | 1601 |
-| lna | code_margin | 4 | 233 |
-| lna | main | 5 | 223 |
-| lna | startup | 10 | 210 |
-| lna | model | 5 | 198 |
-| lna | loops | 5 | 162 |
-| lna | sparam | 5 | 155 |
-| lna | por | 50 | 118 |
-| lna | noise | 5 | 88 |
-| lna | flow | 1 | 78 |
+| lna | calibration | 63 | 1880 |
+| lna | supply_rise | 105 | 1375 |
+| lna | code_margin | 4 | 258 |
+| lna | main | 5 | 247 |
+| lna | startup | 10 | 240 |
+| lna | model | 5 | 210 |
+| lna | loops | 5 | 144 |
+| lna | sparam | 5 | 133 |
+| lna | por | 50 | 120 |
+| lna | flow | 1 | 85 |
+| lna | noise | 5 | 67 |
 | lna | logic | 1 | 0 |
-| lna | fault runs (model, sparam, logic) | 11 | 318 |
-| lna_stage1 | sparam and noise | 10 | 175 |
-| lna_core | sparam | 5 | 128 |
-| lna_dac | calibration | 5 | 113 |
-| | All benches | | 5435 |
+| lna | fault runs (model, sparam, logic) | 11 | 336 |
+| lna_stage1 | sparam and noise | 10 | 143 |
+| lna_core | sparam | 5 | 123 |
+| lna_dac | calibration | 5 | 121 |
+| | All benches | | 5483 |
 
 ## Open items
 
@@ -68,4 +68,4 @@ Every row of the specification is built and met. `signoff/pending`, which CI pri
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit a0a07df, with an empty HOME, used 95.8 CPU minutes (user and system) and 16.8 minutes of wall time on an 8-core machine of this workplace, with `lna_stage1` and `lna_dac` now drawn, extracted and judged by configurations of their own. The run of commit bfbe59c, with only the core drawn, took 94.6 CPU minutes and 16.9 minutes on the same kind of machine. The main bench now lets its step grow to 10 ns outside the tone, which cut it from 545 to 223 CPU seconds for its five runs (see the design failures, main bench held to its print step), and that about pays for the two new configurations (401 CPU seconds) and the extracted blocks in every run of the whole circuit. `signoff/lna.toml` passed 37 of its 39 spec items, with supply_flat and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.
+The whole of `bash .ci/run` on a fresh clone of commit c553e74, with an empty HOME, used 96.8 CPU minutes (user and system) and 17.1 minutes of wall time on an 8-core machine of this workplace, with `lna_stage1` and `lna_dac` drawn, extracted and judged by configurations of their own. Runs of the same design on this machine differ by up to 7 %: a0a07df took 95.8 CPU minutes and a07a10e, whose benches are those of a0a07df, 102.7, with the calibration bench at 1635 and 1886 CPU seconds. The trim search and the supply_rise bench now set their codes and supplies with alter and parse the netlist once (see the design failures, trim search and supply steps re-parsing the netlist), and the main bench lets its step grow to 10 ns outside the tone, which cut it from 545 to 223 to 247 CPU seconds for its five runs (main bench held to its print step). The run of bfbe59c, with only the core drawn, took 94.6 CPU minutes. `signoff/lna.toml` passed 37 of its 39 spec items, with supply_flat and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.

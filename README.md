@@ -68,4 +68,4 @@ Every row of the specification is built and met. `signoff/pending`, which CI pri
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit c553e74, with an empty HOME, used 96.8 CPU minutes (user and system) and 17.1 minutes of wall time on an 8-core machine of this workplace, with `lna_stage1` and `lna_dac` drawn, extracted and judged by configurations of their own. Runs of the same design on this machine differ by up to 7 %: a0a07df took 95.8 CPU minutes and a07a10e, whose benches are those of a0a07df, 102.7, with the calibration bench at 1635 and 1886 CPU seconds. The trim search and the supply_rise bench now set their codes and supplies with alter and parse the netlist once (see the design failures, trim search and supply steps re-parsing the netlist), and the main bench lets its step grow to 10 ns outside the tone, which cut it from 545 to 223 to 247 CPU seconds for its five runs (main bench held to its print step). The run of bfbe59c, with only the core drawn, took 94.6 CPU minutes. `signoff/lna.toml` passed 37 of its 39 spec items, with supply_flat and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.
+The whole of `bash .ci/run` on a fresh clone of commit c553e74, with an empty HOME, used 96.8 CPU minutes (user and system) and 17.1 minutes of wall time on an 8-core machine of this workplace, with `lna_stage1` and `lna_dac` drawn, extracted and judged by configurations of their own. Runs of the same design on this machine differ by up to 7 %: a0a07df took 95.8 CPU minutes and a07a10e, whose benches are those of a0a07df, 102.7, with the calibration bench at 1635 and 1886 CPU seconds. The trim search and the supply_rise bench now set their codes and supplies with alter and parse the netlist once (see the design failures, trim search and supply steps re-parsing the netlist), and the main bench lets its step grow to 10 ns outside the tone, which cut its five runs from 545 CPU seconds to 223 and 247 in the two runs (main bench held to its print step). The run of bfbe59c, with only the core drawn, took 94.6 CPU minutes. `signoff/lna.toml` passed 37 of its 39 spec items, with supply_flat and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.

@@ -204,13 +204,13 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
    * - R23
      - Raising the stage-1 gain everywhere for the noise figure spends the low-gain IIP3 at the cold and high-capacitance corners.
      - serious
-     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 is 14.1 to 15.0 dB at the corners, and 16.1 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.82 dBm or more at every corner and crossing.
+     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 stays between 13.6 and 16.25 dB over the corners and crossings, 16.25 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.87 dBm or more at every corner and crossing (``make crossings`` and the CI run of a0a07df, the three drawn blocks extracted).
      - Rows ``iip3_lg`` and ``nf_hg``; ``make crossings``, which runs the model bench too.
    * - R24
      - A fixed 11 nH Lg cannot match 300 fF of pad capacitance.
      - serious
-     - Not built yet. The Lg that centres the match for 100 to 300 fF comes with the drawn input stage.
-     - Pad-range run outside CI, with the drawn input stage.
+     - Lg is the board's matching part. The datasheet tabulates the Lg that centres the match at tt for 100 to 300 fF (11.8 to 7.7 nH) with S11, S21 and the noise figure at tt, ss_cold and ff_hot. Up to 200 fF every case meets -7 dB; at 300 fF S11 is -5.32 to -5.74 dB, because the pad leaves about 12 ohm of real part that a series coil cannot raise, and that case stands in ``signoff/pending``.
+     - ``make pad-range`` on commit ed3bbff, with the three drawn blocks extracted.
    * - R25
      - The slowest release to done is with en tied, where en is never low, and the clock-phase release row took its offset from the old reset.
      - serious

@@ -113,8 +113,7 @@ def drain_current(netlist_cells, schematic_cells, instance, device, model):
 def with_device_currents(deck, netlist_text):
     """The deck with every schematic drain current that the netlist lacks replaced by the sum over its
     devices: saved one by one, and combined in a vector before the control lines use it. The vector is
-    made after the first run of a transient, and again after every operating point, whose plot holds
-    only that point. A block that the netlist does not hold is simulated from its schematic, by name."""
+    made again after every run and every operating point, since each makes a plot of its own. A block that the netlist does not hold is simulated from its schematic, by name."""
     netlist_cells = subcircuits(netlist_text)
     schematic_cells = {"": {}}
     for path in sorted((ROOT / "spice").glob("lna_*.spice")):
@@ -137,7 +136,7 @@ def with_device_currents(deck, netlist_text):
         if lower.startswith(".save"):
             for token, (names, _, _) in replaced.items():
                 line = line.replace(token, " ".join(names))
-        elif replaced and (lower.strip() == "op" or (lower.strip() == "run" and not defined)):
+        elif replaced and lower.strip() in ("op", "run"):
             lines.append(line)
             lines.extend(f"let {name} = {expression}" for _, expression, name in replaced.values())
             defined = True

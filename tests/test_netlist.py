@@ -69,6 +69,17 @@ def test_summed_currents_are_made_after_each_operating_point():
     assert "let low = id_xcore_xm3" in lines and "let high = id_xcore_xm3/low" in lines
 
 
+def test_summed_currents_are_made_after_a_run_that_follows_operating_points():
+    fingers = "".join(f"X{k} drain3 g3 source3 vss {MODEL} w=4.2 l=0.15\n" for k in range(10))
+    extracted = f".subckt lna_core g3 drain3 vss\n{fingers}.ends\n"
+    token = f"@m.xlna.xcore.xm3.m{MODEL}[id]"
+    deck = f"title\n.control\nop\nlet low = {token}\nrun\nwrdata m3.txt {token}\n.endc\n"
+    lines = netlist.with_device_currents(deck, extracted).splitlines()
+    made = [k for k, line in enumerate(lines) if line.startswith("let id_xcore_xm3 = 0 + @m.xlna.xcore.x0.")]
+    assert made == [k + 1 for k, line in enumerate(lines) if line in ("op", "run")] and len(made) == 2
+    assert lines.index("wrdata m3.txt id_xcore_xm3") > made[1]
+
+
 def test_a_deck_without_an_analysis_line_fails():
     fingers = "".join(f"X{k} drain3 g3 source3 vss {MODEL} w=4.2 l=0.15\n" for k in range(10))
     extracted = f".subckt lna_core g3 drain3 vss\n{fingers}.ends\n"

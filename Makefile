@@ -3,7 +3,7 @@ PYTHON ?= /usr/bin/python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main test unit logic flow layout signoff model two-tone plots datasheet-table layout-plot flow-plot crossings tied-ramps pad-range pairs clean
+.PHONY: all main test unit logic flow layout signoff model two-tone gain-settle start-after-en plots datasheet-table layout-plot flow-plot crossings tied-ramps pad-range pairs clean
 
 all: main
 
@@ -68,6 +68,15 @@ two-tone: rtl layout
 	@grep -E '^(p_in|iip3|gain|im3|fund|floor)' $(TWO_TONE_LOG)
 	$(SIGNOFF) sim signoff/lna.toml model --corner tt --out build/two_tone_model
 	$(PYTHON) benches/twotone.py compare $(TWO_TONE_LOG) $(MODEL_LOG)
+
+# gain through a change of the gain pins while a tone is amplified, outside ci
+GAIN_CORNERS ?= tt
+gain-settle: layout
+	$(SIGNOFF) sim signoff/lna.toml gain_settle --corner $(GAIN_CORNERS) -j 5 --out build/gain_settle
+
+# vcas and the replica after en on the 0.1 us ramp, outside ci
+start-after-en: layout
+	$(SIGNOFF) sim signoff/lna.toml start_after_en --corner ss_cold,ss_hot -j 2 --out build/start_after_en
 
 # datasheet plots and table, from the last signoff run of each configuration
 plots:

@@ -12,6 +12,7 @@ LOOPS = {
     "mb1": ("lna_stage1", "xmsense"),
     "ctat": ("lna_ref", "xctat_follower"),
     "mb3": ("lna_core", "xmb3"),
+    "vcas": ("lna_core", "xmrfb"),
 }
 
 

@@ -1,5 +1,5 @@
 lna loop gains of the bias and reference, each loop cut at a gate by the loops bench script
-.param vdd=1.8 iref_ua=20 vinj_mb1=1 iinj_mb1=0 vinj_ctat=0 iinj_ctat=0 vinj_mb3=0 iinj_mb3=0
+.param vdd=1.8 iref_ua=20 vinj_mb1=1 iinj_mb1=0 vinj_ctat=0 iinj_ctat=0 vinj_mb3=0 iinj_mb3=0 vinj_vcas=0 iinj_vcas=0
 .include ../spice/lna.spice
 .include board.inc
 .include controls.inc
@@ -62,5 +62,16 @@ alterparam iinj_mb3=1
 reset
 ac dec 20 1e3 1e10
 wrdata current_mb3.txt v(xlna.xcore.bias3) v(xlna.xcore.loop_mb3) i(v.xlna.xcore.vloop_mb3)
+
+alterparam iinj_mb3=0
+alterparam vinj_vcas=1
+reset
+ac dec 20 1e3 1e10
+wrdata voltage_vcas.txt v(xlna.xcore.vcas) v(xlna.xcore.loop_vcas) i(v.xlna.xcore.vloop_vcas)
+alterparam vinj_vcas=0
+alterparam iinj_vcas=1
+reset
+ac dec 20 1e3 1e10
+wrdata current_vcas.txt v(xlna.xcore.vcas) v(xlna.xcore.loop_vcas) i(v.xlna.xcore.vloop_vcas)
 .endc
 .end

@@ -220,7 +220,59 @@ def post_calibration(folder):
     print(f"bias_error_pct = {worst:.4f}")
 
 
-POSTS = {"sparam": post_sparam, "noise": post_noise, "main": post_main, "startup": post_startup, "calibration": post_calibration}
+def post_start_after_en(folder):
+    t_en, = needed(read_values(folder / "run.log"), "t_en")
+    chain = read_table(folder / "chain.txt", 4)
+    for name, column in (("vcas", 1), ("rep", 3)):
+        time, value = chain[:, 0], chain[:, column]
+        print(f"{name}_settle_us = {1e6 * settle_time(time, value, t_en, 0.01):.4f}")
+        print(f"{name}_at_0u4_pct = {100 * (sample_at(time, value, t_en + 0.4e-6) / value[-1] - 1):.4f}")
+
+
+def windowed_gain_db(time, signal, frequency, incident, start, stop, periods=10):
+    """Gain in dB of one tone over windows of `periods` periods, one window starting every period from
+    `start` to the last that ends by `stop`; returns the window starts and the gains."""
+    if incident <= 0:
+        raise MeasureError("incident wave is not positive")
+    period = 1 / frequency
+    count = math.floor((stop - start) / period + 1e-9) - periods + 1
+    if count < 1:
+        raise MeasureError("span shorter than one window")
+    starts = start + period * np.arange(count)
+    gains = [20 * math.log10(tone_amplitude(time, signal, frequency, s, s + periods * period) / incident) for s in starts]
+    return starts, np.array(gains)
+
+
+def gain_settle_time(starts, gains, change, final, tolerance):
+    """Time from `change` until every later window's gain lies within `tolerance` dB of `final`."""
+    starts, gains = np.asarray(starts, float), np.asarray(gains, float)
+    outside = np.abs(gains - final) > tolerance
+    if outside[-1]:
+        raise MeasureError("gain never settles within the span")
+    if not outside.any():
+        return 0.0
+    return max(0.0, starts[np.nonzero(outside)[0][-1] + 1] - change)
+
+
+def post_gain_settle(folder):
+    frequency, incident, first, second = needed(read_values(folder / "run.log"), "tone", "incident", "change_1", "change_2")
+    out = read_table(folder / "out.txt", 2)
+    time, signal = out[:, 0], out[:, 1]
+    settled = 50e-9
+    spans = (("down", first, second), ("up", second, time[-1]))
+    for name, change, end in spans:
+        before = tone_amplitude(time, signal, frequency, change - settled, change)
+        starts, gains = windowed_gain_db(time, signal, frequency, incident, change, end)
+        final = 20 * math.log10(tone_amplitude(time, signal, frequency, end - settled, end) / incident)
+        print(f"gain_before_{name}_db = {20 * math.log10(before / incident):.4f}")
+        print(f"gain_after_{name}_db = {final:.4f}")
+        print(f"gain_lowest_{name}_db = {gains.min():.4f}")
+        for tolerance, label in ((1.0, "1db"), (0.1, "0db1")):
+            print(f"settle_{name}_{label}_us = {1e6 * gain_settle_time(starts, gains, change, final, tolerance):.4f}")
+
+
+POSTS = {"sparam": post_sparam, "noise": post_noise, "main": post_main, "startup": post_startup, "calibration": post_calibration,
+         "start_after_en": post_start_after_en, "gain_settle": post_gain_settle}
 
 
 def main(argv):

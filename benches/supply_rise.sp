@@ -28,7 +28,7 @@ let idac = 0
 let rep = 0
 let drop_cascode3 = 0
 let drop_bias3 = 0
-let drop_vcas = 0
+let drop_vcas_ref = 0
 let drop_ib1 = 0
 let drop_rep = 0
 let early_mb1_low_pct = 0
@@ -45,10 +45,10 @@ alterparam vdd=$&trim_vdd
 op
 let drop_cascode3 = trim_vdd - v(xlna.xcore.cascode3)
 let drop_bias3 = trim_vdd - v(xlna.xcore.bias3)
-let drop_vcas = trim_vdd - v(xlna.xcore.vcas)
+let drop_vcas_ref = trim_vdd - v(xlna.xcore.vcas_ref)
 let drop_ib1 = trim_vdd - v(xlna.ib1)
 let drop_rep = trim_vdd - v(xlna.rep)
-print trim_vdd drop_cascode3 drop_bias3 drop_vcas drop_ib1 drop_rep
+print trim_vdd drop_cascode3 drop_bias3 drop_vcas_ref drop_ib1 drop_rep
 .endc
 
 * code held, branches and the chain that feeds them at the bottom of the valid supply.

@@ -6,7 +6,7 @@ from sky130_draw import (GAP_SPACE, SD, STRAP_PITCH, Rows, alternate, box, devic
 
 # mirror outputs in units of one W 20 L 2 finger, each unit with 40 um of cascode at L 1, drawn
 # as fingers of 40 to 50 um
-MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 49, "vcas": 1, "psource_rep": 8}
+MIRROR_UNITS = {"psource0": 12, "psource_ib1": 35, "psource_bias3": 49, "vcas_ref": 1, "psource_rep": 8}
 MIRROR_DRAINS = {"psource0": "pgate", "psource_ib1": "ib1", "psource_bias3": "cascode3", "psource_rep": "rep"}
 CASCODE_FINGERS = {"psource0": (10, 48.0), "psource_ib1": (28, 50.0), "psource_bias3": (40, 49.0),
                    "psource_rep": (8, 40.0)}
@@ -16,7 +16,7 @@ NMOS_OUTPUTS = 12
 # stage 2 in fingers; mb3 sits between the halves of m3 in its own diffusion, both at M3_FINGER
 M3_FINGER, M3_FINGERS, MB3_FINGERS = 4.2, 10, 4
 MB3C_FINGER, MB3C_FINGERS = 12.0, 8
-START_WIDTH, REPLICA_WIDTH = 4.0, 1.6
+START_WIDTH, START_FINGERS, REPLICA_WIDTH = 4.0, 4, 1.6
 CG_FINGER, CG_FINGERS = 12.5, 4
 
 # units in pairs that share a source, so the columns must be even
@@ -26,15 +26,15 @@ CASCODE_ROW = 50
 # cascode fingers of 40 to 50 um need n-tap columns beside them, since the latch-up rule allows 15 um
 CASCODE_ISLAND = 18
 
-# gate-bus and vcas mims, side in um
+# gate-bus and vcas mims, side in um; the regulator's miller mim has its bottom plate on vcas
 MIMS = [("vcas", 32.0, "vss")] + [(f"bus_{name}_{kind}", 23.0, "vss") for name in "abc" for kind in ("out", "dump")]
-MIMS += [("bias3", 22.0, "cascode3")]
+MIMS += [("bias3", 22.0, "cascode3"), ("vcas_ref", 8.0, "vss"), ("rz", 23.0, "vcas")]
 
 # res_high_po, a row each: (length, (first end, second end), width)
 RESISTORS = [
     [(38.8, ("idac", "ngate"), 1.0)],
     [(9.59, ("pgate", "pcasc"), 1.0)] * 3,
-    [(80.3, ("vrep", "vss"), 1.0)],
+    [(80.3, ("vrep", "vss"), 1.0), (6.0, ("ry", "rz"), 1.0)],
     [(29.57, ("bias3", "g3"), 1.0), (55.7, ("bias3", "cascode3"), 1.0)],
     [(8.57, (net, "vss"), 8.0) for net in ["source3", "source3", "source_mb3", "source3", "source_mb3", "source3", "source3"]],
 ]
@@ -187,9 +187,13 @@ def build(path):
     taps.append(("vss", well_bottom - 1.2, pmos_right + 2.2))
     rows.cursor += 2.5
 
-    # mims over the pmos arrays
+    # mims over the pmos arrays; their metal 4 leads run right under the leads of the degeneration
+    # mims, so each is moved up until its leads clear them
     y = 3.0
     for net, size, bottom in MIMS:
+        while any(abs(lead - other) < (width + other_width) / 2 + 0.35 for lead, width in mim_leads(y, size)
+                  for other, other_width in degeneration_leads()):
+            y += 1.0
         mim(2.0, y, size, size, net, bottom=bottom)
         y += size + 4.0
 
@@ -226,12 +230,12 @@ def build(path):
         tap_row(x0 - 0.5, x - 0.8, rows.tap_y, "p", "vss")
 
     # stage-2 bias cascode, its start-up diode and the vcas replica
-    rows.place(MB3C_FINGER, above=["mirror3", "cascode3", "vrep", "vcas"], below=["cascode3"])
+    rows.place(MB3C_FINGER, above=["mirror3", "cascode3", "vrep", "vcas", "vcas_ref"], below=["cascode3", "vcas_ref"])
     right_end = device(rows, x0, "n", MB3C_FINGER, 0.3, alternate("mirror3", "cascode3", MB3C_FINGERS),
                        ["vcas"] * MB3C_FINGERS, lvt=True, bar_net="vcas")
-    right_end = device(rows, right_end + 1.0, "n", START_WIDTH, 0.3, ["vcas", "cascode3"], ["cascode3"], lvt=True)
-    right_end = device(rows, right_end + 1.5, "n", REPLICA_WIDTH, 0.3, ["vrep", "vcas"], ["vcas"], lvt=True,
-                       bar_net="vcas")
+    right_end = device(rows, right_end + 1.0, "n", START_WIDTH, 0.3, alternate("vcas", "cascode3", START_FINGERS),
+                       ["cascode3"] * START_FINGERS, lvt=True)
+    right_end = device(rows, right_end + 1.5, "n", REPLICA_WIDTH, 0.3, ["vrep", "vcas_ref"], ["vcas_ref"], lvt=True)
     tap_row(x0 - 0.5, right_end + 0.5, rows.tap_y, "p", "vss")
 
     # m3 halves with mb3 between them, each source on its own degeneration, then the common-gate
@@ -269,23 +273,28 @@ def build(path):
     ring(ring_left, ring_bottom, right + 1.0, rows.cursor + 0.8, "p")
     rows.cursor += 1.5
 
-    # enable switches and the steering drivers' nmos
+    # enable switches, the steering drivers and the vcas regulator
     small_n = [("vss", "en_n", "en", 0.5), ("vss", "ngate", "en_n", 1.0), ("vss", "bias3", "en_n", 1.0)]
-    small_p = [("vdd", "en_n", "en", 1.0), ("vdd", "pgate", "en", 1.0)]
-    pull_ups = []
+    small_p = [("vdd", "en_n", "en", 1.0), ("vdd", "pgate", "en", 1.0), ("vdd", "ry", "en", 1.0)]
+    pull_ups, pull_downs = [], []
     for name in "abc":
         steer, inverted = f"steer_{name}", f"steer_{name}_n"
-        small_n += [("vss", inverted, steer, 0.5), ("vss", f"bus_{name}_out", inverted, 1.0),
-                    ("vss", f"bus_{name}_dump", steer, 1.0)]
+        small_n += [("vss", inverted, steer, 0.5)]
         small_p += [("vdd", inverted, steer, 1.0)]
         pull_ups += [("vcas", f"bus_{name}_out", inverted), ("vcas", f"bus_{name}_dump", steer)]
+        pull_downs += [("vss", f"bus_{name}_out", inverted, 0.42), ("vss", f"bus_{name}_dump", steer, 0.42)]
+    regulator_units = [("vss", "rtail", "ngate", 8.0, 2), ("vss", "vcas", "ngate", 8.0, 3)]
+    regulator_pair = [("rtail", "ry", "vcas_ref", 4.0), ("rtail", "rd", "vcas", 4.0)]
+    regulator_p = [("vdd", "rd", "rd", 4.0), ("vdd", "ry", "rd", 4.0), ("vdd", "vcas", "ry", 10.0, 12)]
 
     # the level-shift unit of bias3, a long device beside the array
     shift = [("vdd", "bias3", "pgate", 10.0, 4)]
 
-    for parts, kind, well, l, lvt in ((small_n, "n", None, 0.15, False), (small_p, "p", "vdd", 0.15, False),
-                                       ([(s, d, g, 2.0) for s, d, g in pull_ups], "p", "vcas", 0.35, True),
-                                       (shift, "p", "vdd", 4.0, True)):
+    for parts, kind, well, l, lvt in ((small_n, "n", None, 0.15, False), (pull_downs, "n", None, 8.0, False),
+                                       (small_p, "p", "vdd", 0.15, False),
+                                       ([(s, d, g, 2.0) for s, d, g in pull_ups], "p", "vcas", 0.5, True),
+                                       (shift, "p", "vdd", 4.0, True), (regulator_units, "n", None, 1.0, True),
+                                       (regulator_pair, "n", None, 0.5, False), (regulator_p, "p", "vdd", 0.5, True)):
         above = list(dict.fromkeys(net for s, d, *_ in parts for net in (s, d)))
         below = list(dict.fromkeys(g for _, _, g, *_ in parts))
         height = max(w for _, _, _, w, *_ in parts)
@@ -303,6 +312,20 @@ def build(path):
     save(path)
 
 
+# y and width of the two metal 4 leads of a mim at y0, as sky130_draw.mim lays them
+def mim_leads(y0, size):
+    return [(y0 - 1.15, 0.5), (y0 + size / 2, 2.0)]
+
+
+def degeneration_rows():
+    _, size, count = DEGENERATION_MIM
+    return [14.0 + row * (size + 6.0) for row in range((count + 1) // 2)]
+
+
+def degeneration_leads():
+    return [lead for y0 in degeneration_rows() for lead in mim_leads(y0, DEGENERATION_MIM[1])]
+
+
 # the degeneration mims sit right of the straps, clear of the leads of the other mims
 def finish(right):
     drawn = nets()
@@ -311,7 +334,7 @@ def finish(right):
     net, size, count = DEGENERATION_MIM
     for i in range(count):
         column, row = divmod(i, 2)
-        mim(max(place.values()) + 3.0 + column * (size + 6.0), 14.0 + row * (size + 6.0), size, size, net, left=True)
+        mim(max(place.values()) + 3.0 + column * (size + 6.0), degeneration_rows()[row], size, size, net, left=True)
     straps(place, PORTS)
 
 if __name__ == "__main__":

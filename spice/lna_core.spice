@@ -140,10 +140,10 @@ xmpbias3c cascode3 pcasc psource_bias3 vdd sky130_fd_pr__pfet_01v8_lvt w=1960 l=
 * it is drawn at the unit's w/l with l 4 um, which halves the drift of its current with vdd.
 xmpshift3 bias3 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 nf=4 ad=5.8 as=7.25 pd=45.8 ps=58.0
 
-* vcas output, 1 unit
-* uncascoded, because vcas sits within 0.3 V of vdd at ss. its current only sets the replica voltage,
-* and m3 and mb3 see the same vcas, so the drift of this unit with vdd moves neither branch.
-xmpvcas0 vcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vcas reference, 1 unit
+* uncascoded, because vcas_ref sits within 0.3 V of vdd at ss. its current only sets the replica
+* voltage, and m3 and mb3 see the same vcas, so the drift of this unit with vdd moves neither branch.
+xmpvcas0 vcas_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * rep output, 8 units
 * one unit gave 1.1 % sigma against the outputs, the largest term of the calibration. eight units
@@ -171,15 +171,34 @@ xrshift3 bias3 cascode3 vss sky130_fd_pr__res_high_po w=1 l=55.7
 xcshift3 bias3 cascode3 sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 
 * start-up
-* conducts only while vcas is far below cascode3, so after en the 49-unit output charges the
-* vcas and bus mims to about 0.8 V before mb3 takes its current
-xmstart3 cascode3 cascode3 vcas vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.3 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* conducts only while vcas is far below cascode3. after en it lifts vcas from the 49-unit output
+* until the regulator's input pair comes on near 0.8 V, so that output leaves triode sooner
+xmstart3 cascode3 cascode3 vcas vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 xrb3 bias3 g3 vss sky130_fd_pr__res_high_po w=1 l=29.57 $ 10k
 
-* cascode gate
-xmvrep vcas vcas vrep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cg replica at the current density of the cg units
+* cascode gate reference
+xmvrep vcas_ref vcas_ref vrep vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.3 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ cg replica at the current density of the cg units
 xrvcas vrep vss vss sky130_fd_pr__res_high_po w=1 l=80.3 $ 26.5k, drain3 sits at the degeneration drop plus 0.3 to 0.35 V
-xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, holds vcas while the buses switch
+xcvref vcas_ref vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, 4 ns with the replica
+
+* vcas regulator
+* a gain change turns on up to two gate buses of about 1.2 pF each, which take some 3 pC from vcas.
+* the replica's 20 uA alone let vcas fall by 0.5 V and drain3 pull m3 out of saturation for 0.3 us.
+xmrtail rtail ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two mirror units, 40 uA, so ry reaches the pass threshold soon after en
+xmrref ry vcas_ref rtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regular vt, so rtail sits low enough for the lvt loads at 1.62 V and ss_cold
+xmrfb rd vcas rtail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrld rd rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrlo ry rd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l 0.5, since the lvt threshold at l 0.35 falls so far at ff_hot that ry would sit within 0.1 V of vdd
+* and starve xmrlo. 0.8 mA at 0.95 V of gate drive at ss_cold
+xmrpass vcas ry vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=12 ad=17.4 as=20.3 pd=126.96 ps=148.12
+xmrbleed0 vcas ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ three units hold the pass device's gm, and the output pole, above the crossing
+xmrbleed1 vcas ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrbleed2 vcas ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmroff ry en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccomp rz vcas sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF miller, which also carries a dip of vcas straight to the pass gate
+xrz ry rz vss sky130_fd_pr__res_high_po w=1 l=6 $ 2k moves the miller zero into the left half-plane
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * stage 2
 xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6
@@ -206,28 +225,30 @@ xmcout out bus_c_out drain3 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=8 ad=
 xmcdump dump bus_c_dump drain3 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=8 ad=14.5 as=18.125 pd=102.32 ps=127.9
 
 * steering drivers
+* the pull-ups ramp a bus in about 20 ns, which the regulator follows. the pull-downs are slower
+* still, so a segment's rising bus is up before its falling bus lets go and drain3 holds.
 xmainvp steer_a_n steer_a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmainvn steer_a_n steer_a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmaoutp bus_a_out steer_a_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, well at vcas
-xmaoutn bus_a_out steer_a_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmadumpp bus_a_dump steer_a vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmadumpn bus_a_dump steer_a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmaoutp bus_a_out steer_a_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, well at vcas
+xmaoutn bus_a_out steer_a_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmadumpp bus_a_dump steer_a vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmadumpn bus_a_dump steer_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcaout bus_a_out vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1.06 pF, rf ground of the cg gates
 xcadump bus_a_dump vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xmbinvp steer_b_n steer_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbinvn steer_b_n steer_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmboutp bus_b_out steer_b_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmboutn bus_b_out steer_b_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbdumpp bus_b_dump steer_b vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbdumpn bus_b_dump steer_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmboutp bus_b_out steer_b_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmboutn bus_b_out steer_b_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbdumpp bus_b_dump steer_b vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbdumpn bus_b_dump steer_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcbout bus_b_out vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xcbdump bus_b_dump vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xmcinvp steer_c_n steer_c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcinvn steer_c_n steer_c vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xmcoutp bus_c_out steer_c_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcoutn bus_c_out steer_c_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmcdumpp bus_c_dump steer_c vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmcdumpn bus_c_dump steer_c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcoutp bus_c_out steer_c_n vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcoutn bus_c_out steer_c_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmcdumpp bus_c_dump steer_c vcas vcas sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcdumpn bus_c_dump steer_c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xccout bus_c_out vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xccdump bus_c_dump vss sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 

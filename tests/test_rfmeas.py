@@ -160,3 +160,68 @@ def test_calibration_post_refuses_missing_log_value(tmp_path):
     (tmp_path / "run.log").write_text("t_valid = 1e-6\n")
     with pytest.raises(rfmeas.MeasureError):
         rfmeas.post_calibration(tmp_path)
+
+
+def tone_step(gain_before, gain_after, change, tau, stop, frequency=2.44e9, incident=3e-3):
+    """A tone whose amplitude moves from one gain to another after `change` with time constant tau."""
+    time = np.arange(0, stop, 1 / frequency / 100)
+    low, high = incident * 10 ** (gain_after / 20), incident * 10 ** (gain_before / 20)
+    envelope = np.where(time < change, high, low + (high - low) * np.exp(-np.clip(time - change, 0, None) / tau))
+    return time, envelope * np.sin(2 * np.pi * frequency * time)
+
+
+def test_windowed_gain_reads_a_steady_tone():
+    time, signal = tone_step(18.0, 18.0, 1e-6, 1e-9, 60e-9)
+    starts, gains = rfmeas.windowed_gain_db(time, signal, 2.44e9, 3e-3, 5e-9, 55e-9)
+    assert np.allclose(gains, 18.0, atol=0.01)
+    assert rfmeas.windowed_gain_db(time, 2 * signal, 2.44e9, 3e-3, 5e-9, 55e-9)[1][0] == pytest.approx(18.0 + 6.02, abs=0.01)
+    assert starts[1] - starts[0] == pytest.approx(1 / 2.44e9)
+
+
+def test_gain_settle_time_has_known_answers():
+    # from 18 to 6 dB with tau 10 ns: a window of 10 periods (4.1 ns) starting at t holds a mean excess
+    # of 2.98 exp(-t / tau) (tau / 4.1 ns)(1 - exp(-4.1 ns / tau)), within 1 dB once that is 0.122
+    time, signal = tone_step(18.0, 6.0, 20e-9, 10e-9, 200e-9)
+    starts, gains = rfmeas.windowed_gain_db(time, signal, 2.44e9, 3e-3, 20e-9, 200e-9)
+    settle = rfmeas.gain_settle_time(starts, gains, 20e-9, 6.0, 1.0)
+    window = 10 / 2.44e9
+    excess = (10 ** (12 / 20) - 1) * (10e-9 / window) * (1 - math.exp(-window / 10e-9))
+    assert settle == pytest.approx(10e-9 * math.log(excess / (10 ** (1 / 20) - 1)), abs=0.5e-9)
+    assert rfmeas.gain_settle_time(starts, gains, 20e-9, 6.0, 0.1) > settle
+    assert rfmeas.gain_settle_time(starts, np.full_like(gains, 6.0), 20e-9, 6.0, 0.1) == 0.0
+
+
+def test_gain_settle_time_counts_a_rise_as_a_fall():
+    time, signal = tone_step(6.0, 18.0, 20e-9, 10e-9, 200e-9)
+    starts, gains = rfmeas.windowed_gain_db(time, signal, 2.44e9, 3e-3, 20e-9, 200e-9)
+    assert rfmeas.gain_settle_time(starts, gains, 20e-9, 18.0, 1.0) > 5e-9
+
+
+def test_gain_settle_refuses_an_unsettled_or_short_run():
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.gain_settle_time([0.0, 1e-9], [5.0, 8.0], 0.0, 6.0, 1.0)
+    time, signal = tone_step(18.0, 18.0, 1e-6, 1e-9, 10e-9)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.windowed_gain_db(time, signal, 2.44e9, 3e-3, 5e-9, 7e-9)
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.windowed_gain_db(time, signal, 2.44e9, 0.0, 0.0, 9e-9)
+
+
+def test_start_after_en_post_reads_settling_and_error(tmp_path, capsys):
+    # vcas rises to 1.3 V with tau 0.1 us from en at 0.1 us: within 1 % after 0.1 us ln 100 = 0.46 us,
+    # 1.3 (1 - exp(-4)) at 0.4 us after en, 1.83 % low; rep falls from 20 % high with the same tau
+    time = np.linspace(0, 2.1e-6, 21001)
+    after = np.clip(time - 0.1e-6, 0, None)
+    vcas = np.where(time < 0.1e-6, 0.0, 1.3 * (1 - np.exp(-after / 0.1e-6)))
+    rep = 0.3 * (1 + 0.2 * np.exp(-after / 0.1e-6))
+    np.savetxt(tmp_path / "chain.txt", np.column_stack([time, vcas, time, rep]))
+    (tmp_path / "run.log").write_text("t_en = 1.000000e-07\n")
+    rfmeas.post_start_after_en(tmp_path)
+    values = rfmeas.values_of(capsys.readouterr().out)
+    assert values["vcas_settle_us"] == pytest.approx(0.4605, abs=0.002)
+    assert values["vcas_at_0u4_pct"] == pytest.approx(-100 * math.exp(-4), abs=0.01)
+    assert values["rep_settle_us"] == pytest.approx(0.1 * math.log(20), abs=0.002)
+    assert values["rep_at_0u4_pct"] == pytest.approx(20 * math.exp(-4), abs=0.01)
+    (tmp_path / "run.log").write_text("nothing\n")
+    with pytest.raises(rfmeas.MeasureError):
+        rfmeas.post_start_after_en(tmp_path)

@@ -56,7 +56,7 @@ and prints the table below with ``crossings/table.py`` from the runs under ``bui
 Results
 -------
 
-The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, on commit a0a07df (the design of the CI run named in the README), with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. The corners were run three at a time with ``CROSSING_CORNERS``, and the table was printed once over all of them. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
+The table was printed by ``crossings/table.py`` from one run of ``make crossings`` at every corner above, on commit a29184e (the design of the CI run named in the README), with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. The corners were run three at a time with ``CROSSING_CORNERS``, and the table was printed once over all of them. Each cell is the worst value of the row at that corner, and a row that signoff did not find met says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,40 +71,40 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
      - ff_hot_high_rc
    * - s21_hg
      - at least 12 dB
-     - 16.897 dB
-     - 14.945 dB
-     - 16.345 dB
-     - 14.494 dB
-     - 20.367 dB
-     - 16.985 dB
+     - 16.919 dB
+     - 15.088 dB
+     - 16.382 dB
+     - 14.618 dB
+     - 20.379 dB
+     - 17.047 dB
    * - gain_step
      - at least 9, at most 15 dB
-     - 12.424 dB
-     - 11.89 dB
-     - 12.334 dB
-     - 12.227 dB
-     - 12.404 dB
-     - 12.391 dB
+     - 12.42 dB
+     - 12.116 dB
+     - 12.331 dB
+     - 12.235 dB
+     - 12.398 dB
+     - 12.386 dB
    * - nf_hg
      - at most 4.5 dB
-     - 2.2911 dB
-     - 3.7007 dB
-     - 2.4871 dB
-     - 3.9352 dB
-     - 1.7297 dB
-     - 3.1888 dB
+     - 2.2891 dB
+     - 3.6782 dB
+     - 2.4831 dB
+     - 3.9124 dB
+     - 1.7291 dB
+     - 3.1798 dB
    * - nf_hg_stretch
      - at most 3.5 dB
-     - 2.2911 dB
-     - 3.7007 dB, missed on the schematic (stretch)
-     - 2.4871 dB
-     - 3.9352 dB, missed on the schematic (stretch)
-     - 1.7297 dB
-     - 3.1888 dB
+     - 2.2891 dB
+     - 3.6782 dB, missed on the schematic (stretch)
+     - 2.4831 dB
+     - 3.9124 dB, missed on the schematic (stretch)
+     - 1.7291 dB
+     - 3.1798 dB
    * - s11
      - at most -7 dB
      - -10.35 dB
-     - -9.1147 dB
+     - -9.1145 dB
      - -10.106 dB
      - -9.3113 dB
      - -12.681 dB
@@ -120,61 +120,61 @@ The table was printed by ``crossings/table.py`` from one run of ``make crossings
    * - startup
      - at most 1 us
      - 0.2787 us
-     - 0.3001 us
-     - 0.2947 us
-     - 0.3927 us
-     - 0.2215 us
-     - 0.414 us
+     - 0.3002 us
+     - 0.2955 us
+     - 0.3922 us
+     - 0.2217 us
+     - 0.4138 us
    * - iip3_lg
      - at least -15 dBm
-     - -10.592 dBm
-     - -10.892 dBm
-     - -10.372 dBm
-     - -10.668 dBm
-     - -12.867 dBm
-     - -10.873 dBm
+     - -10.559 dBm
+     - -10.594 dBm
+     - -10.32 dBm
+     - -10.546 dBm
+     - -12.863 dBm
+     - -10.823 dBm
    * - model_agreement
      - at most 1 dB
-     - 0.018219 dB
-     - 0.047869 dB
-     - 0.051717 dB
-     - 0.046696 dB
-     - 0.012414 dB
-     - 0.017056 dB
+     - 0.018244 dB
+     - 0.048007 dB
+     - 0.051753 dB
+     - 0.046814 dB
+     - 0.012425 dB
+     - 0.017097 dB
    * - bias_fast_ramp
      - at most 6 %
      - 0.8187 %
-     - 1.4827 %
-     - 0.8108 %
-     - 0.2985 %
-     - 0.3607 %
-     - 1.4043 %
+     - 1.4813 %
+     - 0.812 %
+     - 0.298 %
+     - 0.3773 %
+     - 1.4036 %
    * - bias_en_tied
      - at most 6 %
      - 0.8255 %
-     - 1.51 %
-     - 0.8653 %
+     - 1.5098 %
+     - 0.8651 %
      - 0.2456 %
-     - 0.3535 %
-     - 1.4154 %
+     - 0.3705 %
+     - 1.4152 %
    * - bias_clock_phase
      - at most 6 %
      - 0.8234 %
-     - 1.5072 %
-     - 0.8648 %
+     - 1.507 %
+     - 0.8645 %
      - 0.2484 %
-     - 0.3509 %
+     - 0.368 %
      - 1.4211 %
    * - bias_clock_phase_release
      - at most 6 %
-     - 0.8224 %
-     - 1.5063 %
-     - 0.8654 %
+     - 0.8225 %
+     - 1.506 %
+     - 0.8652 %
      - 0.2494 %
-     - 0.352 %
-     - 1.4185 %
+     - 0.3691 %
+     - 1.4183 %
 
-Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.94 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.59 dB (ss_cold_low_rc) and 16.25 dB (ff_cold_high_rc) over the crossings (model bench). The stretch noise figure is missed at ff_hot_low_vdd (3.70 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.87 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.51 % at ff_hot_low_vdd, against 0.80 to 1.63 % at the corners of the specification.
+Every row of the specification and of the project that these benches feed is met at every crossing. The high-gain noise figure is highest at ss_hot_low_rc, 3.91 dB, where low resistance lowers the de-Q resistor of the L1 tank and the slow devices at 85 C give M1 its lowest gm. The de-Q resistor is n diffusion, whose spread over res corners is half that of res_high_po and whose resistance rises faster with temperature, so the gain from the input port to the gate of M3 stays between 13.58 dB (ss_cold_low_rc) and 16.25 dB (ff_cold_high_rc) over the crossings (model bench). The stretch noise figure is missed at ff_hot_low_vdd (3.68 dB) and ss_hot_low_rc. The low-gain IIP3 of the model is lowest at ff_cold_high_rc, -12.86 dBm, where the gain into M3 is highest (see Open misses). The bias error without mismatch reaches 1.51 % at ff_hot_low_vdd, against 0.80 to 1.63 % at the corners of the specification.
 
 En tied to vdd on every ramp
 ----------------------------
@@ -183,7 +183,7 @@ The calibration with en tied to vdd is a CI row on the 1 us ramp. On the 0.1 us 
 
    signoff sim crossings/lna.toml calibration_tied -j 2 --out build/tied_ramps
 
-at the corners of the specification and at the crossings, and the row ``bias_en_tied_slow_samples`` with 10 mismatch samples on the 100 us ramp at ss_cold and ff_hot. One run on the 100 us ramp takes several CPU minutes, so ``JOBS`` sets how many run at once. The figures below come from one such run (``make tied-ramps JOBS=7``) on commit a0a07df, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. Its 40 runs took 5485 CPU seconds (the cpu_s figures of the runs). The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
+at the corners of the specification and at the crossings, and the row ``bias_en_tied_slow_samples`` with 10 mismatch samples on the 100 us ramp at ss_cold and ff_hot. One run on the 100 us ramp takes several CPU minutes, so ``JOBS`` sets how many run at once. The figures below come from one such run (``make tied-ramps JOBS=8``) on commit a29184e, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted from their layouts and the other blocks as schematics. Its 40 runs took 6647 CPU seconds (the cpu_s figures of the runs, on an 8-core machine shared with other simulation jobs). The release and done times are taken from t_valid, the instant vdd crosses 1.62 V, and a negative time is before it. On the 100 us ramp the calibration ends before the supply is valid, and the bias is measured 2 us after t_valid as always.
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +199,10 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 0.107 us
      - 1.751 us
      - 13
-     - 1.62 %
+     - 1.63 %
    * - tt
      - 100 us
-     - -5.185 us
+     - -5.184 us
      - -3.559 us
      - 14
      - 1.18 %
@@ -226,7 +226,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 0.80 %
    * - ss_hot
      - 100 us
-     - -6.357 us
+     - -6.356 us
      - -4.659 us
      - 17
      - 0.68 %
@@ -238,7 +238,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 1.36 %
    * - ff_cold
      - 100 us
-     - -4.800 us
+     - -4.799 us
      - -3.177 us
      - 10
      - 1.88 %
@@ -262,7 +262,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 1.48 %
    * - ff_hot_low_vdd
      - 100 us
-     - -5.555 us
+     - -5.554 us
      - -3.859 us
      - 8
      - 1.51 %
@@ -274,7 +274,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 0.81 %
    * - ss_cold_low_rc
      - 100 us
-     - -6.221 us
+     - -6.220 us
      - -4.559 us
      - 7
      - 0.87 %
@@ -295,7 +295,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - 0.068 us
      - 1.759 us
      - 22
-     - 0.36 %
+     - 0.38 %
    * - ff_cold_high_rc
      - 100 us
      - -4.827 us
@@ -313,7 +313,7 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - -4.742 us
      - -3.077 us
      - 21
-     - 1.02 %
+     - 1.10 %
 
 .. list-table:: 100 us ramp, en tied to vdd, mismatch samples
    :header-rows: 1
@@ -325,14 +325,14 @@ at the corners of the specification and at the crossings, and the row ``bias_en_
      - Bias error
    * - ss_cold
      - 10
-     - -6.87 to -5.55 us
-     - 18 to 21
-     - 0.64 to 2.59 %
+     - -7.01 to -5.41 us
+     - 16 to 22
+     - 0.80 to 3.73 %
    * - ff_hot
      - 10
-     - -5.16 to -3.90 us
-     - 8 to 10
-     - 0.72 to 3.16 %
+     - -5.16 to -3.86 us
+     - 7 to 10
+     - 0.60 to 4.26 %
 
 Every case holds 6 %. On the 100 us ramp the trim is made at the release voltage of the power-on reset, near 1.51 to 1.53 V, and the bias then moves as vdd rises to the corner's supply. The 100 us ramp reads the bias 2 us after t_valid, when vdd on the 1.98 V corners is only about 1.66 V, so the full rise to 1.98 V is judged by the row ``supply_rise`` of the design's configuration instead, with the code held. On the 0.1 us ramp done comes at most 1.84 us after t_valid (ss_hot_low_rc), which leaves 0.16 us of settling before the bias is measured.
 
@@ -347,7 +347,7 @@ and takes Lg and the pad off the high-gain S11 to find the input admittance of t
 
    signoff sim crossings/pad_range.toml sparam noise --corner tt,ss_cold,ff_hot --at pad_ff=PAD --at lg_nh=LG -j 2
 
-It prints where the S11 minimum falls at tt in each run, and the table of S11, S21 and the noise figure in high gain, worst in band, that the datasheet gives (section Input match over the pad capacitance), also written to ``build/pad_range/table.rst``. The target exits with an error when a case misses the limit of the specification on S11, S21 or the noise figure, after every case has run. The run on commit ed3bbff took 25 simulations (13 sparam and 12 noise), 423 CPU seconds of ngspice (the cpu_s figures of the runs) and about 7 minutes on two cores of an 8-core machine, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted and the other blocks as schematics. The 300 fF case misses S11 at tt, ss_cold and ff_hot.
+It prints where the S11 minimum falls at tt in each run, and the table of S11, S21 and the noise figure in high gain, worst in band, that the datasheet gives (section Input match over the pad capacitance), also written to ``build/pad_range/table.rst``. The target exits with an error when a case misses the limit of the specification on S11, S21 or the noise figure, after every case has run. The run on commit a29184e took 25 simulations (13 sparam and 12 noise), 373 CPU seconds of ngspice (the cpu_s figures of the runs), on two cores of an 8-core machine shared with other simulation jobs, with ``lna_stage1``, ``lna_core`` and ``lna_dac`` extracted and the other blocks as schematics. The 300 fF case misses S11 at tt, ss_cold and ff_hot.
 
 Open misses
 -----------

@@ -204,13 +204,13 @@ The landing of the model, the flow and the datasheet was reviewed by reading its
    * - R23
      - Raising the stage-1 gain everywhere for the noise figure spends the low-gain IIP3 at the cold and high-capacitance corners.
      - serious
-     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 stays between 13.6 and 16.25 dB over the corners and crossings, 16.25 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.87 dBm or more at every corner and crossing (``make crossings`` and the CI run of a0a07df, the three drawn blocks extracted).
+     - The stage-1 gain rises where it was lowest, through the temperature coefficient and corner spread of the n-diffusion de-Q resistor. The gain into M3 stays between 13.6 and 16.25 dB over the corners and crossings, 16.25 dB at the crossing ff_cold with high res and cap (listed in ``signoff/pending``). The model's low-gain IIP3 is -12.86 dBm or more at every corner and crossing (``make crossings`` and the CI run of a29184e, the three drawn blocks extracted).
      - Rows ``iip3_lg`` and ``nf_hg``; ``make crossings``, which runs the model bench too.
    * - R24
      - A fixed 11 nH Lg cannot match 300 fF of pad capacitance.
      - serious
      - Lg is the board's matching part. The datasheet tabulates the Lg that centres the match at tt for 100 to 300 fF (11.8 to 7.7 nH) with S11, S21 and the noise figure at tt, ss_cold and ff_hot. Up to 200 fF every case meets -7 dB; at 300 fF S11 is -5.32 to -5.74 dB, because the pad leaves about 12 ohm of real part that a series coil cannot raise, and that case stands in ``signoff/pending``.
-     - ``make pad-range`` on commit ed3bbff, with the three drawn blocks extracted.
+     - ``make pad-range`` on commit a29184e, with the three drawn blocks extracted.
    * - R25
      - The slowest release to done is with en tied, where en is never low, and the clock-phase release row took its offset from the old reset.
      - serious
@@ -269,3 +269,23 @@ The reset redesign and the noise rebalance were reviewed by reading the netlists
 
 Two minor findings were also raised. The plan gave the stage-2 mirror output as 25 x iref where the core carries 50 units, and the calibration bench has always held it at 50 x iref. More degeneration under M3 would raise the source impedance at the 20 MHz tone spacing unless the bypass grew with it, which R28's 152 pF does.
 
+
+Found by simulation
+-------------------
+
+This finding came from a transient of the whole circuit that changes the gain pins, not from a reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R33
+     - A gain change from 00 to 10 charged two gate buses from vcas, which 2 pF and one 20 uA unit held, so vcas fell 0.5 V.
+     - serious
+     - A regulator now drives vcas, and the pull-downs lag the pull-ups.
+     - Row ``gain_change_supply``.

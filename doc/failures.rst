@@ -322,3 +322,28 @@ DAC row judged on the schematics of the other blocks
 
 Trim search and supply steps re-parsing the netlist
    Two CI runs of the same design (a0a07df and a07a10e, fresh clones on the same machine) took 95.8 and 102.7 CPU minutes, the second over the 100 minutes allowed, with the calibration bench alone 15 % slower. The largest share that could be cut lay in the supply_rise bench (105 runs, 1601 CPU seconds). Each trial bit of the trim search was set with alterparam and reset, and each supply step of the bench likewise, and every reset parses the whole deck again with the kit's model libraries and the three extracted blocks. ``rusage`` in one tt run gave 3.4 to 3.6 s a reset against 0.6 to 1.0 s an operating point, with eight resets a run. The trim search now sets each trial bit on its source with alter and keeps every decided bit with alterparam for any later reset, and the supply_rise bench steps the three supplies and the logic levels by alter, so one reset remains at the start of the search. The tt run gives the same code and the same figures to five digits (supply_flat 0.70846 %) in 8.1 CPU seconds against 11.2 s, and sparam, noise, loops, model and code_margin give the same code and figures as in the CI run of a0a07df.
+
+Gain changes collapsing vcas
+   The gate buses of the common-gate segments switched between vss and vcas, and each carries a 1.06 pF MIM for the RF ground of its gates, about 1.2 pF with the gates. vcas was the replica node itself, fed by one 20 uA mirror unit and held by 2 pF. A change between gain 00 and 10 turns two buses on at once, and the charge they took from vcas pulled it from 1.22 to 1.39 V down to 0.81 to 0.89 V. The common-gate devices and the cascode of MB3 sit on vcas, so drain3 fell with it and M3 left saturation until the 20 uA unit had recharged the node. The gain_change bench (gain pins changed every 1.5 us in the order 00, 10, 00, 01, 00, code of the trim search held, the three drawn blocks extracted, commit 785337e) gave, for the changes between 00 and 10, a total supply current 16.1 % (ff_hot) to 26.7 % (ss_cold) from its settled value in a 10 ns mean, an M3 current down by 48 to 61 %, back within 1 % only 0.12 to 0.34 us after the change, and for the changes between 00 and 01 3.4 to 5.9 % and 11 to 17 %. No bench had changed the gain pins in a transient, because the sparam and noise benches take each gain step from its own operating point.
+
+   vcas_ref is now the replica node, and a regulator drives vcas from it: an NMOS pair of regular threshold on a 40 uA tail with LVT PMOS loads, an LVT pass device from vdd (W 120 um, L 0.5 um) held at 60 uA by a bleed, and a 1 pF Miller MIM with 2 kohm in series, so the pass device can give the buses 0.8 mA with 0.95 V of gate drive at ss_cold. The steering drivers now ramp the buses. Their pull-ups are L 0.5 um (was 0.35 um), and the pull-downs W 0.42 um, L 8 um (was W 1 um, L 0.15 um), so that the bus of the device that turns on is up before its twin lets go.
+
+   The first regulator (2 pF Miller MIM, 20 uA bleed, pass device W 40 um, L 0.35 um, drivers unchanged) cut the supply deviation at tt to 3.2 %, but M3 still lost 20 % and vcas fell by 0.18 V, and the loop had 31 degrees of phase margin (schematic). The loop was first cut at the pass gate, where the Miller MIM closes a second loop through the pair and the bench read a phase that rises with frequency, so the loops bench cuts it at the feedback input of the pair. With the drivers unchanged the falling bus let go 5 ns after the change while the rising one took 20 ns, so drain3 fell to 0.33 V with no device of segments B and C on. Pull-downs of L 4 um still left the two buses crossing near 0.85 V and M3 9 % low at ff_cold. A pass device at L 0.35 um needs only 0.14 V of gate drive for 46 uA at ff_hot, so the pair's output sat within 0.1 V of vdd, its load left saturation and vcas stood 68 mV above vcas_ref. At L 0.5 um it needs 0.27 V, and 0.68 V at ss_cold. The 2 pF Miller MIM slowed the pair's output after en, when the pair only wakes once vcas_ref passes about 0.8 V, and the replica then overshot by 25 % at ss_hot 0.4 us after en on the 0.1 us ramp (start_after_en bench, schematic), against 17 % before. 1 pF with 2 kohm in series, which puts the Miller zero in the left half-plane, and the tail at 40 uA (was 20 uA) keep the phase margin and give the pair's output its speed after en, and a four times wider start-up device and 0.13 pF instead of 0.5 pF on vcas_ref bring vcas up sooner.
+
+   Gain_change bench after the change (CI run of commit a29184e, the three drawn blocks extracted), worst of the four changes, with the figures before the change in brackets:
+
+   ========  ==================  ==============  =================  =====================
+   Corner    Supply, 10 ns mean  M3, deepest     M3 within 1 %      vcas settled, lowest
+   ========  ==================  ==============  =================  =====================
+   tt        3.42 % (21.75 %)    0.9 % (56.8 %)  0 us (0.21 us)     1.327, 1.227 V
+   ss_cold   3.44 % (26.67 %)    0.6 % (61.3 %)  0 us (0.31 us)     1.394, 1.318 V
+   ss_hot    3.08 % (25.83 %)    0.1 % (61.4 %)  0.01 us (0.34 us)  1.377, 1.276 V
+   ff_cold   2.83 % (16.28 %)    3.7 % (50.4 %)  0.03 us (0.13 us)  1.234, 1.147 V
+   ff_hot    2.94 % (16.14 %)    1.3 % (49.7 %)  0.02 us (0.14 us)  1.247, 1.129 V
+   ========  ==================  ==============  =================  =====================
+
+   vcas lay 0.81 to 0.87 V at its lowest before. The regulator's loop has 51.5 (tt), 61.4 (ss_cold), 57.6 (ss_hot), 49.6 (ff_cold) and 52.9 degrees (ff_hot) of phase margin (loops bench, same run). With a -40 dBm tone at 2.44 GHz the gain is within 1 dB of its new value 22 to 114 ns after a change (``make gain-settle`` on commit a29184e, every corner). The main bench gives 18.12 dB of gain at tt (18.07 dB before).
+
+   After en on the 0.1 us ramp with the code at mid-scale (start_after_en bench, ``make start-after-en``, the three drawn blocks extracted, no mismatch), vcas is within 1 % of its final value 0.44 to 0.48 us after en at ss_cold and ss_hot (1.11 and 1.01 us before, commit 785337e) and the replica 0.45 to 0.53 us (0.59 and 0.62 us). 0.4 us after en vcas is 3.4 to 4.5 % high (31 and 28 % low before) and the replica 7.8 % high at ss_cold (11.5 %) and 16.7 % at ss_hot (14.5 %). At ss_hot the replica's overshoot is higher and shorter than before, because the ib1 and bias3 outputs of the mirror now leave triode together, near 0.35 us after en, where before the bias3 output followed 0.15 us later, and 0.45 us after en the replica is 5.3 % high against 13 % before. On the schematic, which the earlier figures of this start-up used, every one of these figures is better than before. The codes and done times of the tied ramps without mismatch are those of before (``make tied-ramps`` on commit a29184e).
+
+   The tail and bleed draw 100 uA, so the supply power at tt rose from 14.69 to 14.89 mW (main bench, CI run of a29184e), under the 16 mW of the specification. The added devices also shift the draws of the fixed mismatch seeds to other devices, so the 20 samples of the rows bias_early_* are other dice than before: the M3 branch at 1.98 V at ss_cold reached 6.32 % at mean plus 3 sigma before (mean 1.79 %, sigma 1.51 %, supply_rise bench on commit 785337e) and 5.47 % in the CI run of a29184e (mean 2.11 %, sigma 1.12 %). The change itself does not touch the M3 pair.

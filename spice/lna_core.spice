@@ -198,7 +198,7 @@ xmrbleed2 vcas ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as
 xmroff ry en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xccomp rz vcas sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pF miller, which also carries a dip of vcas straight to the pass gate
 xrz ry rz vss sky130_fd_pr__res_high_po w=1 l=6 $ 2k moves the miller zero into the left half-plane
-xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, carries the first nanoseconds of a bus edge
 
 * stage 2
 xm3 drain3 g3 source3 vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 nf=10 ad=6.09 as=7.308 pd=44.9 ps=53.88 $ 2.5 mA at gm/id 6

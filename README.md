@@ -21,51 +21,53 @@ The input stage (`lna_stage1`), the second stage with its bias mirror (`lna_core
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing and its bias budget, the power-on reset, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit a0a07df, with `lna_stage1`, `lna_core` and `lna_dac` extracted from their layouts and the other blocks as schematics. The bench named is the one that made the figure.
+The datasheet (`doc/datasheet.rst`) gives every row with its least, typical and worst value over the corners, the pins, the operating conditions, the calibration timing and its bias budget, the power-on reset, the behavioural model and the layouts. The short table below comes from the same run, `.ci/run` on a fresh clone of commit a29184e, with `lna_stage1`, `lna_core` and `lna_dac` extracted from their layouts and the other blocks as schematics. The bench named is the one that made the figure.
 
 | Figure | tt | Worst corner | Limit | Bench |
 |---|---|---|---|---|
-| High-gain S21, 2.40 to 2.48 GHz, transistors | 18.04 to 18.27 dB | 14.86 dB (ss_hot) | 12 dB or more | sparam |
+| High-gain S21, 2.40 to 2.48 GHz, transistors | 18.07 to 18.31 dB | 14.93 dB (ss_hot) | 12 dB or more | sparam |
 | Step from high to low gain, transistors | 12.30 to 12.46 dB | 11.85 dB | 9 to 15 dB | sparam |
 | S11, every gain step, transistors | -10.36 dB | -9.21 dB (ss_hot) | -7 dB or less | sparam |
-| High-gain noise figure, transistors | 2.84 dB | 3.68 dB (ss_hot) | 4.5 dB or less (3.5 stretch) | noise |
-| Bias error, 10 mismatch samples a corner, transistors | 3.22 % | 4.58 % (ss_hot, sample 3), all 50 samples calibrated | 6 % or less | calibration |
-| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.07 dB | 14.99 dB (ss_hot) | 12 dB or more | main |
-| Supply power, transistors | 14.69 mW | | 16 mW or less (tt) | main |
-| Low-gain IIP3, model | -10.74 dBm | -12.65 dBm (ff_cold) | -15 dBm or more | model |
+| High-gain noise figure, transistors | 2.83 dB | 3.67 dB (ss_hot) | 4.5 dB or less (3.5 stretch) | noise |
+| Bias error, 10 mismatch samples a corner, transistors | 3.34 % | 4.93 % (ff_hot, sample 9), all 50 samples calibrated | 6 % or less | calibration |
+| Whole-circuit gain at 2.44 GHz after calibration, transistors | 18.12 dB | 15.08 dB (ss_hot) | 12 dB or more | main |
+| Supply power, transistors | 14.89 mW | | 16 mW or less (tt) | main |
+| Low-gain IIP3, model | -10.69 dBm | -12.63 dBm (ff_cold) | -15 dBm or more | model |
 | High-gain S21, model against transistors | 0.016 dB | 0.052 dB (ff_cold) | 1 dB or less | model |
+| Supply current through a gain change, worst 10 ns mean against its settled value, transistors | 3.42 % | 3.44 % (ss_cold) | 10 % or less (project row) | gain_change |
 | Bias change from 1.62 to 1.98 V after a trim at 1.49 V, code held, transistors | 0.71 % | 0.87 % (ss_cold) | 0.5 % or less (project row, pending) | supply_rise |
-| Worst branch after the early trim, mean + 3 sigma of 20 samples, transistors | 4.65 % | 6.32 % (M3 at 1.98 V, ss_cold) | -6 to 6 % (project rows, pending) | supply_rise |
+| Worst branch after the early trim, mean + 3 sigma of 20 samples, transistors | 4.85 % | 5.77 % (M1 at 1.98 V, ff_cold) | -6 to 6 % (project rows) | supply_rise |
 | Routed logic, violations and worst slack | 0 and 0.16 ns | | 0 and 0 ns or more | flow |
 
-Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot. The project rows supply_flat and bias_early_m3_high (one of the eight bias_early rows) are missed and stand in `signoff/pending` (see the design failures). Each drawn block, judged on its own by `signoff run signoff/CELL.toml` with the other blocks as schematics, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a LEF abstract that passes the lef check, and its own rows met at every corner: s21_hg_extracted 15.62 dB worst for `lna_core`, nf_hg_extracted 3.59 dB and s11_extracted -9.21 dB worst for `lna_stage1`, and bias_dac_extracted 1.63 % worst for `lna_dac`. The crossings of the specification's ranges were run outside CI on the same commit and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
+Every row of the specification is met at every corner, and the 3.5 dB noise stretch is missed at ss_hot. The project row supply_flat is missed and stands in `signoff/pending` (see the design failures). Each drawn block, judged on its own by `signoff run signoff/CELL.toml` with the other blocks as schematics, has zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, a LEF abstract that passes the lef check, and its own rows met at every corner: s21_hg_extracted 15.74 dB worst for `lna_core`, nf_hg_extracted 3.58 dB and s11_extracted -9.21 dB worst for `lna_stage1`, and bias_dac_extracted 1.63 % worst for `lna_dac`. The crossings of the specification's ranges were run outside CI on the same commit and are in the document Crossings. After a run, `build/signoff/lna/spec/table.md` holds the whole table, and `make plots datasheet-table` redraws the datasheet's plots and table from it.
 
-Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit c553e74 (8-core machine of this workplace), which gives the same worst value in every row as the run of a0a07df:
+Every bench prints the CPU seconds of its own simulations as the figure `cpu_s`, and `.ci/run` sums them by bench (`benches/cpu_table.py`). In the CI run of commit a29184e (8-core machine of this workplace):
 
 | Configuration | Bench | Runs | CPU seconds |
 |---|---|---|---|
-| lna | calibration | 63 | 1880 |
-| lna | supply_rise | 105 | 1375 |
-| lna | code_margin | 4 | 258 |
-| lna | main | 5 | 247 |
-| lna | startup | 10 | 240 |
-| lna | model | 5 | 210 |
-| lna | loops | 5 | 144 |
-| lna | sparam | 5 | 133 |
-| lna | por | 50 | 120 |
-| lna | flow | 1 | 85 |
-| lna | noise | 5 | 67 |
+| lna | calibration | 63 | 2138 |
+| lna | supply_rise | 105 | 1560 |
+| lna | model | 5 | 297 |
+| lna | code_margin | 4 | 276 |
+| lna | main | 5 | 266 |
+| lna | startup | 10 | 246 |
+| lna | loops | 5 | 215 |
+| lna | sparam | 5 | 168 |
+| lna | por | 50 | 128 |
+| lna | gain_change | 5 | 103 |
+| lna | noise | 5 | 102 |
+| lna | flow | 1 | 95 |
 | lna | logic | 1 | 0 |
-| lna | fault runs (model, sparam, logic) | 11 | 336 |
-| lna_stage1 | sparam and noise | 10 | 143 |
-| lna_core | sparam | 5 | 123 |
-| lna_dac | calibration | 5 | 121 |
-| | All benches | | 5483 |
+| lna | fault runs (model, sparam, logic) | 11 | 405 |
+| lna_stage1 | sparam and noise | 10 | 179 |
+| lna_core | sparam | 5 | 144 |
+| lna_dac | calibration | 5 | 145 |
+| | All benches | | 6469 |
 
 ## Open items
 
-Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project rows supply_flat (0.71 to 0.87 % against 0.5 %) and bias_early_m3_high (6.32 % against 6 %), release to done (five wait cycles stay, because the replica settles only 0.68 to 0.70 us after en), the uncascoded vcas and level-shift units of the core and its NMOS output cascode, the gain into M3 at one crossing, the noise stretch, the bias budget, which does not close at 3 sigma with measured terms, and the input match with a 300 fF pad, which a series Lg cannot centre within -7 dB. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out of its schematic and layout (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
+Every row of the specification is built and met. `signoff/pending`, which CI prints at its end, holds every figure not yet met, in CI and in the runs outside it, with its value and reason: the project row supply_flat (0.71 to 0.87 % against 0.5 %), release to done (five wait cycles stay, and two have not been run with the present core), the replica's settling after en, the uncascoded vcas_ref and level-shift units of the core and its NMOS output cascode, the gain into M3 at one crossing, the noise stretch, the bias budget, which does not close at 3 sigma with measured terms, and the input match with a 300 fF pad, which a series Lg cannot centre within -7 dB. The analysis of each is in `doc/failures.rst`. Four faults are planted and caught: the gate drivers of segment C cross-wired in the layout script (row gain_step), the de-Q resistor of stage 1 left out of its schematic and layout (row iip3_lg, through the model), an inverted SAR decision (row logic_bench) and a missing via in the core layout (lvs of `lna_core.toml`). The 5 GHz band is a later product of its own and is not part of this IP.
 
 ## CI time
 
-The whole of `bash .ci/run` on a fresh clone of commit c553e74, with an empty HOME, used 96.8 CPU minutes (user and system) and 17.1 minutes of wall time on an 8-core machine of this workplace, with `lna_stage1` and `lna_dac` drawn, extracted and judged by configurations of their own. Runs of the same design on this machine differ by up to 7 %: a0a07df took 95.8 CPU minutes and a07a10e, whose benches are those of a0a07df, 102.7, with the calibration bench at 1635 and 1886 CPU seconds. The trim search and the supply_rise bench now set their codes and supplies with alter and parse the netlist once (see the design failures, trim search and supply steps re-parsing the netlist), and the main bench lets its step grow to 10 ns outside the tone, which cut its five runs from 545 CPU seconds to 223 and 247 in the two runs (main bench held to its print step). The run of bfbe59c, with only the core drawn, took 94.6 CPU minutes. `signoff/lna.toml` passed 37 of its 39 spec items, with supply_flat and bias_early_m3_high open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.
+The whole of `bash .ci/run` on a fresh clone of commit a29184e, with an empty HOME, used 113.7 CPU minutes (user and system) and 21.0 minutes of wall time on an 8-core machine of this workplace. The CI run of c553e74, before the vcas regulator of `lna_core` and the gain_change bench, used 96.8 CPU minutes and 17.1 minutes there, but runs of one design on this machine have differed by up to 7 %, and more on other days. Run side by side on the same machine at tt (calibration with its 10 samples and four rows, model, and supply_rise with its 20 samples, `signoff sim ... --corner tt -j 4` on both commits at once), commit 785337e took 790 CPU seconds and a29184e 830 s, 5 % more, from the larger extracted core. The gain_change bench adds about 100 CPU seconds and the loops bench two ac runs a corner. `signoff/lna.toml` passed 39 of its 40 spec items, with supply_flat open and the noise stretch printed as missed, and its three planted faults were caught, so it ended SIGNOFF OPEN. `signoff/lna_stage1.toml`, `signoff/lna_core.toml` and `signoff/lna_dac.toml` each judged DRC, LVS, extraction, LEF and their own rows, and the core its planted fault, and each ended SIGNOFF PASS.

@@ -520,7 +520,7 @@ The products rise by 2.95 dB a dB and the fundamental by 0.90 dB a dB, so the lo
 Layout
 ------
 
-``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 480 x 473 um. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. The 152 pF bypass of M3's degeneration is four MIMs of 138 um right of the metal 3 straps. The vcas regulator takes four rows beside the enable switches and the steering drivers, and its 1 pF Miller MIM and the 0.13 pF MIM of vcas_ref join the column of gate-bus MIMs over the PMOS arrays, placed so that their metal 4 leads clear those of the degeneration MIMs. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
+``lna_core`` is drawn by ``layout/lna_core.py`` with klayout.db (``make layout`` writes ``build/gds/lna_core.gds``). It measures 480 x 473 um. The PMOS mirror is a 36 x 3 common-centroid array of one-finger units with dummy poly. The cascodes are in fingers of 40 to 50 um, M3 is split on both sides of MB3 in one orientation, segment C sits between A and B, and the matched degeneration resistors are interleaved. The 152 pF bypass of M3's degeneration is four MIMs of 138 um right of the metal 3 straps. The vcas regulator takes three rows and the steering pull-downs a row of their own, beside the enable switches and the other steering devices, and its 1 pF Miller MIM and the 0.13 pF MIM of vcas_ref join the column of gate-bus MIMs over the PMOS arrays, placed so that their metal 4 leads clear those of the degeneration MIMs. Guard rings surround the arrays, and every port is labelled on metal 3. The coils, the tank and tap MIMs, the decoupling and the dump node filter stay outside the core.
 
 In the same run ``signoff run`` on the configuration of each drawn block finds zero DRC errors in the kit's KLayout deck and in Magic's full rules and an LVS match, and judges the block's own rows with that block extracted and the others as schematics. ``lna_core`` gives s21_hg_extracted 15.74 dB at its worst corner (ff_hot) against 12 dB, ``lna_stage1`` nf_hg_extracted 3.58 dB (ss_hot) against 4.5 dB and s11_extracted -9.21 dB (ss_hot) against -7 dB, and ``lna_dac`` bias_dac_extracted 1.63 % (tt) against 6 %. All three end SIGNOFF PASS. Extraction gives ``lna_stage1`` 89 devices and 3.9 pF of wiring capacitance, and ``lna_dac`` 105 transistors and 2.5 pF. The plots are drawn by ``doc/layout_plot.py`` (``make layout-plot``).
 
